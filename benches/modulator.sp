@@ -1,0 +1,39 @@
+CACUS modulator at plus and minus half scale
+.include circuits/cacus_modulator.spice
+.param vin=0.07 period=244.140625n
+
+* supplies and reference
+Vdd vdda 0 {vdd}
+Vss vssa 0 0
+Iref 0 iref dc 2u
+Rref iref 0 10meg
+
+* input through 1 kohm each side at 0.3 V common mode
+Vinp sp 0 {0.3 + vin/2}
+Vinn sn 0 {0.3 - vin/2}
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* clock through 50 ohm, 1 ns edges
+Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
+Rclk ck clk 50
+
+Xdut vdda vssa inp inn clk iref bs bsb cacus_modulator
+
+* decimator input as the load
+Cbs bs 0 10f
+Cbsb bsb 0 10f
+
+.ic v(bs)=0 v(bsb)={vdd}
+.options method=gear reltol=1e-4
+
+.control
+save v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+tran 1n 70.8u 0 2n
+wrdata plus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+alterparam vin=-0.07
+reset
+tran 1n 70.8u 0 2n
+wrdata minus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+.endc
+.end

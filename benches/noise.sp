@@ -1,0 +1,39 @@
+CACUS input-referred noise, 20 Hz to 8 kHz
+.param servo_hz=0.01
+
+Vdd vdda 0 {vdd}
+Vss vssa 0 0
+Iref 0 iref dc 2u
+Rref iref 0 10meg
+
+* input, with a dc servo from the integrator output well below the band
+Vcm cm 0 0.3
+Esp spx cm sf 0 -0.5
+Vin sp spx dc 0 ac 1
+Esn sn cm sf 0 0.5
+Rsp sp inp 1k
+Rsn sn inn 1k
+Eservo se 0 outp outn 1
+Rservo se sf 1g
+Cservo sf 0 {1/(6.2832*1g*servo_hz)}
+
+* front end with the dac split; the comparator rests in reset as the load
+Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
+Xcore vdda vssa inp inn vdda vdda foldp foldn vbp vbpd vbpc cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
+Xcomp vdda vssa vssa outp outn q qb cacus_comparator
+
+.control
+op
+let vout_mv = 1000*(v(outp) - v(outn))
+echo "vout_op_mv = $&vout_mv"
+noise v(outp,outn) vin dec 20 20 8k 1
+setplot noise1
+set filetype=ascii
+write noise.raw
+setplot noise2
+let vin_all = 1e6*inoise_total
+echo "vin_all_uvrms = $&vin_all"
+.endc
+.end

@@ -1,0 +1,27 @@
+CACUS start-up from a supply ramp
+.include circuits/cacus_modulator.spice
+.param period=244.140625n
+
+* supply ramps from 0 V in 10 us; clock and reference run from the start
+Vdd vdda 0 pwl(0 0 10u {vdd})
+Vss vssa 0 0
+Iref 0 iref dc 2u
+Rref iref 0 10meg
+Vinp sp 0 0.3
+Vinn sn 0 0.3
+Rsp sp inp 1k
+Rsn sn inn 1k
+Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
+Rclk ck clk 50
+
+Xdut vdda vssa inp inn clk iref bs bsb cacus_modulator
+Cbs bs 0 10f
+Cbsb bsb 0 10f
+
+.control
+save v(xdut.outp) v(xdut.outn) v(xdut.vcm) v(vdda)
+tran 5n 30u uic
+let cm_error = 1000*((v(xdut.outp) + v(xdut.outn))/2 - v(xdut.vcm))
+meas tran cm_error_mv find cm_error at=30u
+.endc
+.end

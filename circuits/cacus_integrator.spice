@@ -1,0 +1,35 @@
+.subckt cacus_integrator vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc
+
+* folding sinks
+Xsinkp foldp vbn vssa vssa sg13_lv_nmos w=300u l=10u ng=48 as=58.9p ad=57p ps=331.4u pd=318.2u  ; 23 uA, 3000 um2, long l for output resistance and flicker
+Xsinkn foldn vbn vssa vssa sg13_lv_nmos w=300u l=10u ng=48 as=58.9p ad=57p ps=331.4u pd=318.2u
+
+* nmos cascodes
+Xcasp outp vbnc foldp vssa sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 10 uA in weak inversion, long l for output resistance
+Xcasn outn vbnc foldn vssa sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+
+* pmos loads
+Xloadp dp vcmfb vdda vdda sg13_lv_pmos w=110u l=10u ng=11 as=22.4p ad=22.4p ps=124.5u pd=124.5u  ; 10 uA, 1100 um2 for flicker
+Xloadn dn vcmfb vdda vdda sg13_lv_pmos w=110u l=10u ng=11 as=22.4p ad=22.4p ps=124.5u pd=124.5u
+Xlcasp outp vbpc dp vdda sg13_lv_pmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u  ; denser than the dac cascode, lifts dp
+Xlcasn outn vbpc dn vdda sg13_lv_pmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+
+* integrating capacitor, anti-parallel halves
+Xcinta outp outn cap_cmim w=57.9u l=57.9u  ; 3350 um2, 5 pF
+Xcintb outn outp cap_cmim w=57.9u l=57.9u
+
+* common-mode compensation
+* these return to vcmfb, not to a rail, because the load gates put about 18 pF on vcmfb
+* and caps to a rail leave the common-mode loop with no phase margin
+Xccp vcmfb outp cap_cmim w=28.3u l=28.3u  ; 1.2 pF, sets the loop bandwidth
+Xccn vcmfb outn cap_cmim w=28.3u l=28.3u
+
+* wire loads
+Xw_foldp foldp vssa cparasitic c=5f
+Xw_foldn foldn vssa cparasitic c=5f
+Xw_dp dp vdda cparasitic c=2f
+Xw_dn dn vdda cparasitic c=2f
+Xw_outp outp vssa cparasitic c=5f
+Xw_outn outn vssa cparasitic c=5f
+Xw_vcmfb vcmfb vdda cparasitic c=4f
+.ends cacus_integrator

@@ -1,0 +1,22 @@
+.subckt cacus_modulator vdda vssa inp inn clk iref bs bsb
+Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
+Xcore vdda vssa inp inn bs bsb foldp foldn vbp vbpd vbpc cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
+Xcomp vdda vssa clk outp outn bs bsb cacus_comparator
+
+* wire loads between blocks
+Xw_foldp foldp vssa cparasitic c=10f
+Xw_foldn foldn vssa cparasitic c=10f
+Xw_outp outp vssa cparasitic c=8f
+Xw_outn outn vssa cparasitic c=8f
+Xw_vcmfb vcmfb vssa cparasitic c=4f
+Xw_vbp vbp vssa cparasitic c=10f
+Xw_vbpd vbpd vssa cparasitic c=10f
+Xw_vbpc vbpc vssa cparasitic c=15f
+Xw_vbn vbn vssa cparasitic c=15f
+Xw_vbnc vbnc vssa cparasitic c=10f
+Xw_vcm vcm vssa cparasitic c=5f
+Xw_bs bs vssa cparasitic c=5f
+Xw_bsb bsb vssa cparasitic c=5f
+.ends cacus_modulator

@@ -1,0 +1,40 @@
+.subckt cacus_vi vdda inp inn foldp foldn vbp
+
+* tail, six units of 3 uA
+Xtail1 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; long l, low vdsat at slow_cold
+Xtail2 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xtail3 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xtail4 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xtail5 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xtail6 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* main pair, well on the common source
+Xmp1 foldp inn s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; w/l 4 sets gm near 57 uS, 400 um2 for flicker
+Xmp2 foldp inn s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp3 foldp inn s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp4 foldp inn s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmn1 foldn inp s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmn2 foldn inp s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmn3 foldn inp s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmn4 foldn inp s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* compensation paths, both gate orders into each output
+* a stack sheds current as |inp-inn| grows, pushing it into the main pair
+Xc1a mid1 inp s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; w/l near 1.9 nulls hd3, 17 um2 for flicker
+Xc1b foldp inn mid1 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc2a mid2 inn s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc2b foldp inp mid2 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc3a mid3 inp s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc3b foldn inn mid3 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc4a mid4 inn s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc4b foldn inp mid4 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+
+* wire loads
+Xw_s s vdda cparasitic c=8f
+Xw_mid1 mid1 vdda cparasitic c=1f
+Xw_mid2 mid2 vdda cparasitic c=1f
+Xw_mid3 mid3 vdda cparasitic c=1f
+Xw_mid4 mid4 vdda cparasitic c=1f
+Xw_foldp foldp vdda cparasitic c=5f
+Xw_foldn foldn vdda cparasitic c=5f
+.ends cacus_vi

@@ -1,0 +1,82 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cacus import modulator
+from cacus.waves import WaveError
+from synthetic import FIRST_EDGE, PERIOD, VDD, clock, timeline, write_run
+
+CASES = Path(__file__).parent / "cases"
+CLOCKS = modulator.SETTLE_CLOCKS + modulator.MEAN_CLOCKS + 1
+
+
+def pattern(ones_in_four):
+    return ([1] * ones_in_four + [0] * (4 - ones_in_four)) * (CLOCKS // 4 + 1)
+
+
+def test_half_scale_pair(tmp_path):
+    write_run(tmp_path / "plus.dat", pattern(3), idd=-50e-6, cascode_p=2e-6, cascode_n=4e-6)
+    write_run(tmp_path / "minus.dat", pattern(1), idd=-70e-6, cascode_p=5e-6, cascode_n=1e-6)
+    values = modulator.figures(str(tmp_path), 1.2)
+    assert values["mean_plus_fs"] == pytest.approx(0.5)
+    assert values["mean_minus_fs"] == pytest.approx(-0.5)
+    assert values["span_fs"] == pytest.approx(1.0)
+    assert values["offset_fs"] == pytest.approx(0.0)
+    assert values["idd_ua"] == pytest.approx(60.0)
+    assert values["cascode_min_ua"] == pytest.approx(1.0)
+
+
+def test_least_cascode_current_in_either_run(tmp_path):
+    write_run(tmp_path / "plus.dat", pattern(3), cascode_p=0.5e-6, cascode_n=4e-6)
+    write_run(tmp_path / "minus.dat", pattern(1), cascode_p=5e-6, cascode_n=3e-6)
+    assert modulator.figures(str(tmp_path), 1.2)["cascode_min_ua"] == pytest.approx(0.5)
+
+
+def test_swapped_runs_give_a_negative_span(tmp_path):
+    write_run(tmp_path / "plus.dat", pattern(1))
+    write_run(tmp_path / "minus.dat", pattern(3))
+    assert modulator.figures(str(tmp_path), 1.2)["span_fs"] == pytest.approx(-1.0)
+
+
+def test_offset_of_an_unbalanced_pair(tmp_path):
+    write_run(tmp_path / "plus.dat", pattern(4))
+    write_run(tmp_path / "minus.dat", pattern(2))
+    values = modulator.figures(str(tmp_path), 1.2)
+    assert values["offset_fs"] == pytest.approx(0.5)
+    assert values["span_fs"] == pytest.approx(1.0)
+
+
+def test_rising_edges_only():
+    time = timeline(6)
+    table = {"time": time, "clk": clock(time)}
+    edges = modulator.rising_edges(table, VDD)
+    assert edges == pytest.approx(FIRST_EDGE + PERIOD * np.arange(len(edges)), abs=PERIOD / 20)
+    assert len(edges) == 7
+
+
+def test_missing_run_fails(tmp_path):
+    write_run(tmp_path / "plus.dat", pattern(3))
+    with pytest.raises(WaveError, match="no such file"):
+        modulator.figures(str(tmp_path), 1.2)
+
+
+def test_garbled_run_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "plus.dat")
+    write_run(tmp_path / "minus.dat", pattern(1))
+    with pytest.raises(WaveError, match="garbled"):
+        modulator.figures(str(tmp_path), 1.2)
+
+
+def test_truncated_run_fails(tmp_path):
+    shutil.copy(CASES / "truncated.dat", tmp_path / "plus.dat")
+    write_run(tmp_path / "minus.dat", pattern(1))
+    with pytest.raises(WaveError, match="rising clock edges"):
+        modulator.figures(str(tmp_path), 1.2)
+
+
+def test_main_exits_non_zero_without_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert modulator.main(["modulator", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
