@@ -70,15 +70,15 @@ The bitstream means of the whole modulator at +70 mV and -70 mV are 0.516 and -0
 typical. Gain error follows the pair's mobility, since the reference current is fixed, and is
 reported, not bound: the span is 19% high at slow_cold and 5% low at fast_hot. The `modulator`
 bench also prints the least current of either integrator cascode (5.3, 5.1 and 5.5 uA) and the
-longest time in any clock for which q and qb are equal (0.23, 0.43 and 0.14 ns).
+longest time in any clock for which q and qb are equal (0.23, 0.42 and 0.14 ns).
 
 The `noise` bench holds the DAC split, where both steering switches conduct and their flicker noise
 would read about 190 uVrms. In operation one switch is off and the other is a cascode, so that
 share is printed apart and left out of the figure above. Of the 14.3 uVrms at typical, the
 folding sinks give 9.4, the loads 7.4, the compensation paths 5.7 and the main pair 5.3 uVrms.
 
-One run of the `modulator` bench (two transients of 288 clocks) takes CPU_TYPICAL s of CPU at
-typical, CPU_SLOW s at slow_cold and 193 s at fast_hot, on one thread.
+One run of the `modulator` bench (two transients of 288 clocks) takes 184 s of CPU at
+typical, 184 s at slow_cold and 193 s at fast_hot, on one thread.
 
 ## Use
 
