@@ -21,8 +21,8 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
        about 0.04 FS is lost at half scale.
      - blocks agreement
      - Loads of 10 uA, sinks of about 23 uA, so a load exceeds Idac/2 + Gm x vin/2.
-     - ``modulator`` prints ``cascode_min_ua`` at every corner for both half-scale inputs; the
-       agreement row.
+     - ``modulator`` prints ``cascode_min_ua`` at every corner for both half-scale inputs (5.1 to
+       5.5 uA on the schematic); the agreement row, which waits for the model.
    * - R2
      - A PMOS-input CMFB amplifier at slow_cold leaves under 0.1 V for its tail, and the pairs steer
        fully at the state peaks, so the loop gain falls 23 dB.
@@ -45,7 +45,8 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
      - DAC split (d = db) and a testbench DC servo from the integrator output to the input source,
        corner at 0.01 Hz, input-referred figures as ratios of responses.
      - ``psrr`` (20 samples), ``noise`` and ``cmfb`` print ``vout_op_mv``, the differential output at
-       the operating point, which must be within 50 mV of zero.
+       the operating point. It is printed, not bounded by a row; over the 20 psrr samples it lies
+       between -15 and 23 mV.
    * - R5
      - The drawn core's analog configuration could not include the models limits file and had no
        locked limits of its own.
@@ -63,7 +64,8 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
        q = qb = 1 for about 2 ns, which the offset row cancels.
      - margin at slow_cold
      - Regenerative devices long enough that the thresholds add to under 0.9 V at slow_cold.
-     - ``modulator`` prints ``latch_equal_ns`` at every corner.
+     - ``modulator`` prints ``latch_equal_ns`` at every corner (0.14 to 0.42 ns on the schematic,
+       with 0.5 um regenerative devices).
    * - R8
      - A PMOS diode at the reference pin lets the bench's 10 Mohm draw 0.1 uA/V of vdda into the
        reference, which alone gives 43 dB of supply rejection.
@@ -83,5 +85,7 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
      - could hide an sndr miss
      - The V/I characterization for the model records the static transfer curve at each corner,
        and the model uses the curve rather than a cubic term.
-     - ``vi_hd3`` prints ``hd5_dbc`` beside ``hd3_dbc`` at every corner; the model's use of the
-       curve is not built yet.
+     - ``vi_hd3`` prints ``hd5_dbc`` beside ``hd3_dbc`` at every corner. On the schematic the fifth
+       harmonic is -96.4, -90.5 and -100.9 dBc at typical, slow_cold and fast_hot, so the case does
+       not arise with the compensation paths at 5.6/3 um. The model's use of the curve is not
+       built yet.
