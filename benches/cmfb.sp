@@ -13,7 +13,8 @@ Esn sn cm sf 0 0.5
 Rsp sp inp 1k
 Rsn sn inn 1k
 Vstate st 0 {-state}
-Eservo se st outp outn 1
+Esense sd st outp outn 1
+Eservo se 0 sd 0 1000
 Rservo se sf 1g
 Cservo sf 0 {1/(6.2832*1g*servo_hz)}
 

@@ -13,7 +13,7 @@ Vin sp spx dc 0 ac 1
 Esn sn cm sf 0 0.5
 Rsp sp inp 1k
 Rsn sn inn 1k
-Eservo se 0 outp outn 1
+Eservo se 0 outp outn 1000
 Rservo se sf 1g
 Cservo sf 0 {1/(6.2832*1g*servo_hz)}
 

@@ -2,13 +2,16 @@ Design notes
 ============
 
 Each entry is a design failure met while building CACUS, with its cause and the fix that was made.
+Every figure here is from the schematic. Where no bench of the repository is named, it comes from a
+block bench that was run while designing and is not kept in the repository.
 
 V/I compensation paths with long channels
 -----------------------------------------
 
 The first compensation paths used the pair's 10 um channel length at widths of 1 to 4 um. They
 carried too little of the tail current to shed any, and HD3 moved by only 4 to 5 dB from the plain
-pair's -47 dBc at typical. The paths must carry about a third of the tail at balance and turn off
+pair's -47 dBc at typical (schematic, a DC sweep of the V/I into fixed 0.2 V outputs with an
+ideal 18 uA tail, a block bench kept outside the repository). The paths must carry about a third of the tail at balance and turn off
 over the input range, so they were made 1 um long. A width of 1.8 um puts the HD3 null between the
 corners: wider paths over-compensate and HD3 rises again (-61 dBc at 2.4 um, -54 dBc at 3.2 um,
 typical).
@@ -35,17 +38,17 @@ Common-mode compensation to a rail
 ----------------------------------
 
 With 5 pF from each integrator output to vssa the common-mode loop had -1.5 degrees of phase
-margin, because the gates of the PMOS loads put about 18 pF on ``vcmfb`` and that node cannot also
+margin (schematic, a block bench of integrator, CMFB and bias outside the repository), because the gates of the PMOS loads put about 18 pF on ``vcmfb`` and that node cannot also
 be the dominant pole. The compensation capacitors (1.2 pF each) now run from each output to
 ``vcmfb`` as Miller capacitors, which adds about 0.6 pF across the integrating capacitor and gives
-65 to 80 degrees over the corners.
+65 to 80 degrees over the corners in the ``cmfb`` bench.
 
 Bias currents high from a low Early voltage
 -------------------------------------------
 
 The NMOS sinks in the bias block first ran at a higher drain voltage than the reference diode, and
 at 10 um these devices have an Early voltage of only about 2 V, so the replica currents were 15 to
-23% high. The sinks that feed ``vbp`` and ``vbpd`` are now cascoded by ``vbnc``.
+23% high in the same block bench. The sinks that feed ``vbp`` and ``vbpd`` are now cascoded by ``vbnc``.
 
 Reference mirror error at the corners
 -------------------------------------
@@ -88,11 +91,12 @@ Noise of the steering pair in the split state
 ---------------------------------------------
 
 The noise bench holds the DAC split (d = db = vdda), so both steering switches conduct and act as a
-differential pair whose flicker noise splits the DAC current. That alone read 190 uVrms at the
-input. In operation one switch is off and the other is a cascode above the cascoded unit sources,
+differential pair whose flicker noise splits the DAC current. That alone reads about 190 uVrms at the
+input (``vin_dac_switches_uvrms`` of the ``noise`` bench at typical). In operation one switch is off and the other is a cascode above the cascoded unit sources,
 so the bench reports the steering pair's share apart (``vin_dac_switches_uvrms``) and leaves it out
 of ``vin_uvrms``. The first compensation paths (1.8/1 um) then gave 16 uVrms of flicker noise on
-their own; at 5.6/3 um they have ten times the gate area, give under 6 uVrms, and keep the HD3 null.
+their own in the same bench. At 5.6/3 um they have ten times the gate area, give 5.7 uVrms at
+typical, and keep the HD3 null.
 
 Time step too small after a reset
 ---------------------------------

@@ -43,10 +43,10 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
        DC gain is about 1,400 and kit mismatch gives about 3 mV sigma.
      - blocks psrr and noise
      - DAC split (d = db) and a testbench DC servo from the integrator output to the input source,
-       corner at 0.01 Hz, input-referred figures as ratios of responses.
+       gain 1,000 and corner at 0.01 Hz, input-referred figures as ratios of responses.
      - ``psrr`` (20 samples), ``noise`` and ``cmfb`` print ``vout_op_mv``, the differential output at
-       the operating point. It is printed, not bounded by a row; over the 20 psrr samples it lies
-       between -15 and 23 mV.
+       the operating point. It is printed, not bounded by a row; over the 20 psrr samples at typical
+       it lies between -0.02 and 0.03 mV.
    * - R5
      - The drawn core's analog configuration could not include the models limits file and had no
        locked limits of its own.

@@ -34,6 +34,16 @@ def test_least_cascode_current_in_either_run(tmp_path):
     assert modulator.figures(str(tmp_path), 1.2)["cascode_min_ua"] == pytest.approx(0.5)
 
 
+def test_longest_equal_time_in_either_run(tmp_path):
+    step = 244.140625e-9 / 40
+    write_run(tmp_path / "plus.dat", pattern(3), overlap_clock=100)
+    write_run(tmp_path / "minus.dat", pattern(1))
+    assert modulator.figures(str(tmp_path), 1.2)["latch_equal_ns"] == pytest.approx(2e9 * step, rel=0.05)
+    write_run(tmp_path / "plus.dat", pattern(3))
+    write_run(tmp_path / "minus.dat", pattern(1), overlap_clock=100)
+    assert modulator.figures(str(tmp_path), 1.2)["latch_equal_ns"] == pytest.approx(2e9 * step, rel=0.05)
+
+
 def test_swapped_runs_give_a_negative_span(tmp_path):
     write_run(tmp_path / "plus.dat", pattern(1))
     write_run(tmp_path / "minus.dat", pattern(3))
