@@ -35,7 +35,8 @@ def test_least_cascode_current_in_either_run(tmp_path):
 
 
 def test_longest_equal_time_in_either_run(tmp_path):
-    step = 244.140625e-9 / 40
+    # both outputs sit above vdd/2 for the held step and half of each neighbouring ramp
+    step = PERIOD / 40
     write_run(tmp_path / "plus.dat", pattern(3), overlap_clock=100)
     write_run(tmp_path / "minus.dat", pattern(1))
     assert modulator.figures(str(tmp_path), 1.2)["latch_equal_ns"] == pytest.approx(2e9 * step, rel=0.05)
