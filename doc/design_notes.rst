@@ -10,11 +10,11 @@ V/I compensation paths with long channels
 
 The first compensation paths used the pair's 10 um channel length at widths of 1 to 4 um. They
 carried too little of the tail current to shed any, and HD3 moved by only 4 to 5 dB from the plain
-pair's -47 dBc at typical (schematic, a DC sweep of the V/I into fixed 0.2 V outputs with an
-ideal 18 uA tail, a block bench kept outside the repository). The paths must carry about a third of the tail at balance and turn off
-over the input range, so they were made 1 um long. A width of 1.8 um puts the HD3 null between the
-corners: wider paths over-compensate and HD3 rises again (-61 dBc at 2.4 um, -54 dBc at 3.2 um,
-typical).
+pair's -47 dBc at typical (schematic, a DC sweep of the V/I into fixed 0.2 V outputs with an ideal
+18 uA tail, a block bench kept outside the repository). The paths must carry about a third of the
+tail at balance and turn off over the input range, so they were made 1 um long. A width of 1.8 um
+puts the HD3 null between the corners: wider paths over-compensate and HD3 rises again (-61 dBc at
+2.4 um, -54 dBc at 3.2 um, typical).
 
 Ground for the DAC drivers
 --------------------------
@@ -26,29 +26,31 @@ a cell would not survive layout-versus-schematic.
 Comparator hysteresis from the SR latch
 ---------------------------------------
 
-In the first comparator the StrongARM outputs drove the top device of each NAND stack, so their
-load depended on the latch state, and a 1 mV input always gave q = 1. The outputs now drive the
-bottom device of each stack. A residual hysteresis of 0.35 mV at typical and 0.65 mV at fast_hot
-remained, because the losing output sagged to about 0.5 V, near the NAND threshold, and the switching
-NAND pushed back on it. A weaker clocked tail (0.5/0.5 um instead of 1/0.13 um) slows the common
-sag and leaves a band of about 0.15 mV in which the decision follows the previous bit, well inside
-the 98 mV step of one clock.
+In the first comparator the StrongARM outputs drove the top device of each NAND stack, so their load
+depended on the latch state, and a 1 mV input always gave q = 1. The outputs now drive the bottom
+device of each stack. A residual hysteresis of 0.35 mV at typical and 0.65 mV at fast_hot remained,
+because the losing output sagged to about 0.5 V, near the NAND threshold, and the switching NAND
+pushed back on it. A weaker clocked tail (0.5/0.5 um instead of 1/0.13 um) slows the common sag and
+leaves a band of about 0.15 mV in which the decision follows the previous bit, well inside the 98 mV
+step of one clock.
 
 Common-mode compensation to a rail
 ----------------------------------
 
-With 5 pF from each integrator output to vssa the common-mode loop had -1.5 degrees of phase
-margin (schematic, a block bench of integrator, CMFB and bias outside the repository), because the gates of the PMOS loads put about 18 pF on ``vcmfb`` and that node cannot also
-be the dominant pole. The compensation capacitors (1.2 pF each) now run from each output to
-``vcmfb`` as Miller capacitors, which adds about 0.6 pF across the integrating capacitor and gives
-65 to 80 degrees over the corners in the ``cmfb`` bench.
+With 5 pF from each integrator output to vssa the common-mode loop had -1.5 degrees of phase margin
+(schematic, a block bench of integrator, CMFB and bias outside the repository), because the gates of
+the PMOS loads put about 18 pF on ``vcmfb`` and that node cannot also be the dominant pole. The
+compensation capacitors (1.2 pF each) now run from each output to ``vcmfb`` as Miller capacitors,
+which adds about 0.6 pF across the integrating capacitor and gives 65 to 80 degrees over the corners
+in the ``cmfb`` bench.
 
 Bias currents high from a low Early voltage
 -------------------------------------------
 
 The NMOS sinks in the bias block first ran at a higher drain voltage than the reference diode, and
 at 10 um these devices have an Early voltage of only about 2 V, so the replica currents were 15 to
-23% high in the same block bench. The sinks that feed ``vbp`` and ``vbpd`` are now cascoded by ``vbnc``.
+23% high in the same block bench. The sinks that feed ``vbp`` and ``vbpd`` are now cascoded by
+``vbnc``.
 
 Reference mirror error at the corners
 -------------------------------------
@@ -76,31 +78,31 @@ Slow start-up of the bias
 -------------------------
 
 The bias first took over 40 us to settle after the supply ramp, because ``vbn`` overshot while
-``vbnc`` was still low and the large sink gates discharged slowly. The level shift now draws from the
-reference pin, so ``vbn`` cannot overshoot, and the ``vbn`` filter resistor was cut to 30 kohm.
+``vbnc`` was still low and the large sink gates discharged slowly. The level shift now draws from
+the reference pin, so ``vbn`` cannot overshoot, and the ``vbn`` filter resistor was cut to 30 kohm.
 
 Metastable latch at the operating point
 ---------------------------------------
 
 The first whole-modulator run started from an operating point with q and qb both at 0.55 V, the
 metastable state of the SR latch. Both DAC switches were then off, the integrator sat at its rails,
-and the transient stopped with a time step too small at the first clock edge. A ``.nodeset`` did
-not hold, so the bench now sets ``.ic v(bs)=0 v(bsb)=vdda``, which the operating point keeps.
+and the transient stopped with a time step too small at the first clock edge. A ``.nodeset`` did not
+hold, so the bench now sets ``.ic v(bs)=0 v(bsb)=vdda``, which the operating point keeps.
 
 Noise of the steering pair in the split state
 ---------------------------------------------
 
 The noise bench holds the DAC split (d = db = vdda), so both steering switches conduct and act as a
-differential pair whose flicker noise splits the DAC current. That alone reads about 190 uVrms at the
-input (``vin_dac_switches_uvrms`` of the ``noise`` bench at typical). In operation one switch is off and the other is a cascode above the cascoded unit sources,
-so the bench reports the steering pair's share apart (``vin_dac_switches_uvrms``) and leaves it out
-of ``vin_uvrms``. The first compensation paths (1.8/1 um) then gave 16 uVrms of flicker noise on
-their own in the same bench. At 5.6/3 um they have ten times the gate area, give 5.7 uVrms at
-typical, and keep the HD3 null.
+differential pair whose flicker noise splits the DAC current. That alone reads about 190 uVrms at
+the input (``vin_dac_switches_uvrms`` of the ``noise`` bench at typical). In operation one switch is
+off and the other is a cascode above the cascoded unit sources, so the bench reports the steering
+pair's share apart (``vin_dac_switches_uvrms``) and leaves it out of ``vin_uvrms``. The first
+compensation paths (1.8/1 um) then gave 16 uVrms of flicker noise on their own in the same bench. At
+5.6/3 um they have ten times the gate area, give 5.7 uVrms at typical, and keep the HD3 null.
 
 Time step too small after a reset
 ---------------------------------
 
-At fast_hot the second transient of the modulator bench, which follows a ``reset``, stopped at
-56 us with a time step too small at the reference pin, while the same run alone finished. A 2 ns
-limit on the time step keeps both runs going.
+At fast_hot the second transient of the modulator bench, which follows a ``reset``, stopped at 56 us
+with a time step too small at the reference pin, while the same run alone finished. A 2 ns limit on
+the time step keeps both runs going.
