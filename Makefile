@@ -3,8 +3,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+JOBS ?= $(shell nproc)
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,slow_cold_bcs,fast_hot_wcs
+CROSSING_BENCHES := vi_hd3 cmfb noise startup modulator
 
-.PHONY: all venv sim bench test pytest signoff clean
+.PHONY: all venv sim bench test pytest signoff crossings clean
 
 all: venv
 
@@ -24,6 +27,12 @@ bench: venv
 	signoff sim signoff/cacus.toml $(BENCH) --corner $(CORNER)
 
 test: pytest signoff
+
+# each block's shortest bench at the crossings of the specification's ranges, outside ci
+crossings: venv
+	mkdir -p build
+	signoff sim crossings/cacus_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings 2>&1 | tee build/crossings.log
 
 pytest: venv
 	$(PY) -m pytest -q tests
