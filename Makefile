@@ -3,8 +3,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all venv sim bench test pytest signoff clean
+.PHONY: all venv sim bench test pytest signoff layout layout-png clean
 
 all: venv
 
@@ -23,12 +26,26 @@ sim: venv
 bench: venv
 	signoff sim signoff/cacus.toml $(BENCH) --corner $(CORNER)
 
-test: pytest signoff
+# core layout from its script, with the cells the script generates
+layout: build/layout/cacus_core.mag
+
+build/layout/cacus_core.mag: layout/cacus_core.tcl
+	mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cacus_core.tcl \
+		< /dev/null > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	@grep -q "^CORE_BBOX" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+	@test -s build/layout/cacus_core.gds
+
+# picture of the core layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/cacus_core_png.py build/layout/cacus_core.gds doc/cacus_core_layout.png
+
+test: pytest layout signoff
 
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit $$?; \

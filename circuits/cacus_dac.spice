@@ -21,10 +21,4 @@ Xinvdp gn d vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 Xinvdn gn d vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xinvbp gp db vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinvbn gp db vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-Xw_src src vdda cparasitic c=4f
-Xw_com com vdda cparasitic c=3f
-Xw_gn gn vdda cparasitic c=2f
-Xw_gp gp vdda cparasitic c=2f
 .ends cacus_dac

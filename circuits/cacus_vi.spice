@@ -28,13 +28,4 @@ Xc3a mid3 inp s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.8
 Xc3b foldn inn mid3 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
 Xc4a mid4 inn s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
 Xc4b foldn inp mid4 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-
-* wire loads
-Xw_s s vdda cparasitic c=8f
-Xw_mid1 mid1 vdda cparasitic c=1f
-Xw_mid2 mid2 vdda cparasitic c=1f
-Xw_mid3 mid3 vdda cparasitic c=1f
-Xw_mid4 mid4 vdda cparasitic c=1f
-Xw_foldp foldp vdda cparasitic c=5f
-Xw_foldn foldn vdda cparasitic c=5f
 .ends cacus_vi
