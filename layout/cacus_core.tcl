@@ -344,7 +344,8 @@ wire_row [lindex $comp_row 1] [concat {s s_comp foldp foldp_comp foldn foldn_com
 dict unset tracks mid
 wire_row [lindex $tail_row 1] {s s_tail vdda vdda_tail} {vbp vbp vdda vdda_tgate}
 
-# straps: vertical metal4 on both sides, one per net, joined to its tracks and rings
+# straps: vertical metal4 on both sides, joined to their net's tracks and rings
+# the fold straps lie between two vdda straps, so both see the same neighbours
 set edge 0
 foreach device $devices {
     lassign [dict get $device bbox] a b c d
@@ -354,12 +355,18 @@ foreach entry $rings {
     set edge [expr {max($edge, -[lindex $entry 1], [lindex $entry 3])}]
 }
 set edge [expr {$edge + 2.0}]
-set strap_nets {vdda foldp foldn vssa inp inn s com gn gp}
+set strap_slots {vdda foldp foldn vdda vssa inp inn s com gn gp}
 set strap_x [dict create]
 set index 0
-foreach net $strap_nets {
-    dict set strap_x $net [snap [expr {$edge + $index * $strap_pitch}]]
+foreach net $strap_slots {
+    dict lappend strap_x $net [snap [expr {$edge + $index * $strap_pitch}]]
     incr index
+}
+set strap_nets [dict keys $strap_x]
+
+proc outermost {net} {
+    global strap_x
+    tcl::mathfunc::max {*}[dict get $strap_x $net]
 }
 
 # rings join their net's straps through a metal3 spur across their first device
@@ -370,7 +377,7 @@ foreach entry $rings {
         paint_box m2 [expr {$x - 0.2}] [expr {$spur_y - 0.2}] [expr {$x + 0.2}] [expr {$spur_y + 0.2}]
         via_at via1 $x $spur_y
         via_at via2 $x $spur_y
-        set far [expr {$side * [dict get $strap_x $net]}]
+        set far [expr {$side * [outermost $net]}]
         paint_box m3 [expr {min($x, $far) - 0.25}] [expr {$spur_y - $track_width / 2.0}] \
             [expr {max($x, $far) + 0.25}] [expr {$spur_y + $track_width / 2.0}]
         lappend strap_y($net) $spur_y
@@ -380,8 +387,8 @@ foreach entry $rings {
 foreach track [dict keys $tracks] {
     set net [net_of $track]
     if {[dict exists $strap_x $net]} {
-        reach $track [dict get $strap_x $net]
-        reach $track [expr {-[dict get $strap_x $net]}]
+        reach $track [outermost $net]
+        reach $track [expr {-[outermost $net]}]
         lappend strap_y($net) [dict get $tracks $track]
     }
 }
@@ -395,13 +402,14 @@ foreach {first second} {inp inn foldp foldn} {
     set strap_span($second) $strap_span($first)
 }
 
-foreach net $strap_nets {
+dict for {net places} $strap_x {
     set low [lindex $strap_span($net) 0]
     set high [lindex $strap_span($net) end]
-    foreach side {-1 1} {
-        set x [expr {$side * [dict get $strap_x $net]}]
-        paint_box m4 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
-        foreach y $strap_y($net) {via_at via3 $x $y}
+    foreach place $places {
+        foreach x [list [expr {-$place}] $place] {
+            paint_box m4 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
+            foreach y $strap_y($net) {via_at via3 $x $y}
+        }
     }
 }
 
