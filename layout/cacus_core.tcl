@@ -289,7 +289,7 @@ set driver_row [place_row {
 } $y 1]
 set y [expr {$y + [lindex $driver_row 0] + $edge_margin}]
 
-set top [band {gp_steer gn_steer gn_driver gp_driver vdda_driver vssa_driver} $y]
+set top [band {vssa_top gp_steer gn_steer vssa_middle gp_driver gn_driver vdda_driver vssa_driver} $y]
 set y [expr {$top + $edge_margin}]
 set steer_row [place_row {
     {n {{switch 0 foldp gp com} {switch 1 foldn gn com}}}
@@ -345,7 +345,7 @@ dict unset tracks mid
 wire_row [lindex $tail_row 1] {s s_tail vdda vdda_tail} {vbp vbp vdda vdda_tgate}
 
 # straps: vertical metal4 on both sides, joined to their net's tracks and rings
-# the fold straps lie between two vdda straps, so both see the same neighbours
+# each differential pair of straps lies between two straps of one supply, so both see the same neighbours
 set edge 0
 foreach device $devices {
     lassign [dict get $device bbox] a b c d
@@ -355,7 +355,7 @@ foreach entry $rings {
     set edge [expr {max($edge, -[lindex $entry 1], [lindex $entry 3])}]
 }
 set edge [expr {$edge + 2.0}]
-set strap_slots {vdda foldp foldn vdda vssa inp inn s com gn gp}
+set strap_slots {vdda foldp foldn vdda vssa gp gn vssa inp inn s com}
 set strap_x [dict create]
 set index 0
 foreach net $strap_slots {
