@@ -3,11 +3,15 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := vi_hd3 cmfb noise startup modulator
+SHELL := /bin/bash
 
-.PHONY: all venv sim bench test pytest signoff crossings clean
+.PHONY: all venv sim bench test pytest signoff layout layout-png crossings clean
 
 all: venv
 
@@ -19,25 +23,38 @@ $(PY): requirements.txt
 	touch $(PY)
 
 # whole modulator at one corner, with its bitstream means
-sim: venv
+sim: venv layout
 	signoff sim signoff/cacus.toml modulator --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=cmfb CORNER=slow_cold
-bench: venv
+bench: venv layout
 	signoff sim signoff/cacus.toml $(BENCH) --corner $(CORNER)
 
-test: pytest signoff
+# core layout from its script, with the cells the script generates
+layout: build/layout/cacus_core.mag
+
+build/layout/cacus_core.mag: layout/cacus_core.tcl
+	mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cacus_core.tcl \
+		< /dev/null > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	@grep -q "^CORE_BBOX" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+	@test -s build/layout/cacus_core.gds
+
+# picture of the core layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/cacus_core_png.py build/layout/cacus_core.gds doc/cacus_core_layout.png
+
+test: pytest layout signoff
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
-crossings: venv
-	mkdir -p build
-	signoff sim crossings/cacus_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+crossings: venv layout
+	set -o pipefail; signoff sim crossings/cacus_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit $$?; \
