@@ -1,8 +1,14 @@
 .subckt cacus_integrator vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc
 
-* folding sinks
-Xsinkp foldp vbn vssa vssa sg13_lv_nmos w=300u l=10u ng=48 as=58.9p ad=57p ps=331.4u pd=318.2u  ; 23 uA, 3000 um2, long l for output resistance and flicker
-Xsinkn foldn vbn vssa vssa sg13_lv_nmos w=300u l=10u ng=48 as=58.9p ad=57p ps=331.4u pd=318.2u
+* folding sinks, three in series
+* each sink is a stack of the reference's 6.25/10 um fingers, so it keeps the mirror ratio
+* that a longer l would lose, with nine times the gate area for offset
+Xsinkp1 sinkp1 vbn vssa vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u  ; 23 uA, 27000 um2 a sink
+Xsinkp2 sinkp2 vbn sinkp1 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
+Xsinkp3 foldp vbn sinkp2 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
+Xsinkn1 sinkn1 vbn vssa vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
+Xsinkn2 sinkn2 vbn sinkn1 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
+Xsinkn3 foldn vbn sinkn2 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
 
 * nmos cascodes
 Xcasp outp vbnc foldp vssa sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 10 uA in weak inversion, long l for output resistance
@@ -27,6 +33,10 @@ Xccn vcmfb outn cap_cmim w=28.3u l=28.3u
 * wire loads
 Xw_foldp foldp vssa cparasitic c=5f
 Xw_foldn foldn vssa cparasitic c=5f
+Xw_sinkp1 sinkp1 vssa cparasitic c=3f
+Xw_sinkp2 sinkp2 vssa cparasitic c=3f
+Xw_sinkn1 sinkn1 vssa cparasitic c=3f
+Xw_sinkn2 sinkn2 vssa cparasitic c=3f
 Xw_dp dp vdda cparasitic c=2f
 Xw_dn dn vdda cparasitic c=2f
 Xw_outp outp vssa cparasitic c=5f

@@ -20,14 +20,14 @@ Xmn4 foldn inp s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * compensation paths, both gate orders into each output
 * a stack sheds current as |inp-inn| grows, pushing it into the main pair
-Xc1a mid1 inp s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; w/l near 1.9 nulls hd3, 17 um2 for flicker
-Xc1b foldp inn mid1 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-Xc2a mid2 inn s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-Xc2b foldp inp mid2 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-Xc3a mid3 inp s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-Xc3b foldn inn mid3 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-Xc4a mid4 inn s s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
-Xc4b foldn inp mid4 s sg13_lv_pmos w=5.6u l=3u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+Xc1a mid1 inp s s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u  ; w/l near 2 nulls hd3 at 6 um, 73 um2 for offset and flicker
+Xc1b foldp inn mid1 s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
+Xc2a mid2 inn s s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
+Xc2b foldp inp mid2 s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
+Xc3a mid3 inp s s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
+Xc3b foldn inn mid3 s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
+Xc4a mid4 inn s s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
+Xc4b foldn inp mid4 s sg13_lv_pmos w=12.2u l=6u as=4.148p ad=4.148p ps=25.08u pd=25.08u
 
 * wire loads
 Xw_s s vdda cparasitic c=8f
