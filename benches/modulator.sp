@@ -1,6 +1,6 @@
 CACUS modulator at plus and minus half scale
 .include circuits/cacus_modulator.spice
-.param vin=0.07 period=244.140625n
+.param vin=0.07 period=244.140625n first_bit=0
 
 * supplies and reference
 Vdd vdda 0 {vdd}
@@ -24,16 +24,30 @@ Xdut vdda vssa inp inn clk iref bs bsb cacus_modulator
 Cbs bs 0 10f
 Cbsb bsb 0 10f
 
-.ic v(bs)=0 v(bsb)={vdd}
+* the minus run starts from the mirrored latch state, so the window errors of the two runs cancel
+.ic v(bs)={first_bit*vdd} v(bsb)={(1 - first_bit)*vdd}
 .options method=gear reltol=1e-4
 
 .control
 save v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 tran 1n 70.8u 0 2n
 wrdata plus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+let start = v(bs)[0]
+echo "bs_start_plus_v = $&start"
+let start = v(bsb)[0]
+echo "bsb_start_plus_v = $&start"
+
+* reset reloads the deck, so .ic takes the new first_bit
+* it also leaves the device probes of the last run frozen, so they are saved again
 alterparam vin=-0.07
+alterparam first_bit=1
 reset
+save v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 tran 1n 70.8u 0 2n
+let start = v(bs)[0]
+echo "bs_start_minus_v = $&start"
+let start = v(bsb)[0]
+echo "bsb_start_minus_v = $&start"
 wrdata minus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 .endc
 .end
