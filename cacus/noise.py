@@ -26,9 +26,16 @@ GROUPS = [
     ("bench", r"^r"),
 ]
 
-# the steering pair conducts together only in the bench's split state; in operation one side
-# is off and the other is a cascode, so its noise is left out of the total
+# the steering pair conducts together only in the split state; in operation one side is off
+# and the other is a cascode, so its noise is left out of the split state's total
 LEFT_OUT = {"dac_switches", "bench"}
+LEFT_OUT_ON_SIDE = {"bench"}
+
+# in the split state the dac sources' noise is common mode; in operation it reaches one
+# folding node in full, so the total takes that group from the state with the dac on one side
+FROM_SIDE = "dac"
+
+BAND = (20.0, 8000.0)
 
 
 def group_of(device):
@@ -66,17 +73,46 @@ def contributions(vectors, low, high):
     return {group: np.sqrt(value) for group, value in power.items()}
 
 
+def counted(groups, left_out):
+    return np.sqrt(sum(value ** 2 for name, value in groups.items() if name not in left_out))
+
+
+def figures(split, side):
+    """Input noise in operation and each state's own total, in volts."""
+    if FROM_SIDE not in side:
+        raise WaveError(f"no {FROM_SIDE} noise in the state with the dac on one side")
+    operating = counted(split, LEFT_OUT | {FROM_SIDE}) ** 2 + side[FROM_SIDE] ** 2
+    return {
+        "vin": np.sqrt(operating),
+        "vin_dac_split": counted(split, LEFT_OUT),
+        "vin_dac_on_side": counted(side, LEFT_OUT_ON_SIDE),
+        "vin_dac_sources": side[FROM_SIDE],
+    }
+
+
+def read_state(folder, name):
+    vectors = read_ascii_raw(os.path.join(folder, name))
+    try:
+        return contributions(vectors, *BAND)
+    except WaveError as error:
+        raise WaveError(f"{name}: {error}") from None
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        groups = contributions(read_ascii_raw(os.path.join(folder, "noise.raw")), 20.0, 8000.0)
+        split = read_state(folder, "noise.raw")
+        side = read_state(folder, "noise_side.raw")
+        totals = figures(split, side)
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    counted = sum(value ** 2 for name, value in groups.items() if name not in LEFT_OUT)
-    print(f"vin_uvrms = {1e6 * np.sqrt(counted):.6g}")
+    for name, value in totals.items():
+        print(f"{name}_uvrms = {1e6 * value:.6g}")
     for name, _ in GROUPS:
-        print(f"vin_{name}_uvrms = {1e6 * groups.get(name, 0.0):.6g}")
+        print(f"vin_{name}_uvrms = {1e6 * split.get(name, 0.0):.6g}")
+    for name, _ in GROUPS:
+        print(f"vin_dac_on_side_{name}_uvrms = {1e6 * side.get(name, 0.0):.6g}")
     return 0
 
 

@@ -39,15 +39,60 @@ def test_known_white_noise(tmp_path):
 def test_groups_and_the_left_out_switches(tmp_path, capsys):
     write_raw(tmp_path / "noise.raw", {
         "n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-8,
-        "n.xint.xsinkp.nsg13_lv_nmos": 4e-8,
+        "n.xint.xsinkp1.nsg13_lv_nmos": 4e-8,
         "n.xcore.xdac.xswp.nsg13_lv_pmos": 1e-6,
         "rsp": 1e-9,
     })
+    write_raw(tmp_path / "noise_side.raw", {"n.xcore.xdac.xunit1.nsg13_lv_pmos": 1e-12})
     assert noise.main(["noise", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vin_uvrms"]) == pytest.approx(5e-2 * np.sqrt(7980.0), rel=1e-4)
     assert float(printed["vin_sinks_uvrms"]) == pytest.approx(4e-2 * np.sqrt(7980.0), rel=1e-4)
     assert float(printed["vin_dac_switches_uvrms"]) == pytest.approx(np.sqrt(7980.0), rel=1e-4)
+
+
+def test_dac_sources_come_from_the_state_on_one_side(tmp_path, capsys):
+    # split: pair 3, dac 12 (common mode, replaced), switches 100 (left out)
+    # on one side: dac 4, switch 5, pair 9; in nV/rtHz
+    write_raw(tmp_path / "noise.raw", {
+        "n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9,
+        "n.xcore.xdac.xunit1.nsg13_lv_pmos": 12e-9,
+        "n.xcore.xdac.xswp.nsg13_lv_pmos": 100e-9,
+    })
+    write_raw(tmp_path / "noise_side.raw", {
+        "n.xcore.xvi.xmp1.nsg13_lv_pmos": 9e-9,
+        "n.xcore.xdac.xunit1.nsg13_lv_pmos": 4e-9,
+        "n.xcore.xdac.xswn.nsg13_lv_pmos": 5e-9,
+    })
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    band = np.sqrt(7980.0) * 1e-3
+    assert float(printed["vin_uvrms"]) == pytest.approx(5 * band, rel=1e-4)
+    assert float(printed["vin_dac_split_uvrms"]) == pytest.approx(np.sqrt(9 + 144) * band, rel=1e-4)
+    assert float(printed["vin_dac_on_side_uvrms"]) == pytest.approx(np.sqrt(81 + 16 + 25) * band, rel=1e-4)
+    assert float(printed["vin_dac_sources_uvrms"]) == pytest.approx(4 * band, rel=1e-4)
+    assert float(printed["vin_dac_on_side_pair_uvrms"]) == pytest.approx(9 * band, rel=1e-4)
+
+
+def test_side_state_without_dac_noise_fails(tmp_path, capsys):
+    write_raw(tmp_path / "noise.raw", {"n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9})
+    write_raw(tmp_path / "noise_side.raw", {"n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9})
+    assert noise.main(["noise", str(tmp_path)]) == 1
+    assert "no dac noise" in capsys.readouterr().err
+
+
+def test_missing_side_state_fails(tmp_path, capsys):
+    write_raw(tmp_path / "noise.raw", {"n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9})
+    assert noise.main(["noise", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "noise_side.raw" in error and "no such file" in error
+
+
+def test_garbled_side_state_fails(tmp_path, capsys):
+    write_raw(tmp_path / "noise.raw", {"n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9})
+    (tmp_path / "noise_side.raw").write_text((CASES / "garbled_noise.raw").read_text())
+    assert noise.main(["noise", str(tmp_path)]) == 1
+    assert "garbled" in capsys.readouterr().err
 
 
 def test_band_edges(tmp_path):
