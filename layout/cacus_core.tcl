@@ -5,7 +5,7 @@
 set sizes {
     tail      {kind sg13_lv_pmos w 10  l 5    nf 1}
     pair      {kind sg13_lv_pmos w 10  l 10   nf 1}
-    comp      {kind sg13_lv_pmos w 5.6 l 3    nf 1}
+    comp      {kind sg13_lv_pmos w 12.2 l 6   nf 1}
     unit      {kind sg13_lv_pmos w 4   l 10   nf 1}
     cascode   {kind sg13_lv_pmos w 4   l 1    nf 1}
     switch    {kind sg13_lv_pmos w 2   l 0.13 nf 1}
