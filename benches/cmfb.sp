@@ -14,7 +14,8 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 Vstate st 0 {-state}
 Esense sd st outp outn 1
-Eservo se 0 sd 0 1000
+* the servo is bounded, because unbounded it lets the full-scale state converge with the inputs at hundreds of volts
+Bservo se 0 v = 0.6*tanh(1000*v(sd)/0.6)
 Rservo se sf 1g
 Cservo sf 0 {1/(6.2832*1g*servo_hz)}
 

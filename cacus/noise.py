@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from cacus.netlist import core_role, subcircuit_devices
 from cacus.rawfile import read_ascii_raw
 from cacus.waves import WaveError
 
@@ -38,15 +39,24 @@ FROM_SIDE = "dac"
 BAND = (20.0, 8000.0)
 
 
-def group_of(device):
+# the drawn core's extraction numbers its devices, so they are grouped by their nets
+EXTRACTED = re.compile(r"^xcore\.(x\d+)$")
+
+
+def group_of(device, core=None):
     path = device.split(".", 1)[1] if device.startswith("n.") else device
+    instance = EXTRACTED.match(path.rsplit(".", 1)[0])
+    if instance:
+        if core is None or instance.group(1) not in core:
+            raise WaveError(f"device {device} is not in the extracted core's netlist")
+        return core_role(core[instance.group(1)])
     for name, pattern in GROUPS:
         if re.search(pattern, path):
             return name
     raise WaveError(f"device {device} belongs to no group")
 
 
-def contributions(vectors, low, high):
+def contributions(vectors, low, high, core=None):
     """Input-referred rms noise from low to high of each group of devices, in volts."""
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if needed not in vectors:
@@ -61,7 +71,7 @@ def contributions(vectors, low, high):
         match = DEVICE.match(name)
         if not match:
             continue
-        group = group_of(match.group(1))
+        group = group_of(match.group(1), core)
         referred = (density[band] / gain) ** 2
         power[group] = power.get(group, 0.0) + np.trapezoid(referred, frequency[band])
     if not power:
@@ -90,28 +100,31 @@ def figures(split, side):
     }
 
 
-def read_state(folder, name):
+def read_state(folder, name, core=None):
     vectors = read_ascii_raw(os.path.join(folder, name))
     try:
-        return contributions(vectors, *BAND)
+        return contributions(vectors, *BAND, core)
     except WaveError as error:
         raise WaveError(f"{name}: {error}") from None
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    netlist = os.path.join(folder, "cells.spice")
     try:
-        split = read_state(folder, "noise.raw")
-        side = read_state(folder, "noise_side.raw")
+        core = subcircuit_devices(netlist, "cacus_core") if os.path.exists(netlist) else None
+        split = read_state(folder, "noise.raw", core)
+        side = read_state(folder, "noise_side.raw", core)
         totals = figures(split, side)
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in totals.items():
         print(f"{name}_uvrms = {1e6 * value:.6g}")
-    for name, _ in GROUPS:
+    names = [name for name, _ in GROUPS] + ["dummies"]
+    for name in names:
         print(f"vin_{name}_uvrms = {1e6 * split.get(name, 0.0):.6g}")
-    for name, _ in GROUPS:
+    for name in names:
         print(f"vin_dac_on_side_{name}_uvrms = {1e6 * side.get(name, 0.0):.6g}")
     return 0
 
