@@ -22,6 +22,7 @@ GROUPS = [
     ("loads", r"xint\.xl"),
     ("cascodes", r"xint\.xcas"),
     ("cmfb", r"xcmfb\."),
+    ("dac_bias", r"xbias\.(\w+\.)*x(diodepd|sinkpd|cascpd|filtpd|diodepc|sinkpc|droppc|filtpc|mirrornc)\."),
     ("bias", r"xbias\."),
     ("comparator", r"xcomp\."),
     ("bench", r"^r"),
@@ -32,9 +33,10 @@ GROUPS = [
 LEFT_OUT = {"dac_switches", "bench"}
 LEFT_OUT_ON_SIDE = {"bench"}
 
-# in the split state the dac sources' noise is common mode; in operation it reaches one
-# folding node in full, so the total takes that group from the state with the dac on one side
-FROM_SIDE = "dac"
+# in the split state the noise of the dac current is common mode; in operation it reaches one
+# folding node in full, so the total takes the dac sources and the generators of vbpd and vbpc
+# from the state with the dac on one side
+FROM_SIDE = ("dac", "dac_bias")
 
 BAND = (20.0, 8000.0)
 
@@ -89,14 +91,17 @@ def counted(groups, left_out):
 
 def figures(split, side):
     """Input noise in operation and each state's own total, in volts."""
-    if FROM_SIDE not in side:
-        raise WaveError(f"no {FROM_SIDE} noise in the state with the dac on one side")
-    operating = counted(split, LEFT_OUT | {FROM_SIDE}) ** 2 + side[FROM_SIDE] ** 2
+    for name in FROM_SIDE:
+        if name not in side:
+            raise WaveError(f"no {name} noise in the state with the dac on one side")
+    dac_current = np.sqrt(sum(side[name] ** 2 for name in FROM_SIDE))
+    operating = counted(split, LEFT_OUT | set(FROM_SIDE)) ** 2 + dac_current ** 2
     return {
         "vin": np.sqrt(operating),
         "vin_dac_split": counted(split, LEFT_OUT),
         "vin_dac_on_side": counted(side, LEFT_OUT_ON_SIDE),
-        "vin_dac_sources": side[FROM_SIDE],
+        "vin_dac_sources": side["dac"],
+        "vin_dac_current": dac_current,
     }
 
 

@@ -43,7 +43,8 @@ def test_groups_and_the_left_out_switches(tmp_path, capsys):
         "n.xcore.xdac.xswp.nsg13_lv_pmos": 1e-6,
         "rsp": 1e-9,
     })
-    write_raw(tmp_path / "noise_side.raw", {"n.xcore.xdac.xunit1.nsg13_lv_pmos": 1e-12})
+    write_raw(tmp_path / "noise_side.raw", {"n.xcore.xdac.xunit1.nsg13_lv_pmos": 1e-12,
+                                            "n.xbias.xdiodepd.nsg13_lv_pmos": 1e-12})
     assert noise.main(["noise", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vin_uvrms"]) == pytest.approx(5e-2 * np.sqrt(7980.0), rel=1e-4)
@@ -52,25 +53,29 @@ def test_groups_and_the_left_out_switches(tmp_path, capsys):
 
 
 def test_dac_sources_come_from_the_state_on_one_side(tmp_path, capsys):
-    # split: pair 3, dac 12 (common mode, replaced), switches 100 (left out)
-    # on one side: dac 4, switch 5, pair 9; in nV/rtHz
+    # split: pair 3, dac 12 and dac bias 7 (common mode, replaced), switches 100 (left out)
+    # on one side: dac 4, dac bias 12, switch 5, pair 9; in nV/rtHz
     write_raw(tmp_path / "noise.raw", {
         "n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9,
         "n.xcore.xdac.xunit1.nsg13_lv_pmos": 12e-9,
+        "n.xbias.xreplicas.xsinkpd.nsg13_lv_nmos": 7e-9,
         "n.xcore.xdac.xswp.nsg13_lv_pmos": 100e-9,
     })
     write_raw(tmp_path / "noise_side.raw", {
         "n.xcore.xvi.xmp1.nsg13_lv_pmos": 9e-9,
         "n.xcore.xdac.xunit1.nsg13_lv_pmos": 4e-9,
+        "n.xbias.xreplicas.xsinkpd.nsg13_lv_nmos": 12e-9,
         "n.xcore.xdac.xswn.nsg13_lv_pmos": 5e-9,
     })
     assert noise.main(["noise", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     band = np.sqrt(7980.0) * 1e-3
-    assert float(printed["vin_uvrms"]) == pytest.approx(5 * band, rel=1e-4)
-    assert float(printed["vin_dac_split_uvrms"]) == pytest.approx(np.sqrt(9 + 144) * band, rel=1e-4)
-    assert float(printed["vin_dac_on_side_uvrms"]) == pytest.approx(np.sqrt(81 + 16 + 25) * band, rel=1e-4)
+    assert float(printed["vin_uvrms"]) == pytest.approx(13 * band, rel=1e-4)
+    assert float(printed["vin_dac_split_uvrms"]) == pytest.approx(np.sqrt(9 + 144 + 49) * band, rel=1e-4)
+    assert float(printed["vin_dac_on_side_uvrms"]) == pytest.approx(np.sqrt(81 + 16 + 144 + 25) * band,
+                                                                    rel=1e-4)
     assert float(printed["vin_dac_sources_uvrms"]) == pytest.approx(4 * band, rel=1e-4)
+    assert float(printed["vin_dac_current_uvrms"]) == pytest.approx(np.sqrt(16 + 144) * band, rel=1e-4)
     assert float(printed["vin_dac_on_side_pair_uvrms"]) == pytest.approx(9 * band, rel=1e-4)
 
 
@@ -79,6 +84,13 @@ def test_side_state_without_dac_noise_fails(tmp_path, capsys):
     write_raw(tmp_path / "noise_side.raw", {"n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9})
     assert noise.main(["noise", str(tmp_path)]) == 1
     assert "no dac noise" in capsys.readouterr().err
+
+
+def test_side_state_without_dac_bias_noise_fails(tmp_path, capsys):
+    write_raw(tmp_path / "noise.raw", {"n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9})
+    write_raw(tmp_path / "noise_side.raw", {"n.xcore.xdac.xunit1.nsg13_lv_pmos": 3e-9})
+    assert noise.main(["noise", str(tmp_path)]) == 1
+    assert "no dac_bias noise" in capsys.readouterr().err
 
 
 def test_missing_side_state_fails(tmp_path, capsys):
