@@ -106,3 +106,106 @@ Time step too small after a reset
 At fast_hot the second transient of the modulator bench, which follows a ``reset``, stopped at 56 us
 with a time step too small at the reference pin, while the same run alone finished. A 2 ns limit on
 the time step keeps both runs going.
+
+Offset from the folding sinks
+-----------------------------
+
+The plan put most of the input-referred offset on the compensation devices. A DC mismatch run of
+the ``offset`` bench (20 samples at typical, schematic) read 0.71 mV of sigma, and a run that stepped
+each device's gate by 1 mV gave the shares: folding sinks 0.83 mV, loads 0.21 mV, compensation
+devices 0.19 mV and the main pair 0.16 mV. The sinks carry 23 uA at a gm/Id near 20, so their gm is
+about eight times the converter's Gm. Each compensation stack degenerates itself, so sigma_vth x
+gm/Gm with each device's own gm overstates its share by about 2. Each sink is now three 900/10 um
+devices in series (27,000 um2 a sink), which cuts its share to 0.28 mV, and the compensation
+devices have 4.4 times their area (12.2/6 um), which cuts theirs to 0.10 mV. The same bench then
+reads 0.384 mV.
+
+Mirror ratio lost with longer sinks
+-----------------------------------
+
+A 900/30 um sink carried 48 uA instead of 23 uA against the 10 um reference, and 18.75 um fingers
+gave 37 uA, because the short-channel and narrow-width effects differ from those of the reference.
+The sinks are therefore stacks of the reference's own 6.25/10 um fingers, which keep the ratio.
+
+Larger loads and the common-mode loop
+-------------------------------------
+
+The loads give 0.21 mV of the remaining offset. At four times their area (220/20 um) the CMFB phase
+margin fell to 43.6 degrees at typical, and at twice their area (154/14 um) to 49.1 degrees at
+fast_hot, because their gates are the capacitance on ``vcmfb``. The loads stay at 110/10 um, and the
+offset sigma stays at 0.384 mV, over the 0.35 mV aimed at.
+
+The HD3 null of the larger compensation devices
+-----------------------------------------------
+
+At 6 um the compensation devices' HD3 null lies at a W/L of about 2.0 (12.2 um), not at the 1.87 of
+the 3 um devices. At 11.2/6 um HD3 was -69.1 dBc at fast_hot. A sweep of the width put the null at
+12.2 um, where the worst corner reads -77.4 dBc in ``vi_hd3``.
+
+Steering pair mismatch in the split state
+-----------------------------------------
+
+With the DAC split, the steering pair's threshold mismatch divides the DAC current unequally, which
+reads 9.5 mV of sigma at the input and never happens in operation. The ``offset`` bench therefore
+averages the nulling inputs with the DAC fully on either side.
+
+Probes frozen after a reset
+---------------------------
+
+In ngspice, ``reset`` reloads ``.ic`` with the new parameter values, but a saved device probe such as
+``@n.xdut.xint.xcasp.nsg13_lv_nmos[ids]`` keeps the previous run's last value through the next run.
+The cascode currents of the minus run were therefore those of the end of the plus run. The
+``modulator`` bench saves its probes again after each reset.
+
+False operating point of the cmfb bench
+---------------------------------------
+
+With an unbounded servo, the full-scale state of the ``cmfb`` bench could converge with the inputs
+at about 207 V and the differential output at -57 mV instead of 300 mV, so the margin was read at
+the wrong state. The servo is now bounded by a tanh of 0.6 V, and every corner reaches 300 mV.
+
+Noise of the DAC bias lines
+---------------------------
+
+The split state of the ``noise`` bench hides the noise of the DAC current as common mode. With the
+DAC on one side it showed 16.9 uVrms from the bias block at typical, mostly from the ``vbpd``
+generator, a diode of one unit's size whose noise reached the four units at a gain of four. The
+generator now carries the DAC's full 8 uA in a diode of all four units' size, and its filter
+resistor is 50 kohm instead of 200 kohm, so the noise of the ``vbpd`` and ``vbpc`` generators
+reads 8.6 uVrms at typical and 11.6 uVrms at fast_hot. ``vin_uvrms`` takes that share and the
+DAC sources' share from the state with the DAC on one side. The ``vbpc`` generator's 2/1 um
+devices now give most of it.
+
+Stale cells on a second layout run
+----------------------------------
+
+Run over its own output, the layout script loaded the previous device cells from disk and drew on
+top of them, which doubled the area and gave hundreds of DRC errors. The script now deletes its
+``.mag`` and ``.gds`` files before it draws.
+
+Via spacing in the generated 0.5 um NMOS
+----------------------------------------
+
+With full source and drain vias, the kit's generator puts their Metal2 0.12 um from the gate via's
+Metal2, against a rule of 0.21 um (M2.b). The driver NMOS has its source and drain vias drawn at
+the end away from the gate.
+
+Metal2 area at the ring ties
+----------------------------
+
+The 0.3 um Metal2 pad of each guard ring's via stack was under the 0.144 um2 minimum area (M2.d).
+The pads are now 0.4 um.
+
+Unequal neighbours on differential wires
+----------------------------------------
+
+In the first layout the order of tracks and straps gave ``foldp`` 30 fF to ``s`` against 8 fF for
+``foldn``, and ``gp`` 48 fF against 33 fF for ``gn``. With supply straps and shield tracks on both
+sides of each pair, the extraction gives 29.6 and 30.0 fF, and 55.7 and 55.9 fF.
+
+Grouping the noise of the extracted core
+----------------------------------------
+
+Magic's extraction numbers the core's devices (``x0``, ``x1``), so the ``noise`` bench's grouping
+by instance name stopped at the first device of the drawn core. The post-processing now reads the
+extracted netlist of the run and groups the core's devices by the nets on their terminals.
