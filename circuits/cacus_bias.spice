@@ -42,13 +42,13 @@ Xcappd vdda vbpd cap_cmim w=30u l=30u  ; 1.35 pF
 * vbpc, dac cascode replica with its source 0.3 V below vdda
 * this sink has no cascode, because the branch starts vbnc and with it every cascoded sink
 Xsinkpc vbpc_diode vbn vssa vssa sg13_lv_nmos w=12.5u l=10u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u  ; 1 uA
-Xdiodepc vbpc_diode vbpc_diode vbpc_source vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; dac cascode density
+Xdiodepc vbpc_diode vbpc_diode vbpc_source vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; dac cascode density, 8 um2 since its flicker noise reaches the dac current
 Xdroppc vdda vbpc_source vssa rppd w=0.5u l=48u b=5  ; 150k, 0.3 V at 2 uA
 Xfiltpc vbpc_diode vbpc vssa rhigh w=0.5u l=34u  ; 100k
 Xcappc vdda vbpc cap_cmim w=20u l=20u  ; 0.6 pF
 
 * vbnc, folding nodes at 0.2 V
-Xmirrornc vbnc_diode vbpc_diode vbpc_source vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 uA, shares the 0.3 V drop
+Xmirrornc vbnc_diode vbpc_diode vbpc_source vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA, shares the 0.3 V drop, as large as the diode for the same reason
 Xdiodenc vbnc_diode vbnc_diode vbnc_source vssa sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; integrator cascode density
 Xdropnc vbnc_source vssa vssa rppd w=0.5u l=44u b=7  ; 183k, 0.2 V at 1.1 uA
 Xfiltnc vbnc_diode vbnc vssa rhigh w=0.5u l=34u  ; 100k
