@@ -26,9 +26,9 @@ Cbsb bsb 0 10f
 
 * the minus run starts from the mirrored latch state, so the window errors of the two runs cancel
 .ic v(bs)={first_bit*vdd} v(bsb)={(1 - first_bit)*vdd}
-* klu, because with the sparse solver a newton iterate at a clock edge can take a psp103 junction
-* past its forward limit, where the model returns nan and the transient stops
-.options method=gear reltol=1e-4 klu
+* a newton iterate at a clock edge can take a psp103 junction past its forward limit, where the
+* model returns nan and the transient stops; klu and the tighter reltol keep every corner running
+.options method=gear reltol=1e-5 klu
 
 .control
 save v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]

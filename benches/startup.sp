@@ -18,6 +18,10 @@ Xdut vdda vssa inp inn clk iref bs bsb cacus_modulator
 Cbs bs 0 10f
 Cbsb bsb 0 10f
 
+* a newton iterate at a clock edge can take a psp103 junction past its forward limit, where the
+* model returns nan and the transient stops; klu and the tighter reltol keep every corner running
+.options method=gear reltol=1e-5 klu
+
 .control
 save v(xdut.outp) v(xdut.outn) v(xdut.vcm) v(vdda)
 tran 5n 30u uic

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. A second reading of the plan added the cases numbered S1 and on.
-Each finding below was worked by hand calculation; the last column names the test or run that now
-covers it. Where that test is not built yet, the finding stands in ``signoff/pending``.
+A second round, R10 to R17, read the first transistor circuit and the plan for the model, layout and
+logic. Each finding below was worked by hand calculation or from a run of the first circuit; the last
+column names the test or run that now covers it. Where that test is not built yet, the finding
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +38,8 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
      - blocks hd3 at slow_cold
      - Pair at 12 uA with a smaller W/L, well tied to the common source, compensation designed at
        slow_cold for at least 19 dB, gain error reported per corner.
-     - ``vi_hd3`` at every corner; the crossing runs (ff at -40 C and 1.32 V, ss at 85 C) before the
-       corners are closed, not run yet.
+     - ``vi_hd3`` at every corner, and at the crossings (``make crossings``), where the worst is
+       -76.0 dBc at fast_hot with wcs passives (the drawn core extracted).
    * - R4
      - Open-loop AC and noise benches rail on the first millivolts of offset, since the integrator's
        DC gain is about 1,400 and kit mismatch gives about 3 mV sigma.
@@ -85,7 +87,74 @@ covers it. Where that test is not built yet, the finding stands in ``signoff/pen
      - could hide an sndr miss
      - The V/I characterization for the model records the static transfer curve at each corner,
        and the model uses the curve rather than a cubic term.
-     - ``vi_hd3`` prints ``hd5_dbc`` beside ``hd3_dbc`` at every corner. On the schematic the fifth
-       harmonic is -96.4, -90.5 and -100.9 dBc at typical, slow_cold and fast_hot, so the case does
-       not arise with the compensation paths at 5.6/3 um. The model's use of the curve is not
+     - ``vi_hd3`` prints ``hd5_dbc`` beside ``hd3_dbc`` at every corner. With the drawn core
+       extracted the fifth harmonic is @HD5@ dBc at typical, slow_cold and fast_hot, so the case
+       does not arise with the compensation paths at 12.2/6 um. The model's use of the curve is not
        built yet.
+   * - R10
+     - Offset with mismatch. Of eight fixed-seed samples of ``modulator`` at typical, two read
+       +-0.0117 FS against the 0.01 limit and one did not simulate. The two half-scale runs also
+       started from the same latch state, so their window errors did not cancel.
+     - blocks offset_mismatch
+     - A DC mismatch run of the ``offset`` bench showed the folding sinks, not the compensation
+       devices, as the largest share. Each sink is now three 900/10 um devices in series (nine
+       times the area), the compensation devices are 12.2/6 um (4.4 times the area), and the -70 mV
+       run starts with the latch set the other way.
+     - Locked row offset_mismatch: @MISMATCH@. The project's row ``input_offset`` (sigma of the
+       ``offset`` bench over 20 samples, at most 0.35 mV) reads @VOS@ mV and stands in
+       ``signoff/pending``.
+   * - R11
+     - A mismatch sample stopped with "timestep too small, trouble with node iref".
+     - blocks offset_mismatch
+     - The reference loop is well damped. The stop is a NaN in the junction model of PSP103, taken
+       when a Newton iterate at a clock edge drives a junction far into forward bias; ngspice names
+       the first free node of the deck. The ``modulator`` and ``startup`` benches solve with KLU
+       and a relative tolerance of 1e-5, which kept every run of their sign-off set and of the
+       crossings going. The bias block is split into its reference and its replicas, so that a
+       bench can open the loop.
+     - Project row ``ref_loop_phase_margin`` (``ref_loop`` bench, at least 55 degrees):
+       @REFLOOP@ degrees at typical, slow_cold and fast_hot. All eight samples of offset_mismatch
+       simulate.
+   * - R12
+     - The ``noise`` bench held the DAC split, where the noise of the DAC current is common mode. In
+       operation it reaches the input whatever the bit.
+     - understates noise
+     - The bench also runs with the DAC fully on one side. ``vin_uvrms`` takes the DAC sources and
+       the generators of ``vbpd`` and ``vbpc`` from that state. That state showed the bias lines'
+       noise, so the ``vbpd`` generator now carries the DAC's full current and the ``vbpc``
+       generator's devices have four times their area.
+     - ``noise`` at every corner prints both states and their groups; ``vin_uvrms`` reads @NOISE@
+       uVrms at typical, slow_cold and fast_hot.
+   * - R13
+     - The comparator's clock-to-bit delay depends on the state (1.2 to 2.2 ns at typical), so the
+       NRZ DAC's charge per clock moves with it.
+     - model accuracy
+     - The model applies the DAC a delay t_d(v) after the edge, from the comparator's bench.
+     - The agreement row and ``model`` at every corner; the model is not built yet and stands under
+       ``model`` in ``signoff/pending``.
+   * - R14
+     - The integrator's differential output resistance is 8 to 13 Mohm, so the loop leaks about
+       1/400 per clock.
+     - model accuracy
+     - The model carries r_out from the integrator bench.
+     - The agreement row; not built yet (``model`` in ``signoff/pending``).
+   * - R15
+     - idac taken as one side less the split state is half of i_vi's scale, so the model's mean at
+       +70 mV would read 1.0 against the transistors' 0.52.
+     - blocks agreement and sndr
+     - Both currents as ip - in from one bench, idac as half the change between the DAC fully on
+       either side.
+     - A pytest case with the known answer i_vi / idac = 0.52 at 70 mV; not built yet (``model``
+       in ``signoff/pending``).
+   * - R16
+     - The model's integrator never saturates, so SNDR near overload would be wrong.
+     - datasheet
+     - The model holds v within the swing measured at each corner.
+     - One overload point compared with the transistors outside CI; not built yet (``model`` in
+       ``signoff/pending``).
+   * - R17
+     - A model without input offset idles with no in-band tone, while a real part's offset puts a
+       tone at u0 x fs/2 in the band.
+     - datasheet
+     - An input offset term in the model, swept over +-0.01 FS.
+     - The idle-tone sweep outside CI; not built yet (``model`` in ``signoff/pending``).
