@@ -100,12 +100,23 @@ pair's share apart (``vin_dac_switches_uvrms``) and leaves it out of ``vin_uvrms
 compensation paths (1.8/1 um) then gave 16 uVrms of flicker noise on their own in the same bench. At
 5.6/3 um they have ten times the gate area, give 5.7 uVrms at typical, and keep the HD3 null.
 
-Time step too small after a reset
----------------------------------
+Time step too small at a clock edge
+-----------------------------------
 
-At fast_hot the second transient of the modulator bench, which follows a ``reset``, stopped at 56 us
-with a time step too small at the reference pin, while the same run alone finished. A 2 ns limit on
-the time step keeps both runs going.
+At fast_hot the second transient of the ``modulator`` bench stopped at 56 us with a time step too
+small at the reference pin, and a 2 ns step limit seemed to keep it going. Later one mismatch sample
+at typical stopped at 44.7 us in the same way, and at the crossings the ``modulator`` and ``startup``
+benches stopped at ff with -40 C and 1.32 V and at ss with 85 C and 1.08 V. The reference loop is not
+the cause: its ``ref_loop`` bench shows at least 135 degrees of phase margin at every corner. With
+the floating-point trap unmasked, the run stops inside PSP103's junction model, which takes the
+square root of a small negative rounding residue once a Newton iterate at a clock edge drives a
+junction far past forward bias (a V/I input device at typical, a latch device at fast_hot). Every
+shorter step then fails too, and ngspice names the first free node of the deck, ``iref``. A change of
+step limit, gmin, integration order or shunt resistance only moved the stop. The ``modulator`` and
+``startup`` benches now solve with KLU at a relative tolerance of 1e-5, and with these options every
+run of their sign-off set (three corners and eight mismatch samples) and of the five crossings
+finished. This is a workaround for a fault of the model, not a cure, and a transient that stops still
+fails its rows.
 
 Offset from the folding sinks
 -----------------------------
@@ -209,3 +220,13 @@ Grouping the noise of the extracted core
 Magic's extraction numbers the core's devices (``x0``, ``x1``), so the ``noise`` bench's grouping
 by instance name stopped at the first device of the drawn core. The post-processing now reads the
 extracted netlist of the run and groups the core's devices by the nets on their terminals.
+
+Bias block split for the reference loop
+---------------------------------------
+
+A Middlebrook probe needs the loop opened at a node inside the bias block, which a bench cannot do
+inside one subcircuit. ``cacus_bias`` is now ``cacus_bias_reference`` (the reference, its cascode,
+the level shift and the ``vbn`` filter) and ``cacus_bias_replicas``, joined at the level-shift
+output and the reference gate, so the ``ref_loop`` bench can open the loop between them. The sink
+gates on ``vbn`` behind the level shift set the loop's dominant pole and the pin capacitor the
+second, not the other way round as the first comment had it.

@@ -23,8 +23,8 @@ stands in ``signoff/pending``.
        about 0.04 FS is lost at half scale.
      - blocks agreement
      - Loads of 10 uA, sinks of about 23 uA, so a load exceeds Idac/2 + Gm x vin/2.
-     - ``modulator`` prints ``cascode_min_ua`` at every corner for both half-scale inputs (5.1 to
-       5.5 uA on the schematic); the agreement row, which waits for the model.
+     - ``modulator`` prints ``cascode_min_ua`` at every corner for both half-scale inputs (4.2 to
+       5.0 uA, drawn core extracted); the agreement row, which waits for the model.
    * - R2
      - A PMOS-input CMFB amplifier at slow_cold leaves under 0.1 V for its tail, and the pairs steer
        fully at the state peaks, so the loop gain falls 23 dB.
@@ -48,13 +48,14 @@ stands in ``signoff/pending``.
        gain 1,000 and corner at 0.01 Hz, input-referred figures as ratios of responses.
      - ``psrr`` (20 samples), ``noise`` and ``cmfb`` print ``vout_op_mv``, the differential output at
        the operating point. It is printed, not bounded by a row; over the 20 psrr samples at typical
-       it lies between -0.02 and 0.03 mV.
+       it lies between -0.012 and 0.017 mV in the CI run.
    * - R5
      - The drawn core's analog configuration could not include the models limits file and had no
        locked limits of its own.
      - blocks use case 2
      - A locked ``cacus_core.limits.toml`` of kind analog with the three corners and the hd3 row.
-     - ``signoff run signoff/cacus_core.toml`` once the core is drawn (not built yet).
+     - ``signoff run signoff/cacus_core.toml`` in CI: zero DRC errors, an LVS match and HD3 of
+       -101.8, -77.4 and -77.4 dBc on the extracted core at typical, slow_cold and fast_hot.
    * - R6
      - Flicker noise of small sinks, loads and the vbp diode gives about 26 uVrms against 20.
      - blocks noise
@@ -66,8 +67,8 @@ stands in ``signoff/pending``.
        q = qb = 1 for about 2 ns, which the offset row cancels.
      - margin at slow_cold
      - Regenerative devices long enough that the thresholds add to under 0.9 V at slow_cold.
-     - ``modulator`` prints ``latch_equal_ns`` at every corner (0.14 to 0.42 ns on the schematic,
-       with 0.5 um regenerative devices).
+     - ``modulator`` prints ``latch_equal_ns`` at every corner (0.14 to 0.43 ns, drawn core
+       extracted, with 0.5 um regenerative devices).
    * - R8
      - A PMOS diode at the reference pin lets the bench's 10 Mohm draw 0.1 uA/V of vdda into the
        reference, which alone gives 43 dB of supply rejection.
@@ -88,7 +89,7 @@ stands in ``signoff/pending``.
      - The V/I characterization for the model records the static transfer curve at each corner,
        and the model uses the curve rather than a cubic term.
      - ``vi_hd3`` prints ``hd5_dbc`` beside ``hd3_dbc`` at every corner. With the drawn core
-       extracted the fifth harmonic is @HD5@ dBc at typical, slow_cold and fast_hot, so the case
+       extracted the fifth harmonic is -95.9, -90.0 and -100.2 dBc at typical, slow_cold and fast_hot, so the case
        does not arise with the compensation paths at 12.2/6 um. The model's use of the curve is not
        built yet.
    * - R10
@@ -100,9 +101,10 @@ stands in ``signoff/pending``.
        devices, as the largest share. Each sink is now three 900/10 um devices in series (nine
        times the area), the compensation devices are 12.2/6 um (4.4 times the area), and the -70 mV
        run starts with the latch set the other way.
-     - Locked row offset_mismatch: @MISMATCH@. The project's row ``input_offset`` (sigma of the
-       ``offset`` bench over 20 samples, at most 0.35 mV) reads @VOS@ mV and stands in
-       ``signoff/pending``.
+     - Locked row offset_mismatch: the eight samples read -0.0039 to +0.0039 FS. The project's row
+       ``input_offset`` (sigma of the ``offset`` bench over 20 samples, at most 0.35 mV) reads
+       0.287 mV with the drawn core extracted and 0.384 mV with the core as its schematic, two
+       draws of 20 samples whose sigma estimates differ by about 16% each.
    * - R11
      - A mismatch sample stopped with "timestep too small, trouble with node iref".
      - blocks offset_mismatch
@@ -113,7 +115,7 @@ stands in ``signoff/pending``.
        crossings going. The bias block is split into its reference and its replicas, so that a
        bench can open the loop.
      - Project row ``ref_loop_phase_margin`` (``ref_loop`` bench, at least 55 degrees):
-       @REFLOOP@ degrees at typical, slow_cold and fast_hot. All eight samples of offset_mismatch
+       147.5, 160.5 and 135.3 degrees at typical, slow_cold and fast_hot. All eight samples of offset_mismatch
        simulate.
    * - R12
      - The ``noise`` bench held the DAC split, where the noise of the DAC current is common mode. In
@@ -123,7 +125,7 @@ stands in ``signoff/pending``.
        the generators of ``vbpd`` and ``vbpc`` from that state. That state showed the bias lines'
        noise, so the ``vbpd`` generator now carries the DAC's full current and the ``vbpc``
        generator's devices have four times their area.
-     - ``noise`` at every corner prints both states and their groups; ``vin_uvrms`` reads @NOISE@
+     - ``noise`` at every corner prints both states and their groups; ``vin_uvrms`` reads 13.96, 12.34 and 15.56
        uVrms at typical, slow_cold and fast_hot.
    * - R13
      - The comparator's clock-to-bit delay depends on the state (1.2 to 2.2 ns at typical), so the

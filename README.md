@@ -35,12 +35,12 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | cell | ports | contents |
 |---|---|---|
 | `cacus_core` | vdda vssa inp inn d db foldp foldn vbp vbpd vbpc | `cacus_vi` and `cacus_dac` |
-| `cacus_vi` | vdda inp inn foldp foldn vbp | main PMOS pair (4 x 10/10 um a side) with its well on the common source, four compensation paths of two 5.6/3 um devices, six 3 uA tail units |
+| `cacus_vi` | vdda inp inn foldp foldn vbp | main PMOS pair (4 x 10/10 um a side) with its well on the common source, four compensation paths of two 12.2/6 um devices, six 3 uA tail units |
 | `cacus_dac` | vdda vssa d db foldp foldn vbpd vbpc | four 2 uA PMOS unit sources, PMOS cascodes, a steering pair in its own well, and its drivers |
-| `cacus_integrator` | vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc | NMOS folding sinks and cascodes, cascoded PMOS loads, 10 pF of floating cap_cmim in two anti-parallel halves, Miller common-mode compensation to vcmfb |
+| `cacus_integrator` | vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc | NMOS folding sinks (each three 900/10 um devices in series) and cascodes, cascoded PMOS loads, 10 pF of floating cap_cmim in two anti-parallel halves, Miller common-mode compensation to vcmfb |
 | `cacus_cmfb` | vdda vssa outp outn vcm vcmfb vbn | differential-difference amplifier with degenerated NMOS pairs |
 | `cacus_comparator` | vdda vssa clk inp inn q qb | clock buffer, StrongARM latch with 0.5 um regenerative devices, NAND SR latch |
-| `cacus_bias` | vdda vssa iref vbp vbpd vbpc vbn vbnc vcm | cascoded NMOS reference at the iref pin, replica bias lines with RC filters, a 0.52 x vdda divider |
+| `cacus_bias` | vdda vssa iref vbp vbpd vbpc vbn vbnc vcm | `cacus_bias_reference` (cascoded NMOS reference at the iref pin, closed through a level shift) and `cacus_bias_replicas` (replica bias lines with RC filters, a 0.52 x vdda divider), joined at the level shift so that a bench can open the reference loop |
 | `cacus_modulator` | vdda vssa inp inn clk iref bs bsb | the whole modulator; decks include it |
 
 `cacus_dac` and `cacus_core` carry a `vssa` port for the DAC drivers. The bitstream `bs` is high for
@@ -82,22 +82,27 @@ typical, 184 s at slow_cold and 193 s at fast_hot, on one thread.
 
 ## Use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), Python 3.11
-with `venv`, GNU make, patch, and the sign-off command `signoff`. `signoff` is the project's
-sign-off: it runs the benches at every corner, holds each figure to the specification, and plants
-the faults listed in `signoff/cacus.toml`. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), Magic, Netgen
+and KLayout, Python 3.11 with `venv`, GNU make, patch, and the sign-off command `signoff`. `signoff`
+is the project's sign-off: it runs the benches at every corner, holds each figure to the
+specification, checks the drawn core's DRC and LVS, and plants the faults listed in the
+configurations. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make sim` | the whole modulator at typical, printing the bitstream means (`CORNER=slow_cold` for another corner) |
 | `make bench BENCH=cmfb CORNER=fast_hot` | one bench at one corner |
-| `make test` | pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | the core's layout from `layout/cacus_core.tcl` into `build/layout/` |
+| `make layout-png` | `doc/cacus_core_layout.png` from that layout, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make crossings` | each block's shortest bench at the crossings, outside CI |
+| `make test` | pytest on the measurement code, the layout, then `signoff run` on each configuration in `signoff/` |
 
-Both set up a Python virtual environment in `.venv` with the packages in `requirements.txt`. `.ci/run`
-installs make and patch, runs `make test` and prints `signoff/pending`. Its verdict today is SIGNOFF
-OPEN: the rows that wait for the model, the decimator and its flow stand in `signoff/pending` with
-the parts not built yet.
+They set up a Python virtual environment in `.venv` with the packages in `requirements.txt`.
+`.ci/run` installs make and patch, checks for the other tools, runs `make test` and prints
+`signoff/pending`. Its verdict today is SIGNOFF OPEN for `signoff/cacus.toml`, where the rows that
+wait for the model, the decimator and its flow stand in `signoff/pending` with the parts not built
+yet, and SIGNOFF PASS for `signoff/cacus_core.toml`.
 
 ## Layout of the repository
 
@@ -105,7 +110,9 @@ the parts not built yet.
 |---|---|
 | `circuits/` | one subcircuit a file |
 | `benches/` | ngspice decks, one per bench |
+| `layout/` | the core's Magic script and the generator of its picture |
 | `cacus/` | Python that turns simulator output into figures |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, which CI does not run |
+| `doc/` | design review, design notes, the crossing record and the layout picture |
