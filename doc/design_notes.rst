@@ -129,7 +129,8 @@ about eight times the converter's Gm. Each compensation stack degenerates itself
 gm/Gm with each device's own gm overstates its share by about 2. Each sink is now three 900/10 um
 devices in series (27,000 um2 a sink), which cuts its share to 0.28 mV, and the compensation
 devices have 4.4 times their area (12.2/6 um), which cuts theirs to 0.10 mV. The same bench then
-reads 0.384 mV.
+reads 0.384 mV with the core as its schematic and 0.287 mV in the CI run with the drawn core
+extracted, two 20-sample estimates of one sigma.
 
 Mirror ratio lost with longer sinks
 -----------------------------------
@@ -143,8 +144,8 @@ Larger loads and the common-mode loop
 
 The loads give 0.21 mV of the remaining offset. At four times their area (220/20 um) the CMFB phase
 margin fell to 43.6 degrees at typical, and at twice their area (154/14 um) to 49.1 degrees at
-fast_hot, because their gates are the capacitance on ``vcmfb``. The loads stay at 110/10 um, and the
-offset sigma stays at 0.384 mV, over the 0.35 mV aimed at.
+fast_hot, because their gates are the capacitance on ``vcmfb``. The loads stay at 110/10 um, which
+leaves the offset sigma near the 0.35 mV aimed at, over it on the schematic and under it extracted.
 
 The HD3 null of the larger compensation devices
 -----------------------------------------------
@@ -182,10 +183,13 @@ The split state of the ``noise`` bench hides the noise of the DAC current as com
 DAC on one side it showed 16.9 uVrms from the bias block at typical, mostly from the ``vbpd``
 generator, a diode of one unit's size whose noise reached the four units at a gain of four. The
 generator now carries the DAC's full 8 uA in a diode of all four units' size, and its filter
-resistor is 50 kohm instead of 200 kohm, so the noise of the ``vbpd`` and ``vbpc`` generators
-reads 8.6 uVrms at typical and 11.6 uVrms at fast_hot. ``vin_uvrms`` takes that share and the
-DAC sources' share from the state with the DAC on one side. The ``vbpc`` generator's 2/1 um
-devices now give most of it.
+resistor is 50 kohm instead of 200 kohm. At the crossing of ss with 85 C and 1.08 V the total then
+read 20.2 uVrms, with 14.5 uVrms from the ``vbpc`` generator's 2/1 um diode and the ``vbnc`` mirror
+that shares its drop resistor. Both are now 4/2 um, which leaves ``vbpc`` within 3 mV. In the CI run
+the DAC current's share (the unit sources and both generators) reads 8.5, 7.5 and 9.7 uVrms at
+typical, slow_cold and fast_hot, and ``vin_uvrms``, which takes that share from the state with the
+DAC on one side, reads 13.96, 12.34 and 15.56 uVrms. The flicker part of this share is counted in
+full, although in operation the bitstream moves most of it out of the band.
 
 Stale cells on a second layout run
 ----------------------------------

@@ -46,39 +46,86 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 `cacus_dac` and `cacus_core` carry a `vssa` port for the DAC drivers. The bitstream `bs` is high for
 a one, and a positive input (inp above inn) gives more ones.
 
+## Layout of the core
+
+![layout of cacus_core](doc/cacus_core_layout.png)
+
+`cacus_core` is drawn by `layout/cacus_core.tcl`, a Magic script that places the kit's generated
+devices and wires them. The tail units sit in one row with a dummy at each end, the main pair is
+interdigitated A B B A A B B A in its own n-well on the common source with its own guard ring, the
+compensation devices are mirrored about the pair's centre line in the same well, the DAC unit
+sources form a common-centroid row with dummies under their cascodes, the steering pair has its own
+n-well on `com`, and the drivers' NMOS sit in a vssa tap ring. Differential wires run side by side
+with the same neighbours. In the CI run, `signoff run signoff/cacus_core.toml` reads 12,712 um2,
+zero DRC errors, an LVS match of 36 devices and 11 ports, and 693 fF of extracted wiring. Its
+planted fault, one DAC unit with its gate on vdda, is caught by LVS.
+
+Once drawn, the core's estimated wire loads left `cacus_vi` and `cacus_dac`, and `signoff/cacus.toml`
+names the layout, so every bench below simulates the core's extraction (C only) with the other
+blocks as schematics. signoff's own table writes "met on the schematic" for these rows, but the
+netlist that each run includes holds the extracted core.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run
-signoff/cacus.toml` on this repository, at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The noise figure is a
-`.noise` estimate, since ngspice has no periodic noise analysis.
+Every figure below is from the CI run of this repository (`.ci/run`, that is `make test`, which runs
+`signoff run signoff/cacus.toml` and `signoff run signoff/cacus_core.toml`), with the drawn core
+extracted, at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
+fast_hot (ff, 1.32 V, 85 C, passives bcs). The last column but one is the same bench with the core
+as its schematic (`signoff sim signoff/cacus.toml BENCH --schematic --samples 0`, run on this
+repository after the CI run), at typical, slow_cold and fast_hot. The extraction moves no figure by
+more than its last digit but the supply current (0.2 uA more), the cascode current and the latch
+time. The noise figure is a `.noise` estimate, since ngspice has no periodic noise analysis.
 
-| row | limit | typical | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.039 | 1.188 | 0.953 | `modulator` |
-| bitstream offset | within +-0.01 FS | -0.0039 | 0 | 0 | `modulator` |
-| analog supply current | at most 80 uA (typical) | 57.9 | 56.4 | 59.5 | `modulator` |
-| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -75.1 | -79.2 | -72.4 | `vi_hd3` |
-| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 55.9 (worst of 20 mismatch samples) | | | `psrr` |
-| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 74.2 | 79.6 | 65.3 | `cmfb` |
-| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 14.3 | 13.0 | 15.2 | `noise` |
-| start-up, output common mode error 20 us after the ramp | within +-30 mV | -0.86 | -0.68 | -1.42 | `startup` |
-| SNDR at -6 dBFS, 1 kHz | at least 60 dB | not built | | | `model` |
-| model against transistors | at most 0.02 FS | not built | | | `modulator` |
+| row | limit | typical | slow_cold | fast_hot | schematic core | bench |
+|---|---|---|---|---|---|---|
+| converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | 1.016 / 1.172 / 0.953 | `modulator` |
+| bitstream offset | within +-0.01 FS | 0 | 0 | 0 | 0 / 0 / 0 | `modulator` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 | | | | `modulator` |
+| analog supply current | at most 80 uA (typical) | 62.7 | 61.0 | 64.1 | 62.5 / 60.8 / 63.9 | `modulator` |
+| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -101.8 | -77.4 | -77.4 | -101.8 / -77.4 / -77.4 | `vi_hd3` |
+| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 64.3 (worst of 20 mismatch samples) | | | | `psrr` |
+| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 73.3 | 79.3 | 63.7 | 73.3 / 79.3 / 63.7 | `cmfb` |
+| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 13.96 | 12.34 | 15.56 | 13.96 / 12.34 / 15.56 | `noise` |
+| start-up, output common mode error 20 us after the ramp | within +-30 mV | -2.46 | -1.12 | -2.15 | | `startup` |
+| SNDR at -6 dBFS, 1 kHz | at least 60 dB | not built | | | | `model` |
+| model against transistors | at most 0.02 FS | not built | | | | `modulator` |
 
-The bitstream means of the whole modulator at +70 mV and -70 mV are 0.516 and -0.523 FS at
-typical. Gain error follows the pair's mobility, since the reference current is fixed, and is
-reported, not bound: the span is 19% high at slow_cold and 5% low at fast_hot. The `modulator`
-bench also prints the least current of either integrator cascode (5.3, 5.1 and 5.5 uA) and the
-longest time in any clock for which q and qb are equal (0.23, 0.42 and 0.14 ns).
+The project adds rows of its own, also judged in CI:
 
-The `noise` bench holds the DAC split, where both steering switches conduct and their flicker noise
-would read about 190 uVrms. In operation one switch is off and the other is a cascode, so that
-share is printed apart and left out of the figure above. Of the 14.3 uVrms at typical, the
-folding sinks give 9.4, the loads 7.4, the compensation paths 5.7 and the main pair 5.3 uVrms.
+| row | limit | figure | bench |
+|---|---|---|---|
+| `input_offset`, sigma of the input that nulls the integrator, 20 mismatch samples at typical | at most 0.35 mV | 0.287 mV | `offset` |
+| `ref_loop_phase_margin`, the reference loop at the iref pin | at least 55 deg | 147.5, 160.5 and 135.3 deg at typical, slow_cold and fast_hot | `ref_loop` |
+| `noise_slow_hot`, noise at ss, 1.08 V, 85 C | at most 20 uVrms | 16.49 | `noise` |
+| `converts_fast_cold`, span at ff, 1.32 V, -40 C | 0.5 to 1.5 FS | 1.203 | `modulator` |
+| `converts_fast_low_supply`, span at ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.953 | `modulator` |
+| `startup_slow_hot`, start-up at ss, 1.08 V, 85 C | within +-30 mV | -4.22 | `startup` |
+| `startup_fast_cold`, start-up at ff, 1.32 V, -40 C | within +-30 mV | -2.71 | `startup` |
 
-One run of the `modulator` bench (two transients of 288 clocks) takes 184 s of CPU at
-typical, 184 s at slow_cold and 193 s at fast_hot, on one thread.
+The five crossing rows are figures of `signoff sim signoff/cacus.toml noise startup modulator
+--samples 0`, run on this repository after the CI run, since they were added with the crossing
+record (`doc/crossings.rst`). With the core as its schematic the `offset` bench reads 0.384 mV. Both
+are 20-sample estimates of one sigma, each good to about 16%, so the row has little margin.
+
+The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
+The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
+and the offset reads exactly 0 without mismatch. Gain error follows the pair's mobility, since the
+reference current is fixed, and is reported, not bound: the span is 15% higher at slow_cold than
+at typical and 6% lower at fast_hot. The `modulator` bench also prints the least current of either integrator cascode (4.6,
+4.2 and 5.0 uA) and the longest time in any clock for which q and qb are equal (0.23, 0.43 and
+0.14 ns). The fifth harmonic of the V/I reads -95.9, -90.0 and -100.2 dBc.
+
+The `noise` bench runs twice. With the DAC split, both steering switches conduct and their flicker
+noise would read about 190 uVrms, which never happens in operation, so that share is left out. With
+the DAC fully on one side, the noise of the DAC current (the unit sources and the generators of
+`vbpd` and `vbpc`) reaches the input as it does in operation, and `vin_uvrms` takes that share from
+this state. Of the 13.96 uVrms at typical, the DAC current gives 8.5, the loads 7.1, the folding
+sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
+
+The `modulator` and `startup` benches solve with KLU at a relative tolerance of 1e-5. With the
+default options a transient could stop with "timestep too small" when a Newton iterate at a clock
+edge drove a PSP103 junction past the point where the model returns NaN (see the design notes).
+The whole CI run took 718 s on 8 cores.
 
 ## Use
 
