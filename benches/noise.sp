@@ -18,7 +18,7 @@ Rservo se sf 1g
 Cservo sf 0 {1/(6.2832*1g*servo_hz)}
 
 * dac drive, split first and then fully into foldn
-* in the split state the unit sources' noise divides equally and is common mode; in operation
+* in the split state the noise of the dac current divides equally and is common mode; in operation
 * it reaches one folding node in full whatever the bit, so its share is taken from the second state
 Vd d 0 {dacn*vdd}
 Vdb db 0 {dacp*vdd}
