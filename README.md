@@ -102,9 +102,8 @@ The project adds rows of its own, also judged in CI:
 | `startup_slow_hot`, start-up at ss, 1.08 V, 85 C | within +-30 mV | -4.22 | `startup` |
 | `startup_fast_cold`, start-up at ff, 1.32 V, -40 C | within +-30 mV | -2.71 | `startup` |
 
-The five crossing rows are figures of `signoff sim signoff/cacus.toml noise startup modulator
---samples 0`, run on this repository after the CI run, since they were added with the crossing
-record (`doc/crossings.rst`). With the core as its schematic the `offset` bench reads 0.384 mV. Both
+The five crossing rows keep the cases recorded in `doc/crossings.rst`. With the core as its
+schematic the `offset` bench reads 0.384 mV. Both
 are 20-sample estimates of one sigma, each good to about 16%, so the row has little margin.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
@@ -125,7 +124,7 @@ sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
 The `modulator` and `startup` benches solve with KLU at a relative tolerance of 1e-5. With the
 default options a transient could stop with "timestep too small" when a Newton iterate at a clock
 edge drove a PSP103 junction past the point where the model returns NaN (see the design notes).
-The whole CI run took 718 s on 8 cores.
+The whole CI run took 763 s on 8 cores.
 
 ## Use
 
