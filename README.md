@@ -103,8 +103,8 @@ The project adds rows of its own, also judged in CI:
 | `startup_fast_cold`, start-up at ff, 1.32 V, -40 C | within +-30 mV | -2.71 | `startup` |
 
 The five crossing rows keep the cases recorded in `doc/crossings.rst`. With the core as its
-schematic the `offset` bench reads 0.384 mV. Both
-are 20-sample estimates of one sigma, each good to about 16%, so the row has little margin.
+schematic the `offset` bench reads 0.384 mV. Both are 20-sample estimates of one sigma, each good to
+about 16%, so the row has little margin.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
