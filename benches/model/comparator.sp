@@ -1,0 +1,31 @@
+CACUS model characterization, comparator offset and clock-to-bit delay
+.param period=244.140625n
+
+Vdd vdda 0 {vdd}
+Vss vssa 0 0
+
+* clock through 50 ohm, 1 ns edges
+Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
+Rclk ck clk 50
+
+* differential input about the integrator's common mode, one step a clock
+* the steps (source vstep) come from comparator_steps.sp, written beside the run
+.include comparator_steps.sp
+Einp inp cm step 0 0.5
+Einn inn cm step 0 -0.5
+Vcm cm 0 {0.52*vdd}
+
+Xdut vdda vssa clk inp inn q qb cacus_comparator
+
+* decimator input, wire and dac driver gates
+Cq q 0 17f
+Cqb qb 0 17f
+
+.options method=gear reltol=1e-5 klu
+
+.control
+save v(clk) v(q) v(qb)
+tran 10p 5.4u 0 200p
+wrdata comparator.dat v(clk) v(q) v(qb)
+.endc
+.end

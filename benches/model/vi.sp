@@ -1,0 +1,51 @@
+CACUS model characterization, V/I static transfer and DAC current
+.param dacp=1 dacn=1
+
+* supplies and reference
+Vdd vdda 0 {vdd}
+Vss vssa 0 0
+Iref 0 iref dc 2u
+Rref iref 0 10meg
+
+* differential input through 1 kohm each side at 0.3 V common mode
+Vdiff diff 0 0
+Esp sp cm diff 0 0.5
+Esn sn cm diff 0 -0.5
+Vcm cm 0 0.3
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* dac drive, split first; d high steers into foldn
+Vd d 0 {dacn*vdd}
+Vdb db 0 {dacp*vdd}
+
+* core into the integrator's folding stage
+Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
+Xcore vdda vssa inp inn d db foldp foldn vbp vbpd vbpc cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
+
+* outputs held at the common mode; the ammeters read the folded currents
+Vop outp 0 {0.52*vdd}
+Von outn 0 {0.52*vdd}
+
+.control
+save i(vop) i(von)
+dc vdiff -0.16 0.16 0.005
+wrdata vi_sweep.dat i(vop) i(von)
+
+* dac fully into foldn, then fully into foldp, at zero input
+alterparam dacp=0
+reset
+op
+let ifold_dac_n_ua = 1e6*(i(vop) - i(von))
+echo "ifold_dac_n_ua = $&ifold_dac_n_ua"
+
+alterparam dacp=1
+alterparam dacn=0
+reset
+op
+let ifold_dac_p_ua = 1e6*(i(vop) - i(von))
+echo "ifold_dac_p_ua = $&ifold_dac_p_ua"
+.endc
+.end

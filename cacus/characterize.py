@@ -1,0 +1,335 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from cacus import noise
+from cacus.bitstream import crossings
+from cacus.netlist import subcircuit_devices
+from cacus.rawfile import read_ascii_raw
+from cacus.waves import WaveError, read_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
+MODULATOR = os.path.join(ROOT, "circuits", "cacus_modulator.spice")
+
+CLOCK_PERIOD = 244.140625e-9
+SWEEP_SPAN = 0.16
+ORDER = 7
+
+# comparator steps: two to settle the latch, then each magnitude with either sign
+COMPARATOR_SETTLE_MV = [10.0, -10.0]
+COMPARATOR_STEPS_MV = [0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0]
+COMPARATOR_FIRST_EDGE = 100e-9
+IMPEDANCE_BAND = (1e3, 10e3)
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FAILED = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence|cannot|not found", re.IGNORECASE)
+
+
+# decks and runs
+
+def compose(template, folder, header, netlist, modulator=False):
+    """Run deck in folder: the template's title, then the corner, the cells and the template's body."""
+    with open(template) as stream:
+        lines = stream.read().splitlines()
+    if not lines:
+        raise WaveError(f"{template}: empty deck")
+    includes = [f".include {header}", f".include {netlist}"]
+    if modulator:
+        includes.append(f".include {MODULATOR}")
+    body = [line for line in lines[1:] if not line.strip().lower().startswith(".include circuits/")]
+    path = os.path.join(folder, os.path.basename(template))
+    with open(path, "w") as stream:
+        stream.write("\n".join([lines[0]] + includes + body) + "\n")
+    return path
+
+
+def run_ngspice(deck, folder):
+    """Runs a deck in batch mode and returns the figures it echoes; any error line fails the run."""
+    log = os.path.splitext(deck)[0] + ".log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    with open(log) as stream:
+        text = stream.read()
+    problems = [line for line in text.splitlines() if FAILED.search(line) and "OSDI" not in line]
+    if result.returncode != 0 or problems:
+        detail = problems[0].strip() if problems else f"exit status {result.returncode}"
+        raise WaveError(f"{os.path.basename(deck)}: {detail}")
+    return read_figures(text)
+
+
+def read_figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise WaveError(f"unreadable figure: {line.strip()}")
+    return values
+
+
+def needed(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise WaveError(f"the run printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+# v/i transfer and dac current
+
+def fit_transfer(vin, current, order=ORDER):
+    """Polynomial of ip - in against the input, K1 to K7 in A/V^n; the constant term is dropped."""
+    vin = np.asarray(vin, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vin.size != current.size or vin.size < 2 * (order + 1):
+        raise WaveError(f"{vin.size} points are too few for a polynomial of order {order}")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(current))):
+        raise WaveError("the transfer curve holds a value that is not a number")
+    scale = np.max(np.abs(vin))
+    coefficients = np.polynomial.polynomial.polyfit(vin / scale, current, order)
+    residual = current - np.polynomial.polynomial.polyval(vin / scale, coefficients)
+    span = np.ptp(current)
+    if span <= 0 or np.max(np.abs(residual)) > 1e-3 * span:
+        raise WaveError(f"the polynomial misses the transfer curve by {np.max(np.abs(residual)):.3g} A")
+    terms = coefficients / scale ** np.arange(order + 1)
+    if terms[1] <= 0:
+        raise WaveError(f"the transfer curve falls with the input (K1 = {terms[1]:.3g} A/V)")
+    return {f"K{n}": float(terms[n]) for n in range(1, order + 1)}
+
+
+def polynomial_current(terms, vin):
+    vin = np.asarray(vin, dtype=float)
+    return sum(terms[f"K{n}"] * vin ** n for n in range(1, ORDER + 1))
+
+
+def dac_current(into_foldp, into_foldn):
+    """Half the change of ip - in between the dac fully into foldp and fully into foldn."""
+    idac = (into_foldp - into_foldn) / 2
+    if not idac > 0:
+        raise WaveError(f"ip - in is {into_foldp:.3g} A with the dac into foldp and {into_foldn:.3g} A into foldn")
+    return idac
+
+
+def read_sweep(path):
+    table = read_table(path, ["ip", "in"])
+    return table["time"], table["ip"] - table["in"]
+
+
+# integrator
+
+def integrator_impedance(frequency, held, free, band=IMPEDANCE_BAND):
+    """R_OUT and C_INT from the folded current and the output voltage per volt of input.
+
+    The free output over the held current is the integrator's impedance in the units of ip - in,
+    so the model's equation dv/dt = i/C_INT - v/(R_OUT C_INT) holds with those currents.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if inside.sum() < 2:
+        raise WaveError(f"fewer than two frequencies from {band[0]:g} to {band[1]:g} Hz")
+    admittance = np.asarray(held)[inside] / np.asarray(free)[inside]
+    conductance = admittance.real
+    capacitance = admittance.imag / (2 * np.pi * frequency[inside])
+    if np.any(conductance <= 0) or np.any(capacitance <= 0):
+        raise WaveError("the integrator's admittance has a negative part")
+    for name, value in (("conductance", conductance), ("capacitance", capacitance)):
+        if np.ptp(value) > 0.02 * np.median(value):
+            raise WaveError(f"the integrator's {name} moves by {np.ptp(value) / np.median(value):.1%} over the band")
+    return 1.0 / float(np.median(conductance)), float(np.median(capacitance))
+
+
+def read_complex(path):
+    table = read_table(path, ["real", "imag"])
+    return table["time"], table["real"] + 1j * table["imag"]
+
+
+def swing(dac_into_foldn, dac_into_foldp):
+    """V_LOW and V_HIGH: the railed differential output with the dac on either side."""
+    if not dac_into_foldn < 0 < dac_into_foldp:
+        raise WaveError(f"the output reads {dac_into_foldn:.3g} V with the dac into foldn and "
+                        f"{dac_into_foldp:.3g} V into foldp")
+    return dac_into_foldn, dac_into_foldp
+
+
+# comparator
+
+def comparator_steps():
+    """Differential inputs in volts, one a clock; the sign alternates so that every decision toggles."""
+    steps = list(COMPARATOR_SETTLE_MV)
+    for magnitude in COMPARATOR_STEPS_MV:
+        steps += [magnitude, -magnitude]
+    return 1e-3 * np.array(steps)
+
+
+def write_steps(path, steps, period=CLOCK_PERIOD, first_edge=COMPARATOR_FIRST_EDGE):
+    """PWL source vstep: each step is set a quarter period before its rising edge."""
+    points = [(0.0, steps[0])]
+    for index in range(1, len(steps)):
+        start = first_edge + index * period - period / 4
+        points += [(start, steps[index - 1]), (start + 1e-9, steps[index])]
+    text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+    with open(path, "w") as stream:
+        stream.write(f"Vstep step 0 pwl({text})\n")
+
+
+def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD):
+    """Decision and clock-to-bit delay at each step; the delay runs from the clock's rise at vdd/2
+    to the mean of the q and qb crossings at vdd/2, and is nan where the bit did not change."""
+    time = table["time"]
+    clock = crossings(time, table["clk"], vdd / 2)
+    rising = np.array([t for t in clock if np.interp(t + 1e-12, time, table["clk"]) > vdd / 2])
+    if rising.size < len(steps):
+        raise WaveError(f"{rising.size} rising clock edges for {len(steps)} steps")
+    q_cross = crossings(time, table["q"], vdd / 2)
+    qb_cross = crossings(time, table["qb"], vdd / 2)
+    decisions, delays = [], []
+    for edge in rising[:len(steps)]:
+        late = edge + period / 2
+        q_here = q_cross[(q_cross > edge) & (q_cross < late)]
+        qb_here = qb_cross[(qb_cross > edge) & (qb_cross < late)]
+        q_level = np.interp(late, time, table["q"]) > vdd / 2
+        qb_level = np.interp(late, time, table["qb"]) > vdd / 2
+        if q_level == qb_level:
+            raise WaveError(f"q equals qb half a period after the edge at {edge:.4g} s")
+        decisions.append(1 if q_level else 0)
+        if q_here.size == 1 and qb_here.size == 1:
+            delays.append((q_here[0] + qb_here[0]) / 2 - edge)
+        elif q_here.size == 0 and qb_here.size == 0:
+            delays.append(np.nan)
+        else:
+            raise WaveError(f"q or qb crosses more than once after the edge at {edge:.4g} s")
+    return np.array(decisions), np.array(delays)
+
+
+def fit_delay(steps, decisions, delays, period=CLOCK_PERIOD):
+    """V_OS and t_d = TD_1MV - TD_SLOPE ln(|v - V_OS| / 1 mV), with TD_MIN and TD_MAX.
+
+    V_OS is searched over the values that the decisions allow, by the least residual of the fit.
+    """
+    steps = np.asarray(steps, dtype=float)
+    decisions = np.asarray(decisions)
+    delays = np.asarray(delays, dtype=float)
+    if not (steps.size == decisions.size == delays.size):
+        raise WaveError("steps, decisions and delays differ in length")
+    above = steps[decisions == 1]
+    below = steps[decisions == 0]
+    low = below.max() if below.size else -np.inf
+    high = above.min() if above.size else np.inf
+    if not low < high:
+        raise WaveError("the decisions do not follow the input's sign about any one offset")
+    measured = np.isfinite(delays)
+    if measured.sum() < 6:
+        raise WaveError(f"only {measured.sum()} decisions changed the bit")
+    if np.any(delays[measured] <= 0) or np.any(delays[measured] > period / 2):
+        raise WaveError("a clock-to-bit delay lies outside half a clock")
+    span = 0.5 * np.abs(steps).max()
+    candidates = np.linspace(max(low, -span), min(high, span), 2001)[1:-1]
+    if candidates.size == 0:
+        raise WaveError("no offset lies between the decisions")
+    best = None
+    for offset in candidates:
+        logs = np.log(np.abs(steps[measured] - offset) / 1e-3)
+        matrix = np.column_stack([np.ones_like(logs), -logs])
+        solution, *_ = np.linalg.lstsq(matrix, delays[measured], rcond=None)
+        error = np.sum((matrix @ solution - delays[measured]) ** 2)
+        if best is None or error < best[0]:
+            best = (error, offset, solution)
+    _, offset, (td_1mv, td_slope) = best
+    if td_slope <= 0:
+        raise WaveError(f"the delay does not fall as the input grows (slope {td_slope:.3g} s)")
+    td_max = min(td_1mv - td_slope * np.log(1e-6 / 1e-3), period / 2)
+    return {
+        "V_OS": float(offset),
+        "TD_1MV": float(td_1mv),
+        "TD_SLOPE": float(td_slope),
+        "TD_MIN": float(delays[measured].min()),
+        "TD_MAX": float(td_max),
+    }
+
+
+# offset and noise
+
+def input_offset(vos_mv):
+    """VIN_OFFSET: the model adds it to the input, so it is the nulling input with its sign turned."""
+    return -1e-3 * vos_mv
+
+
+def noise_uvrms(folder, netlist):
+    core = subcircuit_devices(netlist, "cacus_core")
+    split = noise.read_state(folder, "noise.raw", core)
+    side = noise.read_state(folder, "noise_side.raw", core)
+    return 1e6 * noise.figures(split, side)["vin"]
+
+
+# whole characterization
+
+def characterize(folder, header, netlist, vdd):
+    """Every model parameter at the corner and sample of header, with the figures behind them."""
+    figures = {}
+    parameters = {"CLOCK_PERIOD": CLOCK_PERIOD}
+
+    deck = compose(os.path.join(DECKS, "vi.sp"), folder, header, netlist)
+    printed = run_ngspice(deck, folder)
+    vin, current = read_sweep(os.path.join(folder, "vi_sweep.dat"))
+    if vin.min() > -SWEEP_SPAN * 0.99 or vin.max() < SWEEP_SPAN * 0.99:
+        raise WaveError(f"the sweep runs from {vin.min():g} to {vin.max():g} V")
+    parameters.update(fit_transfer(vin, current))
+    into_foldn, into_foldp = needed(printed, "ifold_dac_n_ua", "ifold_dac_p_ua")
+    parameters["IDAC"] = dac_current(1e-6 * into_foldp, 1e-6 * into_foldn)
+
+    deck = compose(os.path.join(DECKS, "integrator.sp"), folder, header, netlist)
+    printed = run_ngspice(deck, folder)
+    frequency, held = read_complex(os.path.join(folder, "integrator_held.dat"))
+    frequency_free, free = read_complex(os.path.join(folder, "integrator_free.dat"))
+    if frequency.size != frequency_free.size or np.any(frequency != frequency_free):
+        raise WaveError("the held and free ac runs differ in frequency")
+    parameters["R_OUT"], parameters["C_INT"] = integrator_impedance(frequency, held, free)
+    parameters["V_LOW"], parameters["V_HIGH"] = swing(*needed(printed, "vout_dac_n_v", "vout_dac_p_v"))
+
+    steps = comparator_steps()
+    write_steps(os.path.join(folder, "comparator_steps.sp"), steps)
+    deck = compose(os.path.join(DECKS, "comparator.sp"), folder, header, netlist)
+    run_ngspice(deck, folder)
+    table = read_table(os.path.join(folder, "comparator.dat"), ["clk", "q", "qb"])
+    decisions, delays = comparator_delays(table, vdd, steps)
+    parameters.update(fit_delay(steps, decisions, delays))
+
+    deck = compose(os.path.join(ROOT, "benches", "offset.sp"), folder, header, netlist)
+    printed = run_ngspice(deck, folder)
+    (vos_mv,) = needed(printed, "vos_mv")
+    parameters["VIN_OFFSET"] = input_offset(vos_mv)
+
+    deck = compose(os.path.join(ROOT, "benches", "noise.sp"), folder, header, netlist)
+    run_ngspice(deck, folder)
+    parameters["NOISE_UVRMS"] = noise_uvrms(folder, netlist)
+
+    figures["vi_at_70mv_ua"] = 1e6 * float(polynomial_current(parameters, 0.07))
+    figures["vi_to_idac_at_70mv"] = figures["vi_at_70mv_ua"] * 1e-6 / parameters["IDAC"]
+    figures["step_per_clock_mv"] = 1e3 * parameters["IDAC"] * CLOCK_PERIOD / parameters["C_INT"]
+    figures["comparator_delay_max_ns"] = 1e9 * float(np.nanmax(delays))
+    figures["comparator_delay_min_ns"] = 1e9 * float(np.nanmin(delays))
+    return parameters, figures
+
+
+def printable(parameters):
+    """The parameters as figures in the units that a reader expects."""
+    scaled = {}
+    for n in range(1, ORDER + 1):
+        scaled[f"k{n}_ua_per_v{n if n > 1 else ''}"] = 1e6 * parameters[f"K{n}"]
+    scaled["idac_ua"] = 1e6 * parameters["IDAC"]
+    scaled["c_int_pf"] = 1e12 * parameters["C_INT"]
+    scaled["r_out_mohm"] = 1e-6 * parameters["R_OUT"]
+    scaled["v_low_v"] = parameters["V_LOW"]
+    scaled["v_high_v"] = parameters["V_HIGH"]
+    scaled["v_os_mv"] = 1e3 * parameters["V_OS"]
+    scaled["td_1mv_ns"] = 1e9 * parameters["TD_1MV"]
+    scaled["td_slope_ns"] = 1e9 * parameters["TD_SLOPE"]
+    scaled["td_min_ns"] = 1e9 * parameters["TD_MIN"]
+    scaled["td_max_ns"] = 1e9 * parameters["TD_MAX"]
+    scaled["vin_offset_mv"] = 1e3 * parameters["VIN_OFFSET"]
+    scaled["noise_uvrms"] = parameters["NOISE_UVRMS"]
+    return scaled

@@ -1,0 +1,88 @@
+import math
+import os
+import subprocess
+
+from cacus.characterize import ROOT
+from cacus.sndr import read_bits
+from cacus.waves import WaveError
+
+SOURCES = [
+    os.path.join(ROOT, "model", "cacus_modulator_model_tb.sv"),
+    os.path.join(ROOT, "model", "cacus_modulator_model.sv"),
+]
+TOP = "cacus_modulator_model_tb"
+
+REAL = ["CLOCK_PERIOD", "K1", "K2", "K3", "K4", "K5", "K6", "K7", "IDAC", "C_INT", "R_OUT", "V_LOW",
+        "V_HIGH", "V_OS", "TD_1MV", "TD_SLOPE", "TD_MIN", "TD_MAX", "VIN_OFFSET", "NOISE_UVRMS",
+        "NOISE_BAND", "V_START", "VIN_DC", "TONE_PEAK", "TONE_HZ"]
+INTEGER = ["SUBSTEPS", "SEED", "CLOCKS", "FIRST_BIT"]
+
+
+def read_parameters(path):
+    """Parameters of a file of NAME = value lines, as the benches print them."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise WaveError(f"{path}: no such file")
+    values = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or (name not in REAL and name not in INTEGER):
+            raise WaveError(f"{path}: unreadable line {line!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise WaveError(f"{path}: {name} is not a number")
+        if not math.isfinite(number):
+            raise WaveError(f"{path}: {name} is not finite")
+        values[name] = number
+    return values
+
+
+def write_parameters(path, values):
+    with open(path, "w") as stream:
+        for name, value in values.items():
+            stream.write(f"{name} = {value:.9g}\n")
+
+
+def overrides(values):
+    """iverilog -P options for the testbench's parameters."""
+    options = []
+    for name, value in values.items():
+        if name in INTEGER:
+            if value != int(value):
+                raise WaveError(f"{name} = {value} must be a whole number")
+            text = str(int(value))
+        elif name in REAL:
+            if not math.isfinite(value):
+                raise WaveError(f"{name} is not finite")
+            text = repr(float(value))
+        else:
+            raise WaveError(f"the model has no parameter {name}")
+        options.append(f"-P{TOP}.{name}={text}")
+    return options
+
+
+def run(values, folder, name="model"):
+    """Compiles and runs the model with these parameters in Icarus and returns its bits."""
+    if "CLOCKS" not in values:
+        raise WaveError("the number of clocks is not given")
+    program = os.path.join(folder, f"{name}.vvp")
+    bits = os.path.join(folder, f"{name}_bits.txt")
+    log = os.path.join(folder, f"{name}.log")
+    if os.path.exists(bits):
+        os.remove(bits)
+    commands = [
+        ["iverilog", "-g2012", "-o", program] + overrides(values) + SOURCES,
+        ["vvp", "-n", program, f"+bits={bits}"],
+    ]
+    with open(log, "w") as stream:
+        for command in commands:
+            result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            if result.returncode != 0:
+                raise WaveError(f"{command[0]} stopped with status {result.returncode}; see {log}")
+    return read_bits(bits, int(values["CLOCKS"]))
