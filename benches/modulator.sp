@@ -31,25 +31,29 @@ Cbsb bsb 0 10f
 .options method=gear reltol=1e-5 klu
 
 .control
-save v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+save v(clk) v(bs) v(bsb) i(vdd) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 tran 1n 70.8u 0 2n
 wrdata plus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 let start = v(bs)[0]
 echo "bs_start_plus_v = $&start"
 let start = v(bsb)[0]
 echo "bsb_start_plus_v = $&start"
+let start = v(xdut.outp)[0] - v(xdut.outn)[0]
+echo "vint_start_plus_v = $&start"
 
 * reset reloads the deck, so .ic takes the new first_bit
 * it also leaves the device probes of the last run frozen, so they are saved again
 alterparam vin=-0.07
 alterparam first_bit=1
 reset
-save v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+save v(clk) v(bs) v(bsb) i(vdd) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 tran 1n 70.8u 0 2n
 let start = v(bs)[0]
 echo "bs_start_minus_v = $&start"
 let start = v(bsb)[0]
 echo "bsb_start_minus_v = $&start"
+let start = v(xdut.outp)[0] - v(xdut.outn)[0]
+echo "vint_start_minus_v = $&start"
 wrdata minus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -25,7 +25,8 @@ COMPARATOR_FIRST_EDGE = 100e-9
 IMPEDANCE_BAND = (1e3, 10e3)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-FAILED = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence|cannot|not found", re.IGNORECASE)
+# ngspice's warnings (gmin stepping, a singular matrix on the way to an operating point) are not failures
+FAILED = re.compile(r"\berror\b|aborted|timestep too small|could not|no such", re.IGNORECASE)
 
 
 # decks and runs
@@ -53,7 +54,8 @@ def run_ngspice(deck, folder):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     with open(log) as stream:
         text = stream.read()
-    problems = [line for line in text.splitlines() if FAILED.search(line) and "OSDI" not in line]
+    problems = [line for line in text.splitlines()
+                if FAILED.search(line) and not line.lstrip().lower().startswith(("warning", "osdi"))]
     if result.returncode != 0 or problems:
         detail = problems[0].strip() if problems else f"exit status {result.returncode}"
         raise WaveError(f"{os.path.basename(deck)}: {detail}")

@@ -71,6 +71,7 @@ def run(values, folder, name="model"):
     """Compiles and runs the model with these parameters in Icarus and returns its bits."""
     if "CLOCKS" not in values:
         raise WaveError("the number of clocks is not given")
+    folder = os.path.abspath(folder)
     program = os.path.join(folder, f"{name}.vvp")
     bits = os.path.join(folder, f"{name}_bits.txt")
     log = os.path.join(folder, f"{name}.log")

@@ -1,0 +1,230 @@
+import numpy as np
+import pytest
+
+from cacus import characterize as ch
+from cacus.waves import WaveError
+
+K = {"K1": 55e-6, "K2": 2e-6, "K3": -400e-6, "K4": 0.0, "K5": 0.0, "K6": 0.0, "K7": 0.0}
+
+
+def write_sweep(path, vin, ip, in_):
+    np.savetxt(path, np.column_stack([vin, ip, vin, in_]))
+
+
+# v/i transfer
+
+def test_fit_recovers_the_polynomial():
+    vin = np.linspace(-0.16, 0.16, 65)
+    current = 30e-9 + ch.polynomial_current(K, vin)
+    terms = ch.fit_transfer(vin, current)
+    assert terms["K1"] == pytest.approx(55e-6, rel=1e-6)
+    assert terms["K2"] == pytest.approx(2e-6, rel=1e-4)
+    assert terms["K3"] == pytest.approx(-400e-6, rel=1e-4)
+    assert abs(terms["K5"]) < 1e-6
+
+
+def test_fit_refuses_a_falling_curve():
+    vin = np.linspace(-0.16, 0.16, 65)
+    with pytest.raises(WaveError, match="falls"):
+        ch.fit_transfer(vin, -ch.polynomial_current(K, vin))
+
+
+def test_fit_refuses_a_curve_it_cannot_follow():
+    vin = np.linspace(-0.16, 0.16, 65)
+    current = ch.polynomial_current(K, vin) + 1e-6 * (vin > 0.1)
+    with pytest.raises(WaveError, match="misses"):
+        ch.fit_transfer(vin, current)
+
+
+def test_fit_refuses_too_few_or_bad_points():
+    with pytest.raises(WaveError, match="too few"):
+        ch.fit_transfer(np.linspace(-0.1, 0.1, 10), np.linspace(-1e-6, 1e-6, 10))
+    vin = np.linspace(-0.16, 0.16, 65)
+    current = ch.polynomial_current(K, vin)
+    current[3] = np.nan
+    with pytest.raises(WaveError):
+        ch.fit_transfer(vin, current)
+
+
+def test_vi_over_idac_at_half_scale(tmp_path):
+    # a tanh pair of 4.16 uA at 70 mV, read by two ammeters on a 20 uA common mode, with the
+    # dac's 8 uA moving 8 uA out of one ammeter and into the other
+    vin = np.linspace(-0.16, 0.16, 65)
+    signal = 4.16e-6 * np.tanh(vin / 0.1) / np.tanh(0.7)
+    write_sweep(tmp_path / "vi_sweep.dat", vin, 20e-6 + signal / 2, 20e-6 - signal / 2)
+    swept, current = ch.read_sweep(str(tmp_path / "vi_sweep.dat"))
+    terms = ch.fit_transfer(swept, current)
+    idac = ch.dac_current(into_foldp=8e-6, into_foldn=-8e-6)
+    assert idac == pytest.approx(8e-6)
+    assert ch.polynomial_current(terms, 0.07) / idac == pytest.approx(0.52, abs=0.002)
+
+
+def test_dac_current_refuses_swapped_sides():
+    with pytest.raises(WaveError):
+        ch.dac_current(into_foldp=-8e-6, into_foldn=8e-6)
+
+
+def test_sweep_file_garbled(tmp_path):
+    path = tmp_path / "vi_sweep.dat"
+    path.write_text("-0.16 1e-6 -0.16\n-0.155 1e-6 -0.155 2e-6\n")
+    with pytest.raises(WaveError):
+        ch.read_sweep(str(path))
+    with pytest.raises(WaveError, match="no such file"):
+        ch.read_sweep(str(tmp_path / "missing.dat"))
+
+
+# integrator
+
+def impedance_curves(resistance, capacitance, gm=53e-6):
+    frequency = np.logspace(3, 5, 9)
+    held = np.full(frequency.size, gm, dtype=complex)
+    free = gm * resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+    return frequency, held, free
+
+
+def test_integrator_impedance():
+    resistance, capacitance = ch.integrator_impedance(*impedance_curves(7e6, 21.6e-12))
+    assert resistance == pytest.approx(7e6, rel=1e-6)
+    assert capacitance == pytest.approx(21.6e-12, rel=1e-6)
+
+
+def test_integrator_impedance_refuses_swapped_curves():
+    frequency, held, free = impedance_curves(7e6, 21.6e-12)
+    with pytest.raises(WaveError, match="negative"):
+        ch.integrator_impedance(frequency, free, held)
+
+
+def test_integrator_impedance_refuses_a_moving_capacitance():
+    frequency, held, free = impedance_curves(7e6, 21.6e-12)
+    free = free / (1 + 1j * frequency / 1e5)
+    with pytest.raises(WaveError, match="moves"):
+        ch.integrator_impedance(frequency, held, free)
+
+
+def test_integrator_impedance_needs_the_band():
+    frequency, held, free = impedance_curves(7e6, 21.6e-12)
+    with pytest.raises(WaveError, match="fewer than two"):
+        ch.integrator_impedance(frequency * 100, held, free)
+
+
+def test_swing_in_either_order():
+    assert ch.swing(-0.86, 0.85) == (-0.86, 0.85)
+    with pytest.raises(WaveError):
+        ch.swing(0.85, -0.86)
+
+
+def test_offset_sign():
+    # the servo needs +0.3 mV at the input to null, so the circuit acts as if -0.3 mV were added
+    assert ch.input_offset(0.3) == pytest.approx(-0.3e-3)
+    assert ch.input_offset(-0.2) == pytest.approx(0.2e-3)
+
+
+# comparator
+
+VDD = 1.2
+PERIOD = ch.CLOCK_PERIOD
+
+
+def latch_table(steps, offset, td_1mv, td_slope, start=0):
+    """Clock, q and qb with 1 ns clock edges and the bit set after a log-law delay."""
+    edges = ch.COMPARATOR_FIRST_EDGE + np.arange(len(steps)) * PERIOD
+    decisions = (np.asarray(steps) > offset).astype(int)
+    delays = td_1mv - td_slope * np.log(np.abs(np.asarray(steps) - offset) / 1e-3)
+    time = np.arange(0.0, edges[-1] + PERIOD, 5e-12)
+    phase = (time - edges[0] + 0.5e-9) % PERIOD
+    clk = np.where(time < edges[0] - 0.5e-9, 0.0,
+                   np.clip(np.minimum(phase, PERIOD / 2 + 1e-9 - phase) / 1e-9, 0, 1) * VDD)
+    q = np.full(time.size, VDD * start)
+    for edge, decision, delay in zip(edges, decisions, delays):
+        after = time >= edge + delay
+        q[after] = VDD * decision
+    q = np.convolve(np.pad(q, (10, 10), mode="edge"), np.ones(21) / 21, mode="valid")
+    return {"time": time, "clk": clk, "q": q, "qb": VDD - q}, decisions, delays
+
+
+def test_comparator_delays_and_fit():
+    steps = ch.comparator_steps()
+    table, decisions, delays = latch_table(steps, 0.3e-3, 2.0e-9, 0.15e-9)
+    read_decisions, read_delays = ch.comparator_delays(table, VDD, steps)
+    assert list(read_decisions) == list(decisions)
+    measured = np.isfinite(read_delays)
+    assert measured.sum() >= 16
+    assert np.allclose(read_delays[measured], delays[measured], atol=5e-12)
+    fit = ch.fit_delay(steps, read_decisions, read_delays)
+    assert fit["V_OS"] == pytest.approx(0.3e-3, abs=0.03e-3)
+    assert fit["TD_1MV"] == pytest.approx(2.0e-9, rel=0.01)
+    assert fit["TD_SLOPE"] == pytest.approx(0.15e-9, rel=0.03)
+    assert fit["TD_MIN"] == pytest.approx(np.nanmin(read_delays))
+    assert fit["TD_MIN"] < fit["TD_1MV"] < fit["TD_MAX"] <= PERIOD / 2
+
+
+def test_fit_offset_of_either_sign():
+    steps = ch.comparator_steps()
+    for offset in (0.3e-3, -0.3e-3):
+        decisions = (steps > offset).astype(int)
+        delays = 2e-9 - 0.15e-9 * np.log(np.abs(steps - offset) / 1e-3)
+        fit = ch.fit_delay(steps, decisions, delays)
+        assert fit["V_OS"] == pytest.approx(offset, abs=0.02e-3)
+
+
+def test_fit_delay_least_delay_in_either_order():
+    steps = ch.comparator_steps()
+    decisions = (steps > 0).astype(int)
+    delays = 2e-9 - 0.15e-9 * np.log(np.abs(steps) / 1e-3)
+    forward = ch.fit_delay(steps, decisions, delays)
+    backward = ch.fit_delay(steps[::-1], decisions[::-1], delays[::-1])
+    assert forward["TD_MIN"] == pytest.approx(delays.min())
+    assert backward["TD_MIN"] == pytest.approx(delays.min())
+
+
+def test_fit_delay_refuses_decisions_against_the_input():
+    steps = ch.comparator_steps()
+    decisions = (steps < 0).astype(int)
+    delays = 2e-9 - 0.15e-9 * np.log(np.abs(steps) / 1e-3)
+    with pytest.raises(WaveError, match="decisions"):
+        ch.fit_delay(steps, decisions, delays)
+
+
+def test_fit_delay_refuses_a_rising_delay():
+    steps = ch.comparator_steps()
+    decisions = (steps > 0).astype(int)
+    delays = 2e-9 + 0.15e-9 * np.log(np.abs(steps) / 1e-3)
+    with pytest.raises(WaveError, match="does not fall"):
+        ch.fit_delay(steps, decisions, delays)
+
+
+def test_comparator_undecided_latch_fails():
+    steps = ch.comparator_steps()
+    table, _, _ = latch_table(steps, 0.0, 2.0e-9, 0.15e-9)
+    table["qb"] = table["q"].copy()
+    with pytest.raises(WaveError, match="q equals qb"):
+        ch.comparator_delays(table, VDD, steps)
+
+
+def test_comparator_missing_clocks_fail():
+    steps = ch.comparator_steps()
+    table, _, _ = latch_table(steps, 0.0, 2.0e-9, 0.15e-9)
+    with pytest.raises(WaveError, match="rising clock edges"):
+        ch.comparator_delays(table, VDD, np.concatenate([steps, steps]))
+
+
+def test_steps_file(tmp_path):
+    steps = ch.comparator_steps()
+    ch.write_steps(str(tmp_path / "steps.sp"), steps)
+    text = (tmp_path / "steps.sp").read_text()
+    assert text.startswith("Vstep step 0 pwl(")
+    values = np.array(text[text.index("(") + 1:text.rindex(")")].split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    at_edges = np.interp(ch.COMPARATOR_FIRST_EDGE + np.arange(len(steps)) * PERIOD, values[:, 0], values[:, 1])
+    assert np.allclose(at_edges, steps)
+
+
+# figures printed by the decks
+
+def test_read_figures():
+    values = ch.read_figures("vos_mv = -0.125\nnoise\nvout_dac_n_v = -8.6e-01\n")
+    assert values == {"vos_mv": -0.125, "vout_dac_n_v": -0.86}
+    with pytest.raises(WaveError, match="unreadable"):
+        ch.read_figures("vos_mv = nope\n")
+    with pytest.raises(WaveError, match="printed no"):
+        ch.needed(values, "vos_mv", "vout_dac_p_v")
