@@ -228,3 +228,27 @@ def test_read_figures():
         ch.read_figures("vos_mv = nope\n")
     with pytest.raises(WaveError, match="printed no"):
         ch.needed(values, "vos_mv", "vout_dac_p_v")
+
+
+# decks
+
+def test_compose_puts_the_corner_and_cells_first(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title line\n.include circuits/cacus_modulator.spice\nR1 a 0 1k\n.end\n")
+    path = ch.compose(str(template), str(tmp_path / ".."), "/h/header.spice", "/n/cells.spice", modulator=True)
+    lines = open(path).read().splitlines()
+    assert lines[:4] == ["title line", ".include /h/header.spice", ".include /n/cells.spice",
+                         f".include {ch.MODULATOR}"]
+    assert "circuits/cacus_modulator.spice" not in "\n".join(lines[4:])
+
+
+def test_run_reads_figures_and_fails_on_errors(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb_v = v(b)\n"
+                    "echo \"vb_v = $&vb_v\"\n.endc\n.end\n")
+    assert ch.run_ngspice(str(good), str(tmp_path))["vb_v"] == pytest.approx(0.75)
+    bad = tmp_path / "bad.sp"
+    bad.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\ntran 1n 10n\n"
+                   "wrdata out.dat v(nowhere)\n.endc\n.end\n")
+    with pytest.raises(WaveError, match="bad.sp"):
+        ch.run_ngspice(str(bad), str(tmp_path))
