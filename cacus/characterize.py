@@ -149,6 +149,29 @@ def read_complex(path):
     return table["time"], table["real"] + 1j * table["imag"]
 
 
+def dac_lag(table, vdd, idac):
+    """Time by which the folded current lags the dac drive's crossing of vdd/2, from the charge
+    that it misses while it settles; the mean of the two directions."""
+    time = table["time"]
+    current = table["ip"] - table["in"]
+    edges = crossings(time, table["d"], vdd / 2)
+    if edges.size != 2:
+        raise WaveError(f"the dac drive crosses vdd/2 {edges.size} times, expected 2")
+    lags = []
+    for edge, stop in zip(edges, [edges[1], time[-1]]):
+        stop = stop - 1e-9
+        before = np.interp(edge - 1e-9, time, current)
+        after = np.interp(stop, time, current)
+        if abs(abs(after - before) - 2 * idac) > 0.05 * 2 * idac:
+            raise WaveError(f"the folded current moves by {abs(after - before):.3g} A, not twice {idac:.3g} A")
+        grid = np.linspace(edge, stop, 20001)
+        settled = (np.interp(grid, time, current) - before) / (after - before)
+        lags.append(np.trapezoid(1 - settled, grid))
+    if min(lags) <= 0 or max(lags) > CLOCK_PERIOD / 4 or max(lags) > 1.5 * min(lags):
+        raise WaveError(f"dac lags of {lags[0]:.3g} and {lags[1]:.3g} s")
+    return float(np.mean(lags))
+
+
 def swing(dac_into_foldn, dac_into_foldp):
     """V_LOW and V_HIGH: the railed differential output with the dac on either side."""
     if not dac_into_foldn < 0 < dac_into_foldp:
@@ -253,6 +276,15 @@ def fit_delay(steps, decisions, delays, period=CLOCK_PERIOD):
     }
 
 
+def with_dac_lag(comparator, lag, period=CLOCK_PERIOD):
+    """The model's t_d runs to the moment the dac current moves, so the dac's own lag is added."""
+    delays = dict(comparator)
+    for name in ("TD_1MV", "TD_MIN", "TD_MAX"):
+        delays[name] = comparator[name] + lag
+    delays["TD_MAX"] = min(delays["TD_MAX"], period / 2)
+    return delays
+
+
 # offset and noise
 
 def input_offset(vos_mv):
@@ -282,6 +314,8 @@ def characterize(folder, header, netlist, vdd):
     parameters.update(fit_transfer(vin, current))
     into_foldn, into_foldp = needed(printed, "ifold_dac_n_ua", "ifold_dac_p_ua")
     parameters["IDAC"] = dac_current(1e-6 * into_foldp, 1e-6 * into_foldn)
+    table = read_table(os.path.join(folder, "vi_dac_step.dat"), ["ip", "in", "d"])
+    lag = dac_lag(table, vdd, parameters["IDAC"])
 
     deck = compose(os.path.join(DECKS, "integrator.sp"), folder, header, netlist)
     printed = run_ngspice(deck, folder)
@@ -298,7 +332,8 @@ def characterize(folder, header, netlist, vdd):
     run_ngspice(deck, folder)
     table = read_table(os.path.join(folder, "comparator.dat"), ["clk", "q", "qb"])
     decisions, delays = comparator_delays(table, vdd, steps)
-    parameters.update(fit_delay(steps, decisions, delays))
+    comparator = fit_delay(steps, decisions, delays)
+    parameters.update(with_dac_lag(comparator, lag))
 
     deck = compose(os.path.join(ROOT, "benches", "offset.sp"), folder, header, netlist)
     printed = run_ngspice(deck, folder)
@@ -312,6 +347,8 @@ def characterize(folder, header, netlist, vdd):
     figures["vi_at_70mv_ua"] = 1e6 * float(polynomial_current(parameters, 0.07))
     figures["vi_to_idac_at_70mv"] = figures["vi_at_70mv_ua"] * 1e-6 / parameters["IDAC"]
     figures["step_per_clock_mv"] = 1e3 * parameters["IDAC"] * CLOCK_PERIOD / parameters["C_INT"]
+    figures["dac_lag_ns"] = 1e9 * lag
+    figures["comparator_td_1mv_ns"] = 1e9 * comparator["TD_1MV"]
     figures["comparator_delay_max_ns"] = 1e9 * float(np.nanmax(delays))
     figures["comparator_delay_min_ns"] = 1e9 * float(np.nanmin(delays))
     return parameters, figures

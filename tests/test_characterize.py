@@ -252,3 +252,44 @@ def test_run_reads_figures_and_fails_on_errors(tmp_path):
                    "wrdata out.dat v(nowhere)\n.endc\n.end\n")
     with pytest.raises(WaveError, match="bad.sp"):
         ch.run_ngspice(str(bad), str(tmp_path))
+
+
+# dac lag
+
+def dac_step_table(lag_rise, lag_fall, idac=7.4e-6, tau=20e-9):
+    """Folded current that follows the dac drive through a delay and a first-order settling."""
+    time = np.arange(0.0, 420e-9, 0.1e-9)
+    d = np.interp(time, [0, 20e-9, 21e-9, 220e-9, 221e-9, 420e-9], [0, 0, VDD, VDD, 0, 0])
+    current = np.full(time.size, idac)
+    for edge, lag, start, end in ((20.5e-9, lag_rise, idac, -idac), (220.5e-9, lag_fall, -idac, idac)):
+        delay = lag - tau
+        after = time >= edge + delay
+        current[after] = end + (start - end) * np.exp(-(time[after] - edge - delay) / tau)
+    return {"time": time, "ip": 20e-6 + current / 2, "in": 20e-6 - current / 2, "d": d}
+
+
+def test_dac_lag():
+    assert ch.dac_lag(dac_step_table(27e-9, 27e-9), VDD, 7.4e-6) == pytest.approx(27e-9, rel=0.01)
+
+
+def test_dac_lag_is_the_mean_in_either_order():
+    assert ch.dac_lag(dac_step_table(25e-9, 30e-9), VDD, 7.4e-6) == pytest.approx(27.5e-9, rel=0.01)
+    assert ch.dac_lag(dac_step_table(30e-9, 25e-9), VDD, 7.4e-6) == pytest.approx(27.5e-9, rel=0.01)
+
+
+def test_dac_lag_refuses_a_wrong_current_or_drive():
+    with pytest.raises(WaveError, match="moves by"):
+        ch.dac_lag(dac_step_table(27e-9, 27e-9), VDD, 3.7e-6)
+    table = dac_step_table(27e-9, 27e-9)
+    table["d"] = np.zeros_like(table["d"])
+    with pytest.raises(WaveError, match="crosses"):
+        ch.dac_lag(table, VDD, 7.4e-6)
+
+
+def test_dac_lag_is_added_to_the_delays():
+    comparator = {"V_OS": 0.0, "TD_1MV": 2e-9, "TD_SLOPE": 0.15e-9, "TD_MIN": 1.3e-9, "TD_MAX": 3e-9}
+    delays = ch.with_dac_lag(comparator, 27e-9)
+    assert delays["TD_1MV"] == pytest.approx(29e-9)
+    assert delays["TD_MIN"] == pytest.approx(28.3e-9)
+    assert delays["TD_SLOPE"] == comparator["TD_SLOPE"]
+    assert ch.with_dac_lag(comparator, 200e-9)["TD_MAX"] == pytest.approx(ch.CLOCK_PERIOD / 2)

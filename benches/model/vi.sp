@@ -16,8 +16,9 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * dac drive, split first; d high steers into foldn
-Vd d 0 {dacn*vdd}
-Vdb db 0 {dacp*vdd}
+* the pulses drive only the transient, which moves the dac from foldp to foldn and back
+Vd d 0 dc {dacn*vdd} pulse(0 {vdd} 20n 1n 1n 199n 400n)
+Vdb db 0 dc {dacp*vdd} pulse({vdd} 0 20n 1n 1n 199n 400n)
 
 * core into the integrator's folding stage
 Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
@@ -47,5 +48,9 @@ reset
 op
 let ifold_dac_p_ua = 1e6*(i(vop) - i(von))
 echo "ifold_dac_p_ua = $&ifold_dac_p_ua"
+
+* lag of the folded current behind the dac drive
+tran 0.1n 420n 0 0.5n
+wrdata vi_dac_step.dat i(vop) i(von) v(d)
 .endc
 .end
