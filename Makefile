@@ -11,7 +11,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := vi_hd3 cmfb noise startup ref_loop modulator
 SHELL := /bin/bash
 
-.PHONY: all venv sim bench test pytest signoff layout layout-png crossings clean
+.PHONY: all venv sim bench test pytest signoff layout layout-png crossings flow clean
 
 all: venv
 
@@ -50,6 +50,10 @@ test: pytest layout signoff
 crossings: venv layout
 	set -o pipefail; signoff sim crossings/cacus_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
+
+# decimator through the kit's stock openroad flow, timed at the slow and fast corners
+flow: venv
+	$(PY) flow/run.py
 
 pytest: venv
 	$(PY) -m pytest -q tests
