@@ -234,3 +234,44 @@ the level shift and the ``vbn`` filter) and ``cacus_bias_replicas``, joined at t
 output and the reference gate, so the ``ref_loop`` bench can open the loop between them. The sink
 gates on ``vbn`` behind the level shift set the loop's dominant pole and the pin capacitor the
 second, not the other way round as the first comment had it.
+
+The DAC current lags its drive
+------------------------------
+
+The first model took the bit delay from the comparator alone (1.3 to 2.3 ns at typical). At zero
+input the transistors' step from edge to edge was then 63 mV, where IDAC x T / C_INT gives 83 mV,
+although the slopes between edges agreed within 2%. The folded current follows the DAC drive about
+27.5 ns late at typical (23.0 ns at slow_cold, 33.2 ns at fast_hot), because the steering node and
+the cascodes must move before the current reaches the folding nodes. The V/I characterization deck
+now measures this lag with a short transient and the model adds it to t_d. The model's SNDR fell by
+1.3 dB at typical and 3.5 dB at fast_hot (``model`` bench, drawn core extracted), and its idle step
+now matches the transistors.
+
+Operating-point warnings read as failures
+-----------------------------------------
+
+The first ``modulator`` command failed every run, because it read ngspice's "gmin stepping failed"
+and "singular matrix" warnings as errors. They are logged on the way to the railed operating point
+that the starting state asks for. The command now fails a run only on an error line, an aborted run
+or "timestep too small".
+
+Comparator step limit in the characterization
+---------------------------------------------
+
+With a 20 ps step limit the comparator's delay transient took 58 s of CPU, most of the
+characterization's time. A 200 ps limit moves the delays by less than 3 ps and takes 7 s.
+
+A model fault that did not move SNDR
+------------------------------------
+
+The first planted fault for the model drew the integrator's NMOS cascodes at 1 um. It only halved
+r_out (7.06 to 3.68 Mohm at typical), because the cascodes do not set it alone, and the model's SNDR
+stayed at 63.2 dB. At the kit's shortest channel, 0.13 um, r_out falls to 1.15 Mohm and SNDR to
+56.3 dB, so that slip is the planted fault.
+
+Decimator flow settings
+-----------------------
+
+OpenSTA on this machine has no ``-digits`` option for ``worst_slack`` (Error 562), so the timing run
+prints the slack unformatted. At 55% core utilization the decimator routed clean, but three
+violations lingered until the sixth detailed-routing iteration. At 45% it is clean after four.
