@@ -241,8 +241,9 @@ The DAC current lags its drive
 The first model took the bit delay from the comparator alone (1.3 to 2.3 ns at typical). At zero
 input the transistors' step from edge to edge was then 63 mV, where IDAC x T / C_INT gives 83 mV,
 although the slopes between edges agreed within 2%. The folded current follows the DAC drive about
-27.5 ns late at typical (23.0 ns at slow_cold, 33.2 ns at fast_hot), because the steering node and
-the cascodes must move before the current reaches the folding nodes. The V/I characterization deck
+27.5 ns late at typical (23.0 ns at slow_cold, 33.2 ns at fast_hot). The lag is the delay that
+stands for the charge the DAC current misses while it settles after each switch. The V/I
+characterization deck
 now measures this lag with a short transient and the model adds it to t_d. The model's SNDR fell by
 1.3 dB at typical and 3.5 dB at fast_hot (``model`` bench, drawn core extracted), and its idle step
 now matches the transistors.
