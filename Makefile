@@ -11,7 +11,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := vi_hd3 cmfb noise startup ref_loop modulator
 SHELL := /bin/bash
 
-.PHONY: all venv sim bench test pytest signoff layout layout-png crossings flow clean
+.PHONY: all venv sim bench test pytest signoff layout layout-png crossings flow records plots clean
 
 all: venv
 
@@ -50,6 +50,26 @@ test: pytest layout signoff
 crossings: venv layout
 	set -o pipefail; signoff sim crossings/cacus_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
+
+# the datasheet's long records from the loop model and one overload point on transistors, outside ci;
+# a failed step is recorded and the rest still run
+RECORD_CORNERS := typical,slow_cold,fast_hot
+define record_step
+	@start=$$(date +%s); set -o pipefail; $(2) 2>&1 | tee build/records/$(1).log; \
+		echo "$${PIPESTATUS[0]} $$(( $$(date +%s) - start ))" > build/records/$(1).status
+endef
+
+records: venv layout
+	rm -rf build/records
+	mkdir -p build/records doc/records
+	$(call record_step,model,signoff sim signoff/cacus.toml model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/model)
+	$(call record_step,span,signoff sim records/cacus_records.toml span --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/span)
+	$(call record_step,overload,signoff sim records/cacus_records.toml overload near_overload --corner slow_cold --samples 0 -j $(if $(filter 1,$(JOBS)),1,2) --out build/records/overload)
+	$(PY) -m cacus.records --jobs $(JOBS) build/records doc/records
+
+# the datasheet's plots from the records, with no simulation
+plots: venv
+	$(PY) -m cacus.plots doc/records doc
 
 # decimator through the kit's stock openroad flow, timed at the slow and fast corners
 flow: venv

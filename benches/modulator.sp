@@ -1,6 +1,6 @@
 CACUS modulator at plus and minus half scale
 .include circuits/cacus_modulator.spice
-.param vin=0.07 period=244.140625n first_bit=0
+.param level=0.07 polarity=1 vin={polarity*level} period=244.140625n first_bit=0
 
 * supplies and reference
 Vdd vdda 0 {vdd}
@@ -43,7 +43,7 @@ echo "vint_start_plus_v = $&start"
 
 * reset reloads the deck, so .ic takes the new first_bit
 * it also leaves the device probes of the last run frozen, so they are saved again
-alterparam vin=-0.07
+alterparam polarity=-1
 alterparam first_bit=1
 reset
 save v(clk) v(bs) v(bsb) i(vdd) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
