@@ -65,6 +65,7 @@ records: venv layout
 	$(call record_step,model,signoff sim signoff/cacus.toml model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/model)
 	$(call record_step,span,signoff sim records/cacus_records.toml span --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/span)
 	$(call record_step,overload,signoff sim records/cacus_records.toml overload near_overload --corner slow_cold --samples 0 -j $(if $(filter 1,$(JOBS)),1,2) --out build/records/overload)
+	$(call record_step,dead_zone,signoff sim records/cacus_records.toml dead_zone --corner typical --samples 0 -j 1 --out build/records/dead_zone)
 	$(PY) -m cacus.records --jobs $(JOBS) build/records doc/records
 
 # the datasheet's plots from the records, with no simulation

@@ -22,26 +22,33 @@ def environment():
     return [os.environ[name] for name in names[:3]] + [float(os.environ["SIGNOFF_VDD"])]
 
 
-def main():
+def print_figures(*groups):
+    for group in groups:
+        for name, value in group.items():
+            print(f"{name} = {value:.6g}")
+
+
+def command(measure, *arguments):
+    """Runs a bench's measurement and prints its figures; any failure is the exit status 1."""
     try:
-        folder, header, netlist, vdd = environment()
-        parameters, figures = characterize(folder, header, netlist, vdd)
-        model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
-        tone = dict(parameters, CLOCKS=CLOCKS, TONE_PEAK=TONE_PEAK, TONE_HZ=TONE_HZ)
-        bits = model.run(tone, folder, "tone")
-        analysis = tone_analysis(bits, 1.0 / CLOCK_PERIOD, TONE_HZ, BAND)
+        groups = measure(*arguments)
     except (WaveError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    print(f"sndr_db = {analysis['sndr_db']:.6g}")
-    print(f"tone_amplitude_fs = {analysis['amplitude_fs']:.6g}")
-    for name, value in printable(parameters).items():
-        print(f"{name} = {value:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(*groups)
     return 0
 
 
+def measure():
+    folder, header, netlist, vdd = environment()
+    parameters, figures = characterize(folder, header, netlist, vdd)
+    model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
+    tone = dict(parameters, CLOCKS=CLOCKS, TONE_PEAK=TONE_PEAK, TONE_HZ=TONE_HZ)
+    bits = model.run(tone, folder, "tone")
+    analysis = tone_analysis(bits, 1.0 / CLOCK_PERIOD, TONE_HZ, BAND)
+    return ({"sndr_db": analysis["sndr_db"], "tone_amplitude_fs": analysis["amplitude_fs"]},
+            printable(parameters), figures)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(measure))

@@ -4,8 +4,7 @@ import sys
 from cacus import model, modulator
 from cacus.bitstream import mean_fs
 from cacus.characterize import ROOT, characterize, compose, needed, printable, run_ngspice
-from cacus.model_bench import environment
-from cacus.waves import WaveError
+from cacus.model_bench import command, environment
 
 DECK = os.path.join(ROOT, "benches", "modulator.sp")
 HALF_SCALE = 0.07
@@ -26,27 +25,20 @@ def agreement(transistor_plus, transistor_minus, model_plus, model_minus):
     return max(abs(model_plus - transistor_plus), abs(model_minus - transistor_minus))
 
 
-def main():
-    try:
-        folder, header, netlist, vdd = environment()
-        deck = compose(DECK, folder, header, netlist, modulator=True)
-        starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
-        values = modulator.figures(folder, vdd)
+def measure():
+    folder, header, netlist, vdd = environment()
+    deck = compose(DECK, folder, header, netlist, modulator=True)
+    starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
+    values = modulator.figures(folder, vdd)
 
-        parameters, _ = characterize(folder, header, netlist, vdd)
-        model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
-        values["model_plus_fs"] = model_mean(parameters, folder, HALF_SCALE, 0, starts["vint_start_plus_v"])
-        values["model_minus_fs"] = model_mean(parameters, folder, -HALF_SCALE, 1, starts["vint_start_minus_v"])
-        values["agreement_fs"] = agreement(values["mean_plus_fs"], values["mean_minus_fs"],
-                                           values["model_plus_fs"], values["model_minus_fs"])
-    except (WaveError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in list(values.items()) + list(starts.items()) + list(printable(parameters).items()):
-        print(f"{name} = {value:.6g}")
-    return 0
+    parameters, _ = characterize(folder, header, netlist, vdd)
+    model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
+    values["model_plus_fs"] = model_mean(parameters, folder, HALF_SCALE, 0, starts["vint_start_plus_v"])
+    values["model_minus_fs"] = model_mean(parameters, folder, -HALF_SCALE, 1, starts["vint_start_minus_v"])
+    values["agreement_fs"] = agreement(values["mean_plus_fs"], values["mean_minus_fs"],
+                                       values["model_plus_fs"], values["model_minus_fs"])
+    return values, starts, printable(parameters)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(measure))

@@ -4,7 +4,7 @@ import sys
 
 from cacus import model, modulator
 from cacus.characterize import characterize, compose, needed, printable, run_ngspice
-from cacus.model_bench import environment
+from cacus.model_bench import command, environment
 from cacus.modulator_bench import DECK, STARTS, model_mean
 from cacus.waves import WaveError
 
@@ -33,35 +33,32 @@ def compare(transistors, models):
     return {side: models[side] - transistors[side] for side in ("plus", "minus")}
 
 
+def measure(level):
+    folder, header, netlist, vdd = environment()
+    deck = compose(DECK, folder, header, netlist, modulator=True)
+    set_parameter(deck, "level", level)
+    starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
+    values = {"level_mv": 1e3 * level}
+    values.update(modulator.figures(folder, vdd))
+
+    parameters, _ = characterize(folder, header, netlist, vdd)
+    model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
+    values["model_plus_fs"] = model_mean(parameters, folder, level, 0, starts["vint_start_plus_v"])
+    values["model_minus_fs"] = model_mean(parameters, folder, -level, 1, starts["vint_start_minus_v"])
+    difference = compare({"plus": values["mean_plus_fs"], "minus": values["mean_minus_fs"]},
+                         {"plus": values["model_plus_fs"], "minus": values["model_minus_fs"]})
+    values["difference_plus_fs"] = difference["plus"]
+    values["difference_minus_fs"] = difference["minus"]
+    return values, starts, printable(parameters)
+
+
 def main(argv):
     try:
         level = float(argv[1]) if len(argv) > 1 else LEVEL
     except ValueError:
         print(f"error: the level {argv[1]!r} is not a number", file=sys.stderr)
         return 2
-    try:
-        folder, header, netlist, vdd = environment()
-        deck = compose(DECK, folder, header, netlist, modulator=True)
-        set_parameter(deck, "level", level)
-        starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
-        values = {"level_mv": 1e3 * level}
-        values.update(modulator.figures(folder, vdd))
-
-        parameters, _ = characterize(folder, header, netlist, vdd)
-        model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
-        values["model_plus_fs"] = model_mean(parameters, folder, level, 0, starts["vint_start_plus_v"])
-        values["model_minus_fs"] = model_mean(parameters, folder, -level, 1, starts["vint_start_minus_v"])
-        difference = compare({"plus": values["mean_plus_fs"], "minus": values["mean_minus_fs"]},
-                             {"plus": values["model_plus_fs"], "minus": values["model_minus_fs"]})
-        values["difference_plus_fs"] = difference["plus"]
-        values["difference_minus_fs"] = difference["minus"]
-    except (WaveError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in list(values.items()) + list(starts.items()) + list(printable(parameters).items()):
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(measure, level)
 
 
 if __name__ == "__main__":

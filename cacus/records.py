@@ -35,6 +35,7 @@ STEPS = {
     "model": "signoff sim signoff/cacus.toml model --corner typical,slow_cold,fast_hot --samples 0",
     "span": "signoff sim records/cacus_records.toml span --corner typical,slow_cold,fast_hot --samples 0",
     "overload": "signoff sim records/cacus_records.toml overload near_overload --corner slow_cold --samples 0",
+    "dead_zone": "signoff sim records/cacus_records.toml dead_zone --corner typical --samples 0",
 }
 
 
@@ -482,6 +483,19 @@ def main(argv=None):
     record("overload_transistors.csv", "the overload and near_overload benches: the whole modulator on "
            "transistors, mean of 256 clocks after 32, against the loop model from the same starting states "
            "without noise", ["bench", "corner"] + names + ["status"], rows)
+
+    # transistors inside the dead zone at typical
+    names = ["level_fs", "mean_plus_fs", "mean_minus_fs", "span_fs", "model_plus_fs", "model_minus_fs",
+             "model_span_fs", "model_plus_noise_fs", "model_minus_noise_fs", "model_span_noise_fs"]
+    try:
+        figures = bench_figures(options.runs, "dead_zone", "dead_zone", "typical", *names)
+        rows = [["typical"] + [figures[name] for name in names] + ["ok"]]
+    except WaveError as error:
+        rows = [["typical"] + [""] * len(names) + [failed(error)]]
+        problems.append(("dead_zone", "typical", str(error)))
+    record("dead_zone_transistors.csv", "the dead_zone bench: the whole modulator on transistors at plus and "
+           "minus 0.35 mV DC, mean of 1024 clocks after 64 from mirrored starting states, against the loop "
+           "model from the same states without and with its noise", ["corner"] + names + ["status"], rows)
 
     # v/i transfer error
     rows, summary = [], []

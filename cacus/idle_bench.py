@@ -1,0 +1,74 @@
+import os
+import re
+import sys
+
+from cacus import model
+from cacus.bitstream import mean_fs, sample_bits
+from cacus.characterize import characterize, compose, needed, printable, run_ngspice
+from cacus.model_bench import command, environment
+from cacus.modulator import COLUMNS, rising_edges
+from cacus.modulator_bench import DECK, STARTS
+from cacus.overload_bench import set_parameter
+from cacus.waves import WaveError, read_table
+
+# a small dc input inside the model's dead zone; the span of the two mirrored runs resolves 0.005 fs
+LEVEL = 0.35e-3
+SETTLE_CLOCKS = 64
+MEAN_CLOCKS = 1024
+PERIOD = 244.140625e-9
+
+
+def lengthen(path, clocks):
+    """Sets the stop time of every transient of the deck to cover the given clocks."""
+    with open(path) as stream:
+        text = stream.read()
+    stop = 100e-9 + (clocks + 1) * PERIOD
+    text, count = re.subn(r"^tran 1n \S+ 0 2n$", f"tran 1n {stop:.6g} 0 2n", text, flags=re.M)
+    if count != 2:
+        raise WaveError(f"{path}: {count} transient lines, expected two")
+    with open(path, "w") as stream:
+        stream.write(text)
+
+
+def transistor_mean(path, vdd):
+    table = read_table(path, COLUMNS)
+    edges = rising_edges(table, vdd)
+    if edges.size < SETTLE_CLOCKS + MEAN_CLOCKS + 1:
+        raise WaveError(f"{path}: {edges.size} rising clock edges, too few")
+    period = edges[SETTLE_CLOCKS + 1] - edges[SETTLE_CLOCKS]
+    bits = sample_bits(table["time"], table["bs"], table["bsb"], vdd, edges[SETTLE_CLOCKS], period, MEAN_CLOCKS)
+    return mean_fs(bits)
+
+
+def model_mean(parameters, folder, vin, first_bit, start, noise):
+    values = dict(parameters, VIN_DC=vin, FIRST_BIT=first_bit, V_START=start, CLOCKS=SETTLE_CLOCKS + MEAN_CLOCKS)
+    if not noise:
+        values["NOISE_UVRMS"] = 0.0
+    name = ("plus" if vin > 0 else "minus") + ("_noise" if noise else "")
+    return mean_fs(model.run(values, folder, name)[SETTLE_CLOCKS:])
+
+
+def measure():
+    folder, header, netlist, vdd = environment()
+    deck = compose(DECK, folder, header, netlist, modulator=True)
+    set_parameter(deck, "level", LEVEL)
+    lengthen(deck, SETTLE_CLOCKS + MEAN_CLOCKS)
+    starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
+    values = {
+        "level_fs": LEVEL / 0.14,
+        "mean_plus_fs": transistor_mean(os.path.join(folder, "plus.dat"), vdd),
+        "mean_minus_fs": transistor_mean(os.path.join(folder, "minus.dat"), vdd),
+    }
+    values["span_fs"] = values["mean_plus_fs"] - values["mean_minus_fs"]
+
+    parameters, _ = characterize(folder, header, netlist, vdd)
+    for noise in (False, True):
+        suffix = "_noise" if noise else ""
+        values[f"model_plus{suffix}_fs"] = model_mean(parameters, folder, LEVEL, 0, starts["vint_start_plus_v"], noise)
+        values[f"model_minus{suffix}_fs"] = model_mean(parameters, folder, -LEVEL, 1, starts["vint_start_minus_v"], noise)
+        values[f"model_span{suffix}_fs"] = values[f"model_plus{suffix}_fs"] - values[f"model_minus{suffix}_fs"]
+    return values, starts, printable(parameters)
+
+
+if __name__ == "__main__":
+    sys.exit(command(measure))
