@@ -5,8 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 requirements and the plan alone. A second reading of the plan added the cases numbered S1 and on.
 A second round, R10 to R17, read the first transistor circuit and the plan for the model, layout and
 logic. Each finding below was worked by hand calculation or from a run of the first circuit; the last
-column names the test or run that now covers it. Where that test is not built yet, the finding
-stands in ``signoff/pending``.
+column names the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +89,8 @@ stands in ``signoff/pending``.
        and the model uses the curve rather than a cubic term.
      - ``vi_hd3`` prints ``hd5_dbc`` beside ``hd3_dbc`` at every corner. With the drawn core
        extracted the fifth harmonic is -95.9, -90.0 and -100.2 dBc at typical, slow_cold and fast_hot, so the case
-       does not arise with the compensation paths at 12.2/6 um. The model's use of the curve is not
-       built yet.
+       does not arise with the compensation paths at 12.2/6 um. The model takes the V/I as a
+       polynomial to the seventh power fitted to its DC transfer at each corner.
    * - R10
      - Offset with mismatch. Of eight fixed-seed samples of ``modulator`` at typical, two read
        +-0.0117 FS against the 0.01 limit and one did not simulate. The two half-scale runs also
@@ -126,37 +125,45 @@ stands in ``signoff/pending``.
        noise, so the ``vbpd`` generator now carries the DAC's full current and the ``vbpc``
        generator's devices have four times their area.
      - ``noise`` at every corner prints both states and their groups; ``vin_uvrms`` reads 13.96, 12.34 and 15.56
-       uVrms at typical, slow_cold and fast_hot.
+       uVrms at typical, slow_cold and fast_hot, and the model takes it as its seeded input noise.
    * - R13
      - The comparator's clock-to-bit delay depends on the state (1.2 to 2.2 ns at typical), so the
        NRZ DAC's charge per clock moves with it.
      - model accuracy
      - The model applies the DAC a delay t_d(v) after the edge, from the comparator's bench.
-     - The agreement row and ``model`` at every corner; the model is not built yet and stands under
-       ``model`` in ``signoff/pending``.
+     - The agreement row and ``model`` at every corner. The comparator bench of the model's
+       characterization reads 1.32 to 2.27 ns at typical. The folded current was found to lag the
+       DAC drive by a further 23 to 33 ns, which the model now adds to t_d (design notes).
    * - R14
      - The integrator's differential output resistance is 8 to 13 Mohm, so the loop leaks about
        1/400 per clock.
      - model accuracy
      - The model carries r_out from the integrator bench.
-     - The agreement row; not built yet (``model`` in ``signoff/pending``).
+     - The agreement row. The integrator bench of the model's characterization reads 7.06, 6.63
+       and 5.69 Mohm at typical, slow_cold and fast_hot; with the 0.13 um cascodes of the planted
+       fault it reads 1.15 Mohm and the model's SNDR falls to 56.3 dB.
    * - R15
      - idac taken as one side less the split state is half of i_vi's scale, so the model's mean at
        +70 mV would read 1.0 against the transistors' 0.52.
      - blocks agreement and sndr
      - Both currents as ip - in from one bench, idac as half the change between the DAC fully on
        either side.
-     - A pytest case with the known answer i_vi / idac = 0.52 at 70 mV; not built yet (``model``
-       in ``signoff/pending``).
+     - A pytest case with the known answer i_vi / idac = 0.52 at 70 mV from a synthetic curve. The
+       V/I bench of the model reads 0.506, 0.580 and 0.459 at typical, slow_cold and fast_hot, and
+       the agreement row reads 0 FS at typical.
    * - R16
      - The model's integrator never saturates, so SNDR near overload would be wrong.
      - datasheet
      - The model holds v within the swing measured at each corner.
-     - One overload point compared with the transistors outside CI; not built yet (``model`` in
-       ``signoff/pending``).
+     - ``make records``: at slow_cold the transistors and the model read exactly +-1 at 130 mV and
+       +-0.9297 at 110 mV, from the same starting states (datasheet, gain error and overload).
    * - R17
      - A model without input offset idles with no in-band tone, while a real part's offset puts a
        tone at u0 x fs/2 in the band.
      - datasheet
      - An input offset term in the model, swept over +-0.01 FS.
-     - The idle-tone sweep outside CI; not built yet (``model`` in ``signoff/pending``).
+     - The idle-tone sweep of ``make records`` at typical. The finding's tone frequency is half
+       the right one: an ideal first-order loop puts its lines at multiples of u x fs, with u the
+       bitstream mean (a pytest case on an ideal loop). The sweep also shows a dead zone of
+       +-0.0025 FS, wider than the leak's, from the comparator's state-dependent delay (datasheet,
+       idle channel).

@@ -46,6 +46,58 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 `cacus_dac` and `cacus_core` carry a `vssa` port for the DAC drivers. The bitstream `bs` is high for
 a one, and a positive input (inp above inn) gives more ones.
 
+## Model
+
+`model/cacus_modulator_model.sv` is a real-number SystemVerilog model of the loop for Icarus. Between
+rising clock edges it integrates
+
+    dv/dt = (i_vi(vin + VIN_OFFSET + noise) - IDAC * b(t - t_d)) / C_INT - v / (R_OUT * C_INT)
+
+in a fixed number of steps a clock and holds v within [V_LOW, V_HIGH]. At each edge the bit becomes
+sign(v - V_OS), and the DAC takes it t_d(v) later. Every parameter comes from block simulations at
+the corner, made by `cacus/characterize.py` with the decks in `benches/model/`.
+
+| parameter | measured by |
+|---|---|
+| K1 to K7, i_vi as a polynomial to the seventh power | DC sweep of the core into the folding stage, -160 to +160 mV, outputs held at the common mode; ip - in |
+| IDAC | the same bench, half the change of ip - in between the DAC fully on either side |
+| C_INT, R_OUT | the integrator's free differential output over the held folded current, 1 to 10 kHz |
+| V_LOW, V_HIGH | the integrator's output with the DAC on one side |
+| V_OS, TD_1MV, TD_SLOPE | the comparator alone, clocked, inputs from 0.1 to 100 mV of either sign |
+| DAC lag, added to t_d | a short transient of the V/I bench, the folded current against the DAC drive |
+| VIN_OFFSET | the input that nulls the integrator in the `offset` bench |
+| NOISE_UVRMS | `vin_uvrms` of the `noise` bench; seeded input noise in the model |
+
+The `model` bench characterizes the blocks and runs the model on 2^18 clocks with a 70 mV peak,
+1 kHz tone (bin 64) and prints `sndr_db`. The `modulator` bench runs the transistor deck at plus and
+minus 70 mV, characterizes the blocks again, runs the model without noise from the same starting
+states over the same 32 settling and 256 averaged clocks, and prints `agreement_fs`, the larger
+difference of the two means. SNDR is measured in `cacus/sndr.py` over 20 Hz to 8 kHz with a
+Blackman-Harris window, the mean removed and the DC lobe left out.
+
+## Decimator
+
+`rtl/cacus_sinc3.sv` is a sinc3 decimator by 256 with three 25-bit integrators at the modulator clock
+and three 25-bit combs on a clock enable every 256 clocks. It reads `bs` as 0 and 1, so its words are
+unsigned with a DC gain of 2^24, and mid-scale (2^23) is a zero input.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | modulator clock, 4.096 MHz |
+| `rst_n` | in | reset, asserted asynchronously, released on the second rising edge |
+| `bs` | in | bitstream, 1 for a positive input |
+| `data[24:0]` | out | output word at 16 kHz, unsigned |
+| `valid` | out | one-clock pulse with each new word |
+
+`rtl/tb/cacus_sinc3_tb.sv` drives the model with a tone, DC inputs and overloads, and compares every
+word with a reference that convolves the same bits with the sinc3 impulse response. A bit is taken
+from the third rising edge with `rst_n` high, and the word after edge 255 + 256 m (counting those
+edges from 0) is the sum over the bits of edges j - 768 to j - 3. The testbench also counts unknown
+output bits at every clock after reset and asserts a second reset in the middle of the run.
+`flow/run.py` takes the decimator through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
+ihp-sg13g2) and times the routed result in OpenSTA at the slow and the fast corner, one at a time,
+with the flow's parasitics and a 5% derate.
+
 ## Layout of the core
 
 ![layout of cacus_core](doc/cacus_core_layout.png)
@@ -129,7 +181,9 @@ The whole CI run took 763 s on 8 cores.
 ## Use
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), Magic, Netgen
-and KLayout, Python 3.11 with `venv`, GNU make, patch, and the sign-off command `signoff`. `signoff`
+and KLayout, Icarus Verilog 13, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under
+`$FLOW_HOME` (`/opt/orfs/flow`), Python 3.11 with `venv`, GNU make, patch, and the sign-off command
+`signoff`. `signoff`
 is the project's sign-off: it runs the benches at every corner, holds each figure to the
 specification, checks the drawn core's DRC and LVS, and plants the faults listed in the
 configurations. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -142,6 +196,9 @@ that failed is on the pending list.
 | `make layout` | the core's layout from `layout/cacus_core.tcl` into `build/layout/` |
 | `make layout-png` | `doc/cacus_core_layout.png` from that layout, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
+| `make flow` | the decimator through the kit's stock OpenROAD flow into `build/flow/`, with its slacks |
+| `make records` | the datasheet's long records from the model, and the transistor runs beside them, into `doc/records/`, outside CI |
+| `make plots` | the datasheet's plots in `doc/` from those records |
 | `make test` | pytest on the measurement code, the layout, then `signoff run` on each configuration in `signoff/` |
 
 They set up a Python virtual environment in `.venv` with the packages in `requirements.txt`.
@@ -155,10 +212,14 @@ yet, and SIGNOFF PASS for `signoff/cacus_core.toml`.
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a file |
-| `benches/` | ngspice decks, one per bench |
+| `benches/` | ngspice decks, one per bench, and in `benches/model/` the model's characterization decks |
 | `layout/` | the core's Magic script and the generator of its picture |
 | `cacus/` | Python that turns simulator output into figures |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
-| `doc/` | design review, design notes, the crossing record and the layout picture |
+| `model/` | the real-number loop model and its testbench |
+| `rtl/` | the sinc3 decimator and, in `rtl/tb/`, its self-checking testbench |
+| `flow/` | the decimator's OpenROAD settings, constraints and flow script |
+| `records/` | the configuration of the datasheet's transistor runs, which CI does not run |
+| `doc/` | datasheet, design review, design notes, the crossing record, the records and the plots |
