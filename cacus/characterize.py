@@ -49,12 +49,16 @@ def compose(template, folder, header, netlist, modulator=False):
 
 def run_ngspice(deck, folder):
     """Runs a deck in batch mode and returns the figures it echoes; any error line fails the run."""
-    log = os.path.splitext(deck)[0] + ".log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    with open(log) as stream:
+    base = os.path.splitext(deck)[0]
+
+    # ngspice's notes on stderr can land inside an echoed line, so the figures are read from stdout alone
+    with open(base + ".log", "w") as output, open(base + ".err", "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors)
+    with open(base + ".log") as stream:
         text = stream.read()
-    problems = [line for line in text.splitlines()
+    with open(base + ".err") as stream:
+        both = text + stream.read()
+    problems = [line for line in both.splitlines()
                 if FAILED.search(line) and not line.lstrip().lower().startswith(("warning", "osdi"))]
     if result.returncode != 0 or problems:
         detail = problems[0].strip() if problems else f"exit status {result.returncode}"

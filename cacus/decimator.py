@@ -33,11 +33,11 @@ def read_figures(text):
 
 def run(command, log):
     try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except OSError as error:
         raise BenchError(f"{command[0]}: {error}") from None
     with open(log, "a") as file:
-        file.write(f"$ {' '.join(command)}\n{result.stdout}")
+        file.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}")
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
     return result.stdout
