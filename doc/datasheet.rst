@@ -13,15 +13,13 @@ Every figure below names its source. *Extracted* is the whole circuit on transis
 core (``cacus_vi`` and ``cacus_dac``) extracted by Magic (capacitance only) and the other blocks as
 schematics with estimated wire loads. *Model* is the real-number loop model in Icarus, with the
 parameters that its characterization measured on that same netlist at the corner. *Logic* is the
-decimator's RTL in Icarus, and *flow* its routed netlist from the kit's stock OpenROAD flow.
+decimator's RTL in Icarus, and *flow* its routed netlist from the kit's stock OpenROAD flow. The
+figures come from two runs. *CI* is ``make test``, which runs ``signoff run signoff/cacus.toml`` and
+``signoff run signoff/cacus_core.toml``. *Records* is ``make records`` followed by ``make plots``,
+whose results are in ``doc/records/``.
 
-Runs:
-
-- CI, ``signoff run signoff/cacus.toml`` and ``signoff run signoff/cacus_core.toml`` (``make test``),
-- records, ``make records`` followed by ``make plots``, whose results are in ``doc/records/``.
-
-Corners: typical is tt, 1.2 V, 27 C. slow_cold is ss, 1.08 V, -40 C with wcs passives. fast_hot is
-ff, 1.32 V, 85 C with bcs passives.
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
+(ff, 1.32 V, 85 C, bcs passives).
 
 Pins
 ----

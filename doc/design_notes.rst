@@ -276,3 +276,22 @@ Decimator flow settings
 OpenSTA on this machine has no ``-digits`` option for ``worst_slack`` (Error 562), so the timing run
 prints the slack unformatted. At 55% core utilization the decimator routed clean, but three
 violations lingered until the sixth detailed-routing iteration. At 45% it is clean after four.
+
+Figures split by ngspice's notes
+--------------------------------
+
+In the first CI run with the model, two of the eight mismatch samples of ``modulator`` failed with
+"the run printed no vout_dac_n_v". ngspice wrote its gmin-stepping note on stderr in the middle of
+the echoed line (``vout_dac_n_v = -0.Note: Starting dynamic gmin stepping``), and both streams went
+to one log. The characterization now reads figures from stdout alone and checks both streams for
+errors. The decimator's bench keeps its streams apart for the same reason.
+
+Dead zone of the loop
+---------------------
+
+The idle-tone sweep of ``make records`` showed the loop idling at fs/2 for input offsets within
+about +-0.0025 FS at typical, where the leak alone would give about 0.001 FS. The comparator decides
+faster on a larger state, so the DAC's opposing pulse grows with the state and holds the loop on the
+fs/2 pattern. The whole modulator on transistors shows the same zone at +-0.35 mV. It is recorded
+in the datasheet and left in the design, because removing it needs a change of the loop (a DAC
+drive retimed to a fixed instant, or dither), which is later work.

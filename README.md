@@ -120,27 +120,38 @@ netlist that each run includes holds the extracted core.
 ## Results
 
 Every figure below is from the CI run of this repository (`.ci/run`, that is `make test`, which runs
-`signoff run signoff/cacus.toml` and `signoff run signoff/cacus_core.toml`), with the drawn core
-extracted, at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
-fast_hot (ff, 1.32 V, 85 C, passives bcs). The last column but one is the same bench with the core
-as its schematic (`signoff sim signoff/cacus.toml BENCH --schematic --samples 0`, run on this
-repository after the CI run), at typical, slow_cold and fast_hot. The extraction moves no figure by
-more than its last digit but the supply current (0.2 uA more), the cascode current and the latch
-time. The noise figure is a `.noise` estimate, since ngspice has no periodic noise analysis.
+`signoff run signoff/cacus.toml` and `signoff run signoff/cacus_core.toml`), at the corners typical
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C,
+passives bcs). The source column says where each figure comes from. *Extracted* is the whole circuit
+on transistors with the drawn core extracted (C only) and the other blocks as schematics, *model* the
+loop model with the parameters that its characterization measured on that netlist at the corner,
+*logic* the decimator's RTL in Icarus, and *flow* the routed decimator. The noise figure is a
+`.noise` estimate, since ngspice has no periodic noise analysis. `doc/datasheet.rst` gives the
+longer records.
 
-| row | limit | typical | slow_cold | fast_hot | schematic core | bench |
+| row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | 1.016 / 1.172 / 0.953 | `modulator` |
-| bitstream offset | within +-0.01 FS | 0 | 0 | 0 | 0 / 0 / 0 | `modulator` |
-| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 | | | | `modulator` |
-| analog supply current | at most 80 uA (typical) | 62.7 | 61.0 | 64.1 | 62.5 / 60.8 / 63.9 | `modulator` |
-| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -101.8 | -77.4 | -77.4 | -101.8 / -77.4 / -77.4 | `vi_hd3` |
-| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 64.3 (worst of 20 mismatch samples) | | | | `psrr` |
-| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 73.3 | 79.3 | 63.7 | 73.3 / 79.3 / 63.7 | `cmfb` |
-| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 13.96 | 12.34 | 15.56 | 13.96 / 12.34 / 15.56 | `noise` |
-| start-up, output common mode error 20 us after the ramp | within +-30 mV | -2.46 | -1.12 | -2.15 | | `startup` |
-| SNDR at -6 dBFS, 1 kHz | at least 60 dB | not built | | | | `model` |
-| model against transistors | at most 0.02 FS | not built | | | | `modulator` |
+| SNDR at -6 dBFS, 1 kHz | at least 60 dB (stretch 64) | 62.26 | 63.18 | 61.32 | model | `model` |
+| model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0 | 0.0078 | 0.0234 | extracted and model | `modulator` |
+| converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | extracted | `modulator` |
+| bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | MISMATCH_RANGE | | | extracted | `modulator` |
+| analog supply current | at most 80 uA (typical) | 62.7 | 61.0 | 64.1 | extracted | `modulator` |
+| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -101.8 | -77.4 | -77.4 | extracted | `vi_hd3` |
+| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 64.3 (worst of 20 mismatch samples) | | | extracted | `psrr` |
+| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 73.3 | 79.3 | 63.7 | extracted | `cmfb` |
+| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 13.96 | 12.34 | 15.56 | extracted | `noise` |
+| start-up, output common mode error 20 us after the ramp | within +-30 mV | -2.46 | -1.12 | -2.15 | extracted | `startup` |
+| decimator words that differ from the reference | 0 | 0 | | | logic | `decimator` |
+| decimator words checked | at least 64 | 89 | | | logic | `decimator` |
+| decimator output bits unknown after reset | 0 | 0 | | | logic | `decimator` |
+| decimator routing violations | 0 | 0 | | | flow | `flow` |
+| decimator worst slack, 5% derate, slow and fast corner | at least 0 ns | 0.536 and 0.194 | | | flow | `flow` |
+
+The agreement row binds at typical only, and the `modulator` bench prints it at the other corners.
+The logic rows are judged once, at typical, because their benches simulate no corner. The flow
+times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, and hold is
+the worst check at both. The stretch row on SNDR is missed by 0.8 to 2.7 dB.
 
 The project adds rows of its own, also judged in CI:
 
@@ -154,17 +165,20 @@ The project adds rows of its own, also judged in CI:
 | `startup_slow_hot`, start-up at ss, 1.08 V, 85 C | within +-30 mV | -4.22 | `startup` |
 | `startup_fast_cold`, start-up at ff, 1.32 V, -40 C | within +-30 mV | -2.71 | `startup` |
 
-The five crossing rows keep the cases recorded in `doc/crossings.rst`. With the core as its
-schematic the `offset` bench reads 0.384 mV. Both are 20-sample estimates of one sigma, each good to
-about 16%, so the row has little margin.
+The five crossing rows keep the cases recorded in `doc/crossings.rst`. The `offset` bench is a
+20-sample estimate of one sigma, good to about 16%. With the core as its schematic it read 0.384 mV
+in an earlier run (`signoff sim signoff/cacus.toml offset --schematic`), so the row has little margin.
+That run and the other schematic-core comparisons of the earlier CI run moved no figure by more than
+its last digit but the supply current (0.2 uA higher when extracted), the cascode current and the
+latch time.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
 and the offset reads exactly 0 without mismatch. Gain error follows the pair's mobility, since the
 reference current is fixed, and is reported, not bound: the span is 15% higher at slow_cold than
-at typical and 6% lower at fast_hot. The `modulator` bench also prints the least current of either integrator cascode (4.6,
-4.2 and 5.0 uA) and the longest time in any clock for which q and qb are equal (0.23, 0.43 and
-0.14 ns). The fifth harmonic of the V/I reads -95.9, -90.0 and -100.2 dBc.
+at typical and 6% lower at fast_hot. The `modulator` bench also prints the least current of either
+integrator cascode (4.6, 4.2 and 5.0 uA) and the longest time in any clock for which q and qb are
+equal (0.23, 0.43 and 0.14 ns). The fifth harmonic of the V/I reads -95.9, -90.0 and -100.2 dBc.
 
 The `noise` bench runs twice. With the DAC split, both steering switches conduct and their flicker
 noise would read about 190 uVrms, which never happens in operation, so that share is left out. With
@@ -173,10 +187,16 @@ the DAC fully on one side, the noise of the DAC current (the unit sources and th
 this state. Of the 13.96 uVrms at typical, the DAC current gives 8.5, the loads 7.1, the folding
 sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
 
+The model's SNDR is set by the first-order loop's quantization noise. Its characterization found
+that the DAC current follows its drive about 27.5 ns late at typical, which the model adds to the
+comparator's delay. In `make records` the loop idles at fs/2 for inputs within about +-0.0025 FS
+(0.35 mV) at typical, on transistors and in the model alike, so tones below about -50 dBFS do not
+pass. The datasheet gives the record, its cause and the ways to remove it.
+
 The `modulator` and `startup` benches solve with KLU at a relative tolerance of 1e-5. With the
 default options a transient could stop with "timestep too small" when a Newton iterate at a clock
 edge drove a PSP103 junction past the point where the model returns NaN (see the design notes).
-The whole CI run took 763 s on 8 cores.
+The whole CI run took CI_TIME on 8 cores.
 
 ## Use
 
@@ -203,9 +223,8 @@ that failed is on the pending list.
 
 They set up a Python virtual environment in `.venv` with the packages in `requirements.txt`.
 `.ci/run` installs make and patch, checks for the other tools, runs `make test` and prints
-`signoff/pending`. Its verdict today is SIGNOFF OPEN for `signoff/cacus.toml`, where the rows that
-wait for the model, the decimator and its flow stand in `signoff/pending` with the parts not built
-yet, and SIGNOFF PASS for `signoff/cacus_core.toml`.
+`signoff/pending`. Its verdict is SIGNOFF PASS for both configurations, and `signoff/pending` is
+empty.
 
 ## Layout of the repository
 
