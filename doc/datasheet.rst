@@ -145,7 +145,7 @@ model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - 0
      - 0.0078
      - 0.0234
-     - extracted and model, records
+     - extracted and model, CI
    * - span of the +-70 mV means
      - 0.5 to 1.5 FS
      - 1.016

@@ -135,7 +135,7 @@ longer records.
 | model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0 | 0.0078 | 0.0234 | extracted and model | `modulator` |
 | converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | extracted | `modulator` |
 | bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
-| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | MISMATCH_RANGE | | | extracted | `modulator` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 | | | extracted | `modulator` |
 | analog supply current | at most 80 uA (typical) | 62.7 | 61.0 | 64.1 | extracted | `modulator` |
 | V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -101.8 | -77.4 | -77.4 | extracted | `vi_hd3` |
 | input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 64.3 (worst of 20 mismatch samples) | | | extracted | `psrr` |
@@ -196,7 +196,8 @@ pass. The datasheet gives the record, its cause and the ways to remove it.
 The `modulator` and `startup` benches solve with KLU at a relative tolerance of 1e-5. With the
 default options a transient could stop with "timestep too small" when a Newton iterate at a clock
 edge drove a PSP103 junction past the point where the model returns NaN (see the design notes).
-The whole CI run took CI_TIME on 8 cores.
+The whole CI run took 970 s on 8 cores, with a one-core run of `make records` beside it for most of
+that time.
 
 ## Use
 
