@@ -6,6 +6,7 @@ import numpy as np
 
 from cacus import noise
 from cacus.bitstream import crossings
+from cacus.modulator import rising_edges
 from cacus.netlist import subcircuit_devices
 from cacus.rawfile import read_ascii_raw
 from cacus.waves import WaveError, read_table
@@ -209,8 +210,7 @@ def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD):
     """Decision and clock-to-bit delay at each step; the delay runs from the clock's rise at vdd/2
     to the mean of the q and qb crossings at vdd/2, and is nan where the bit did not change."""
     time = table["time"]
-    clock = crossings(time, table["clk"], vdd / 2)
-    rising = np.array([t for t in clock if np.interp(t + 1e-12, time, table["clk"]) > vdd / 2])
+    rising = rising_edges(table, vdd)
     if rising.size < len(steps):
         raise WaveError(f"{rising.size} rising clock edges for {len(steps)} steps")
     q_cross = crossings(time, table["q"], vdd / 2)

@@ -2,12 +2,11 @@ import os
 import re
 import sys
 
-from cacus import model
 from cacus.bitstream import mean_fs, sample_bits
-from cacus.characterize import characterize, compose, needed, printable, run_ngspice
+from cacus.characterize import CLOCK_PERIOD, characterize, compose, needed, printable, run_ngspice
 from cacus.model_bench import command, environment
 from cacus.modulator import COLUMNS, rising_edges
-from cacus.modulator_bench import DECK, STARTS
+from cacus.modulator_bench import DECK, STARTS, model_mean
 from cacus.overload_bench import set_parameter
 from cacus.waves import WaveError, read_table
 
@@ -15,14 +14,13 @@ from cacus.waves import WaveError, read_table
 LEVEL = 0.35e-3
 SETTLE_CLOCKS = 64
 MEAN_CLOCKS = 1024
-PERIOD = 244.140625e-9
 
 
 def lengthen(path, clocks):
     """Sets the stop time of every transient of the deck to cover the given clocks."""
     with open(path) as stream:
         text = stream.read()
-    stop = 100e-9 + (clocks + 1) * PERIOD
+    stop = 100e-9 + (clocks + 1) * CLOCK_PERIOD
     text, count = re.subn(r"^tran 1n \S+ 0 2n$", f"tran 1n {stop:.6g} 0 2n", text, flags=re.M)
     if count != 2:
         raise WaveError(f"{path}: {count} transient lines, expected two")
@@ -38,14 +36,6 @@ def transistor_mean(path, vdd):
     period = edges[SETTLE_CLOCKS + 1] - edges[SETTLE_CLOCKS]
     bits = sample_bits(table["time"], table["bs"], table["bsb"], vdd, edges[SETTLE_CLOCKS], period, MEAN_CLOCKS)
     return mean_fs(bits)
-
-
-def model_mean(parameters, folder, vin, first_bit, start, noise):
-    values = dict(parameters, VIN_DC=vin, FIRST_BIT=first_bit, V_START=start, CLOCKS=SETTLE_CLOCKS + MEAN_CLOCKS)
-    if not noise:
-        values["NOISE_UVRMS"] = 0.0
-    name = ("plus" if vin > 0 else "minus") + ("_noise" if noise else "")
-    return mean_fs(model.run(values, folder, name)[SETTLE_CLOCKS:])
 
 
 def measure():
@@ -64,8 +54,10 @@ def measure():
     parameters, _ = characterize(folder, header, netlist, vdd)
     for noise in (False, True):
         suffix = "_noise" if noise else ""
-        values[f"model_plus{suffix}_fs"] = model_mean(parameters, folder, LEVEL, 0, starts["vint_start_plus_v"], noise)
-        values[f"model_minus{suffix}_fs"] = model_mean(parameters, folder, -LEVEL, 1, starts["vint_start_minus_v"], noise)
+        values[f"model_plus{suffix}_fs"] = model_mean(parameters, folder, LEVEL, 0, starts["vint_start_plus_v"],
+                                                     SETTLE_CLOCKS, MEAN_CLOCKS, noise)
+        values[f"model_minus{suffix}_fs"] = model_mean(parameters, folder, -LEVEL, 1, starts["vint_start_minus_v"],
+                                                      SETTLE_CLOCKS, MEAN_CLOCKS, noise)
         values[f"model_span{suffix}_fs"] = values[f"model_plus{suffix}_fs"] - values[f"model_minus{suffix}_fs"]
     return values, starts, printable(parameters)
 

@@ -12,12 +12,14 @@ STARTS = ["bs_start_plus_v", "bsb_start_plus_v", "vint_start_plus_v",
           "bs_start_minus_v", "bsb_start_minus_v", "vint_start_minus_v"]
 
 
-def model_mean(parameters, folder, vin, first_bit, start):
-    """Model's bitstream mean over the same clocks as the transistor run, without noise."""
-    values = dict(parameters, NOISE_UVRMS=0.0, VIN_DC=vin, FIRST_BIT=first_bit, V_START=start,
-                  CLOCKS=modulator.SETTLE_CLOCKS + modulator.MEAN_CLOCKS)
-    bits = model.run(values, folder, "plus" if vin > 0 else "minus")
-    return mean_fs(bits[modulator.SETTLE_CLOCKS:])
+def model_mean(parameters, folder, vin, first_bit, start, settle=modulator.SETTLE_CLOCKS,
+               mean=modulator.MEAN_CLOCKS, noise=False):
+    """Model's bitstream mean over the same clocks as the transistor run, without noise unless asked."""
+    values = dict(parameters, VIN_DC=vin, FIRST_BIT=first_bit, V_START=start, CLOCKS=settle + mean)
+    if not noise:
+        values["NOISE_UVRMS"] = 0.0
+    name = ("plus" if vin > 0 else "minus") + ("_noise" if noise else "")
+    return mean_fs(model.run(values, folder, name)[settle:])
 
 
 def agreement(transistor_plus, transistor_minus, model_plus, model_minus):

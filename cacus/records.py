@@ -7,12 +7,11 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 from scipy.optimize import brentq
-from scipy.signal.windows import blackmanharris
 
 from cacus import model
 from cacus.bitstream import mean_fs
 from cacus.characterize import CLOCK_PERIOD, SWEEP_SPAN, polynomial_current, read_figures, read_sweep
-from cacus.sndr import LOBE_BINS, read_bits, tone_analysis
+from cacus.sndr import LOBE_BINS, lobe_amplitude, read_bits, tone_analysis, windowed_spectrum
 from cacus.waves import WaveError
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -72,14 +71,10 @@ def dynamic_range(amplitudes, sndr, low=LOW_AMPLITUDES_DBFS):
     return {"dynamic_range_db": float(-zero), "zero_sndr_dbfs": float(zero), "low_slope_db_per_db": float(slope)}
 
 
-def _signal(bits):
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < 64:
+def _spectrum(bits):
+    if np.asarray(bits).size < 64:
         raise WaveError("the bitstream must be a sequence of at least 64 bits")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise WaveError("the bitstream holds values other than 0 and 1")
-    signal = 2.0 * bits - 1.0
-    return signal - signal.mean()
+    return windowed_spectrum(bits)
 
 
 def largest_line(bits, clock_hz, band=BAND):
@@ -88,10 +83,9 @@ def largest_line(bits, clock_hz, band=BAND):
     The line's power is its Blackman-Harris main lobe, so a full-scale sine reads 0 dBFS, and its
     frequency is the lobe's power-weighted centre.
     """
-    signal = _signal(bits)
-    count = signal.size
-    window = blackmanharris(count, sym=False)
-    power = np.abs(np.fft.rfft(signal * window)) ** 2
+    spectrum, window = _spectrum(bits)
+    count = window.size
+    power = np.abs(spectrum) ** 2
     resolution = clock_hz / count
     low = max(int(np.ceil(band[0] / resolution)), LOBE_BINS + 1)
     high = int(np.floor(band[1] / resolution))
@@ -102,7 +96,7 @@ def largest_line(bits, clock_hz, band=BAND):
     lobe_power = power[lobe].sum()
     if not lobe_power > 0:
         raise WaveError("the band holds no power")
-    amplitude = 2.0 * np.sqrt(lobe_power / np.sum(window ** 2) / count)
+    amplitude = lobe_amplitude(lobe_power, window)
     frequency = resolution * np.sum(lobe * power[lobe]) / lobe_power
     return {"line_dbfs": float(20.0 * np.log10(amplitude)), "line_hz": float(frequency)}
 
@@ -145,10 +139,9 @@ def spectrum(bits, clock_hz, band=BAND, groups=SPECTRUM_GROUPS):
 
     Every bin of the band is kept; above it the bins are averaged in log-spaced groups up to half the clock.
     """
-    signal = _signal(bits)
-    count = signal.size
-    window = blackmanharris(count, sym=False)
-    level = (2.0 * np.abs(np.fft.rfft(signal * window)) / window.sum()) ** 2
+    transform, window = _spectrum(bits)
+    count = window.size
+    level = (2.0 * np.abs(transform) / window.sum()) ** 2
     resolution = clock_hz / count
     high = int(np.floor(band[1] / resolution))
     rows = [(k * resolution, 1, level[k]) for k in range(1, high + 1)]

@@ -25,18 +25,31 @@ def read_bits(path, count=None):
     return bits.astype(int)
 
 
+def windowed_spectrum(bits):
+    """Spectrum of a 0/1 bitstream read as -1 and +1, mean removed, under a Blackman-Harris window; and the window."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise WaveError("the bitstream must be a non-empty sequence")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise WaveError("the bitstream holds values other than 0 and 1")
+    signal = 2.0 * bits - 1.0
+    window = blackmanharris(bits.size, sym=False)
+    return np.fft.rfft((signal - signal.mean()) * window), window
+
+
+def lobe_amplitude(lobe_power, window):
+    """Sine amplitude of a main lobe's summed power; a full-scale sine has amplitude 1."""
+    return 2.0 * np.sqrt(lobe_power / np.sum(window ** 2) / window.size)
+
+
 def tone_analysis(bits, clock_hz, tone_hz, band=(20.0, 8000.0)):
     """SNDR, tone amplitude and tone phase of a 0/1 bitstream, read as -1 and +1.
 
     The mean is removed and a Blackman-Harris window applied. Signal is the tone's main lobe;
     noise and distortion are every other bin of the band outside the DC lobe.
     """
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size == 0:
-        raise WaveError("the bitstream must be a non-empty sequence")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise WaveError("the bitstream holds values other than 0 and 1")
-    count = bits.size
+    spectrum, window = windowed_spectrum(bits)
+    count = window.size
     resolution = clock_hz / count
     tone_bin = int(round(tone_hz / resolution))
     low_bin = int(np.ceil(band[0] / resolution))
@@ -46,10 +59,6 @@ def tone_analysis(bits, clock_hz, tone_hz, band=(20.0, 8000.0)):
     if tone_bin - LOBE_BINS <= LOBE_BINS or tone_bin < low_bin or tone_bin > high_bin:
         raise WaveError(f"{count} bits resolve {resolution:g} Hz, too coarse to part the tone from DC in the band")
 
-    signal = 2.0 * bits - 1.0
-    signal = signal - signal.mean()
-    window = blackmanharris(count, sym=False)
-    spectrum = np.fft.rfft(signal * window)
     power = np.abs(spectrum) ** 2
 
     tone_bins = np.arange(tone_bin - LOBE_BINS, tone_bin + LOBE_BINS + 1)
@@ -61,8 +70,7 @@ def tone_analysis(bits, clock_hz, tone_hz, band=(20.0, 8000.0)):
     if noise_power <= 0:
         raise WaveError("no noise in the band, so the SNDR is undefined")
 
-    # a full-scale sine has amplitude 1 in these units
-    amplitude = 2.0 * np.sqrt(tone_power / np.sum(window ** 2) / count)
+    amplitude = lobe_amplitude(tone_power, window)
     phase = np.degrees(np.angle(spectrum[tone_bin]))
     return {
         "sndr_db": 10.0 * np.log10(tone_power / noise_power),
