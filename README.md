@@ -196,8 +196,7 @@ pass. The datasheet gives the record, its cause and the ways to remove it.
 The `modulator` and `startup` benches solve with KLU at a relative tolerance of 1e-5. With the
 default options a transient could stop with "timestep too small" when a Newton iterate at a clock
 edge drove a PSP103 junction past the point where the model returns NaN (see the design notes).
-The whole CI run took 970 s on 8 cores, with a one-core run of `make records` beside it for most of
-that time.
+The whole CI run took 985 s on 8 cores.
 
 ## Use
 
