@@ -126,6 +126,16 @@ def read_sweep(path):
     return table["time"], table["ip"] - table["in"]
 
 
+def operating_transfer(folder):
+    """ip - in against the input as the loop sees it: the mean of the sweeps with the dac fully into
+    foldp and fully into foldn, since in operation the dac is never split."""
+    vin, into_foldp = read_sweep(os.path.join(folder, "vi_sweep_p.dat"))
+    vin_n, into_foldn = read_sweep(os.path.join(folder, "vi_sweep_n.dat"))
+    if vin.size != vin_n.size or np.any(vin != vin_n):
+        raise WaveError("the sweeps with the dac on either side differ in input")
+    return vin, (into_foldp + into_foldn) / 2
+
+
 # integrator
 
 def integrator_impedance(frequency, held, free, band=IMPEDANCE_BAND):
@@ -312,7 +322,7 @@ def characterize(folder, header, netlist, vdd):
 
     deck = compose(os.path.join(DECKS, "vi.sp"), folder, header, netlist)
     printed = run_ngspice(deck, folder)
-    vin, current = read_sweep(os.path.join(folder, "vi_sweep.dat"))
+    vin, current = operating_transfer(folder)
     if vin.min() > -SWEEP_SPAN * 0.99 or vin.max() < SWEEP_SPAN * 0.99:
         raise WaveError(f"the sweep runs from {vin.min():g} to {vin.max():g} V")
     parameters.update(fit_transfer(vin, current))

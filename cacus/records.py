@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from cacus import model
 from cacus.bitstream import mean_fs
-from cacus.characterize import CLOCK_PERIOD, SWEEP_SPAN, polynomial_current, read_figures, read_sweep
+from cacus.characterize import CLOCK_PERIOD, SWEEP_SPAN, operating_transfer, polynomial_current, read_figures
 from cacus.sndr import LOBE_BINS, lobe_amplitude, read_bits, tone_analysis, windowed_spectrum
 from cacus.waves import WaveError
 
@@ -335,7 +335,7 @@ def main(argv=None):
             parameters[corner] = model.read_parameters(os.path.join(folder, "parameters.txt"))
             if "IDAC" not in parameters[corner]:
                 raise WaveError(f"{folder}: parameters.txt holds no IDAC")
-            sweeps[corner] = read_sweep(os.path.join(folder, "vi_sweep.dat"))
+            sweeps[corner] = operating_transfer(folder)
         except WaveError as error:
             parameters.pop(corner, None)
             problems.append(("model", corner, str(error)))

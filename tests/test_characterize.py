@@ -59,6 +59,28 @@ def test_vi_over_idac_at_half_scale(tmp_path):
     assert ch.polynomial_current(terms, 0.07) / idac == pytest.approx(0.52, abs=0.002)
 
 
+def test_operating_transfer_is_the_mean_of_both_dac_sides(tmp_path):
+    # each side carries the dac's 8 uA and an input-dependent share that the split state never shows
+    vin = np.linspace(-0.16, 0.16, 65)
+    signal = ch.polynomial_current(K, vin)
+    share = 1.3e-6 * vin
+    write_sweep(tmp_path / "vi_sweep_p.dat", vin, 20e-6 + (signal + share) / 2 + 4e-6, 20e-6 - (signal + share) / 2 - 4e-6)
+    write_sweep(tmp_path / "vi_sweep_n.dat", vin, 20e-6 + (signal + share) / 2 - 4e-6, 20e-6 - (signal + share) / 2 + 4e-6)
+    swept, current = ch.operating_transfer(str(tmp_path))
+    assert np.allclose(swept, vin)
+    assert np.allclose(current, signal + share, rtol=0, atol=1e-12)
+
+
+def test_operating_transfer_refuses_unequal_sweeps(tmp_path):
+    vin = np.linspace(-0.16, 0.16, 65)
+    write_sweep(tmp_path / "vi_sweep_p.dat", vin, vin, -vin)
+    with pytest.raises(WaveError, match="no such file"):
+        ch.operating_transfer(str(tmp_path))
+    write_sweep(tmp_path / "vi_sweep_n.dat", vin[:-1], vin[:-1], -vin[:-1])
+    with pytest.raises(WaveError, match="differ"):
+        ch.operating_transfer(str(tmp_path))
+
+
 def test_dac_current_refuses_swapped_sides():
     with pytest.raises(WaveError):
         ch.dac_current(into_foldp=-8e-6, into_foldn=8e-6)

@@ -15,7 +15,7 @@ Vcm cm 0 0.3
 Rsp sp inp 1k
 Rsn sn inn 1k
 
-* dac drive, split first; d high steers into foldn
+* dac drive; d high steers into foldn
 * the pulses drive only the transient, which moves the dac from foldp to foldn and back
 Vd d 0 dc {dacn*vdd} pulse(0 {vdd} 20n 1n 1n 199n 400n)
 Vdb db 0 dc {dacp*vdd} pulse({vdd} 0 20n 1n 1n 199n 400n)
@@ -32,12 +32,14 @@ Von outn 0 {0.52*vdd}
 
 .control
 save i(vop) i(von)
-dc vdiff -0.16 0.16 0.005
-wrdata vi_sweep.dat i(vop) i(von)
 
-* dac fully into foldn, then fully into foldp, at zero input
+* transfer and dac current with the dac fully into foldn, then fully into foldp
+* the split dac moves the folding nodes to where they never sit in operation, and at fast_hot the
+* v/i's output conductance then reads about 2.6% less current at 70 mV than the loop sees
 alterparam dacp=0
 reset
+dc vdiff -0.16 0.16 0.005
+wrdata vi_sweep_n.dat i(vop) i(von)
 op
 let ifold_dac_n_ua = 1e6*(i(vop) - i(von))
 echo "ifold_dac_n_ua = $&ifold_dac_n_ua"
@@ -45,6 +47,8 @@ echo "ifold_dac_n_ua = $&ifold_dac_n_ua"
 alterparam dacp=1
 alterparam dacn=0
 reset
+dc vdiff -0.16 0.16 0.005
+wrdata vi_sweep_p.dat i(vop) i(von)
 op
 let ifold_dac_p_ua = 1e6*(i(vop) - i(von))
 echo "ifold_dac_p_ua = $&ifold_dac_p_ua"
