@@ -2,6 +2,9 @@ import numpy as np
 
 from cacus.waves import WaveError
 
+# the dither unit is one of nine equal units, beside the dac's eight
+DITHER_GAIN = 1.0 / 8.0
+
 
 def sample_bits(time, q, qb, vdd, first_edge, period, count):
     """The bit held after each rising clock edge, read half a period later; q high is a one."""
@@ -22,6 +25,25 @@ def mean_fs(bits):
     if bits.size == 0:
         raise WaveError("no bits")
     return 2.0 * bits.mean() - 1.0
+
+
+def added_back(bits, dither, gain=DITHER_GAIN):
+    """y + g d for each clock, with y = 2 bs - 1 and d = 2 dith - 1, pairing each bit with its period's dither bit."""
+    bits = np.asarray(bits)
+    dither = np.asarray(dither)
+    for name, values in (("bitstream", bits), ("dither", dither)):
+        if values.ndim != 1 or values.size == 0:
+            raise WaveError(f"the {name} must be a non-empty sequence")
+        if not np.all((values == 0) | (values == 1)):
+            raise WaveError(f"the {name} holds values other than 0 and 1")
+    if bits.size != dither.size:
+        raise WaveError(f"{bits.size} bits against {dither.size} dither bits")
+    return (2.0 * bits - 1.0) + gain * (2.0 * dither - 1.0)
+
+
+def dithered_mean_fs(bits, dither, gain=DITHER_GAIN):
+    """Mean of y + g d in full-scale units, the bitstream mean with the dither added back."""
+    return float(added_back(bits, dither, gain).mean())
 
 
 def span_and_offset(mean_plus, mean_minus):

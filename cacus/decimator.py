@@ -3,7 +3,8 @@ import re
 import subprocess
 import sys
 
-SOURCES = ["rtl/tb/cacus_sinc3_tb.sv", "rtl/cacus_sinc3.sv", "model/cacus_modulator_model.sv"]
+SOURCES = ["rtl/tb/cacus_logic_tb.sv", "rtl/cacus_logic.sv", "rtl/cacus_dither.sv", "rtl/cacus_sinc3.sv",
+           "model/cacus_modulator_model.sv"]
 FIGURES = ("failures", "outputs_checked", "unknown_outputs")
 
 
@@ -45,7 +46,7 @@ def run(command, log):
 
 def simulate(folder, root="."):
     log = os.path.join(folder, "icarus.log")
-    image = os.path.join(folder, "cacus_sinc3_tb.vvp")
+    image = os.path.join(folder, "cacus_logic_tb.vvp")
     if os.path.exists(log):
         os.remove(log)
     sources = [os.path.join(root, name) for name in SOURCES]

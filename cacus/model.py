@@ -9,13 +9,17 @@ from cacus.waves import WaveError
 SOURCES = [
     os.path.join(ROOT, "model", "cacus_modulator_model_tb.sv"),
     os.path.join(ROOT, "model", "cacus_modulator_model.sv"),
+    os.path.join(ROOT, "rtl", "cacus_dither.sv"),
 ]
 TOP = "cacus_modulator_model_tb"
 
 REAL = ["CLOCK_PERIOD", "K1", "K2", "K3", "K4", "K5", "K6", "K7", "IDAC", "C_INT", "R_OUT", "V_LOW",
         "V_HIGH", "V_OS", "TD_1MV", "TD_SLOPE", "TD_MIN", "TD_MAX", "VIN_OFFSET", "NOISE_UVRMS",
-        "NOISE_BAND", "V_START", "VIN_DC", "TONE_PEAK", "TONE_HZ"]
-INTEGER = ["SUBSTEPS", "SEED", "CLOCKS", "FIRST_BIT"]
+        "NOISE_BAND", "V_START", "VIN_DC", "TONE_PEAK", "TONE_HZ",
+        "IDITH", "GM2_K1", "GM2_K2", "GM2_K3", "C2", "R_OUT2", "V2_LOW", "V2_HIGH", "A_WEIGHT", "V_OS2",
+        "T_DAC", "T_CAPTURE", "V2_START", "OVERLOAD_V"]
+INTEGER = ["SUBSTEPS", "SEED", "CLOCKS", "FIRST_BIT", "ORDER2", "DITHER_SEED", "DITHER_COMPLEMENT",
+           "OVERLOAD_START", "OVERLOAD_CLOCKS"]
 
 
 def read_parameters(path):
@@ -67,23 +71,31 @@ def overrides(values):
     return options
 
 
-def run(values, folder, name="model"):
-    """Compiles and runs the model with these parameters in Icarus and returns its bits."""
+def run_with_dither(values, folder, name="model"):
+    """Compiles and runs the model with these parameters in Icarus; returns its bits and the dither bits it was fed."""
     if "CLOCKS" not in values:
         raise WaveError("the number of clocks is not given")
     folder = os.path.abspath(folder)
     program = os.path.join(folder, f"{name}.vvp")
     bits = os.path.join(folder, f"{name}_bits.txt")
+    dither = os.path.join(folder, f"{name}_dither.txt")
     log = os.path.join(folder, f"{name}.log")
-    if os.path.exists(bits):
-        os.remove(bits)
+    for path in (bits, dither):
+        if os.path.exists(path):
+            os.remove(path)
     commands = [
         ["iverilog", "-g2012", "-o", program] + overrides(values) + SOURCES,
-        ["vvp", "-n", program, f"+bits={bits}"],
+        ["vvp", "-n", program, f"+bits={bits}", f"+dither={dither}"],
     ]
     with open(log, "w") as stream:
         for command in commands:
             result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
             if result.returncode != 0:
                 raise WaveError(f"{command[0]} stopped with status {result.returncode}; see {log}")
-    return read_bits(bits, int(values["CLOCKS"]))
+    count = int(values["CLOCKS"])
+    return read_bits(bits, count), read_bits(dither, count)
+
+
+def run(values, folder, name="model"):
+    """Compiles and runs the model with these parameters in Icarus and returns its bits."""
+    return run_with_dither(values, folder, name)[0]

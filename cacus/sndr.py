@@ -1,6 +1,7 @@
 import numpy as np
 from scipy.signal.windows import blackmanharris
 
+from cacus.bitstream import DITHER_GAIN, added_back
 from cacus.waves import WaveError
 
 # half-width of the 4-term blackman-harris main lobe, in bins
@@ -32,8 +33,17 @@ def windowed_spectrum(bits):
         raise WaveError("the bitstream must be a non-empty sequence")
     if not np.all((bits == 0) | (bits == 1)):
         raise WaveError("the bitstream holds values other than 0 and 1")
-    signal = 2.0 * bits - 1.0
-    window = blackmanharris(bits.size, sym=False)
+    return signal_spectrum(2.0 * bits - 1.0)
+
+
+def signal_spectrum(signal):
+    """Spectrum of a sequence in full-scale units, mean removed, under a Blackman-Harris window; and the window."""
+    signal = np.asarray(signal, dtype=float)
+    if signal.ndim != 1 or signal.size == 0:
+        raise WaveError("the signal must be a non-empty sequence")
+    if not np.all(np.isfinite(signal)):
+        raise WaveError("the signal holds values that are not finite")
+    window = blackmanharris(signal.size, sym=False)
     return np.fft.rfft((signal - signal.mean()) * window), window
 
 
@@ -48,7 +58,16 @@ def tone_analysis(bits, clock_hz, tone_hz, band=(20.0, 8000.0)):
     The mean is removed and a Blackman-Harris window applied. Signal is the tone's main lobe;
     noise and distortion are every other bin of the band outside the DC lobe.
     """
-    spectrum, window = windowed_spectrum(bits)
+    return _analysis(windowed_spectrum(bits), clock_hz, tone_hz, band)
+
+
+def dithered_tone_analysis(bits, dither, clock_hz, tone_hz, band=(20.0, 8000.0), gain=DITHER_GAIN):
+    """The same analysis of y + g d, the bitstream with the subtractive dither added back."""
+    return _analysis(signal_spectrum(added_back(bits, dither, gain)), clock_hz, tone_hz, band)
+
+
+def _analysis(transform, clock_hz, tone_hz, band):
+    spectrum, window = transform
     count = window.size
     resolution = clock_hz / count
     tone_bin = int(round(tone_hz / resolution))

@@ -1,14 +1,15 @@
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME = cacus_sinc3
-export DESIGN_NICKNAME = cacus_sinc3
+export DESIGN_NAME = cacus_logic
+export DESIGN_NICKNAME = cacus_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/cacus_sinc3.sv
-export SDC_FILE = $(FLOW_DIR)/cacus_sinc3.sdc
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/cacus_logic.sv $(FLOW_DIR)/../rtl/cacus_dither.sv \
+	$(FLOW_DIR)/../rtl/cacus_sinc3.sv
+export SDC_FILE = $(FLOW_DIR)/cacus_logic.sdc
 
 # the post-cts hook sources the sdc again, and the flow unsets SDC_FILE by then
-export DECIMATOR_SDC = $(SDC_FILE)
+export LOGIC_SDC = $(SDC_FILE)
 
 # repair at both corners
 export CORNERS = slow fast

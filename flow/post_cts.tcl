@@ -1,6 +1,6 @@
 # port budgets now count from the built tree
 set ::clock_tree_built 1
-source $::env(DECIMATOR_SDC)
+source $::env(LOGIC_SDC)
 estimate_parasitics -placement
 
 repair_timing_helper

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-DESIGN = "cacus_sinc3"
+DESIGN = "cacus_logic"
 PLATFORM = "ihp-sg13g2"
 CORES = "2"
 RUN = Path(PLATFORM) / DESIGN / "base"

@@ -1,8 +1,11 @@
-module cacus_sinc3 (
+module cacus_sinc3 #(
+    parameter int INPUT_WIDTH = 4,
+    parameter int WIDTH = 28
+) (
     input logic clk,
     input logic rst_n,
-    input logic bs,
-    output logic [24:0] data,
+    input logic [INPUT_WIDTH-1:0] sample,
+    output logic [WIDTH-1:0] data,
     output logic valid
 );
 
@@ -10,9 +13,9 @@ module cacus_sinc3 (
   logic reset;
   logic [7:0] count;
   logic enable;
-  logic [24:0] integrator1, integrator2, integrator3;
-  logic [24:0] delay1, delay2, delay3;
-  logic [24:0] comb1, comb2, comb3;
+  logic [WIDTH-1:0] integrator1, integrator2, integrator3;
+  logic [WIDTH-1:0] delay1, delay2, delay3;
+  logic [WIDTH-1:0] comb1, comb2, comb3;
 
   // asynchronous assert, synchronous release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -28,7 +31,7 @@ module cacus_sinc3 (
       integrator2 <= '0;
       integrator3 <= '0;
     end else begin
-      integrator1 <= integrator1 + {24'd0, bs};
+      integrator1 <= integrator1 + WIDTH'(sample);
       integrator2 <= integrator2 + integrator1;
       integrator3 <= integrator3 + integrator2;
     end

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cacus.bitstream import longest_equal, mean_fs, sample_bits, span_and_offset
+from cacus.bitstream import added_back, dithered_mean_fs, longest_equal, mean_fs, sample_bits, span_and_offset
 from cacus.waves import WaveError
 from synthetic import FIRST_EDGE, PERIOD, VDD, bitstream, timeline
 
@@ -69,3 +69,14 @@ def test_longest_equal_finds_the_overlap():
     qb = np.where(overlap, q, qb)
     assert longest_equal(time, q, qb, VDD, 0.0, PERIOD, 4) == pytest.approx(3e-9, rel=0.02)
     assert longest_equal(time, q, VDD - q, VDD, 0.0, PERIOD, 4) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dither_is_added_back_with_one_eighth():
+    assert list(added_back([1, 0, 1], [1, 1, 0])) == pytest.approx([1.125, -0.875, 0.875])
+    assert dithered_mean_fs([1, 1, 0, 1], [0, 0, 0, 0]) == pytest.approx(0.5 - 0.125)
+
+
+@pytest.mark.parametrize("bits, dither", [([1, 0], [1]), ([1, 2], [0, 1]), ([1, 0], [0, -1]), ([], [])])
+def test_unpaired_or_garbled_dither_fails(bits, dither):
+    with pytest.raises(WaveError):
+        added_back(bits, dither)

@@ -51,5 +51,33 @@ def test_no_folder_fails(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_testbench_passes_on_the_decimator(tmp_path):
-    assert decimator.simulate(str(tmp_path), ROOT) == {"failures": 0, "outputs_checked": 89, "unknown_outputs": 0}
+def test_testbench_passes_on_the_logic(tmp_path):
+    assert decimator.simulate(str(tmp_path), ROOT) == {"failures": 0, "outputs_checked": 190, "unknown_outputs": 0}
+
+
+def copy_with(tmp_path, old, new):
+    """The sources in a folder of their own, with one line of the logic top replaced."""
+    for name in decimator.SOURCES:
+        target = tmp_path / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text((Path(ROOT) / name).read_text())
+    top = tmp_path / "rtl" / "cacus_logic.sv"
+    text = top.read_text()
+    assert text.count(old) == 1
+    top.write_text(text.replace(old, new))
+    (tmp_path / "out").mkdir()
+    return str(tmp_path / "out"), str(tmp_path)
+
+
+ADD_BACK = "assign sample = {bs, 2'b00, order2 & dith};"
+
+
+@pytest.mark.parametrize("slip", [
+    # the dither of the period before
+    "logic late;\n  always_ff @(posedge clk) late <= dith;\n  assign sample = {bs, 2'b00, order2 & late};",
+    # no add-back
+    "assign sample = {bs, 3'b000};",
+])
+def test_testbench_catches_a_pairing_or_add_back_slip(tmp_path, slip):
+    figures = decimator.simulate(*copy_with(tmp_path, ADD_BACK, slip))
+    assert figures["failures"] > 0

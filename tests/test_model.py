@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from cacus import model
-from cacus.bitstream import mean_fs
+from cacus import lfsr, model
+from cacus.bitstream import dithered_mean_fs, mean_fs
 from cacus.modulator_bench import agreement
 from cacus.waves import WaveError
 
@@ -62,3 +62,99 @@ def test_agreement_takes_the_worse_side():
     assert agreement(0.52, -0.51, 0.50, -0.52) == pytest.approx(0.02)
     assert agreement(0.52, -0.51, 0.515, -0.54) == pytest.approx(0.03)
     assert agreement(-0.51, 0.52, -0.54, 0.515) == pytest.approx(0.03)
+
+
+# second-order mode, retimed drive and dither
+
+PERIOD = 244.140625e-9
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+# a retimed loop whose second path gives nothing, so the bits follow a recursion of whole periods
+RETIMED = dict(LINEAR, R_OUT=1e15, IDITH=1e-6, ORDER2=1, GM2_K1=0.0, A_WEIGHT=1.0, T_DAC=PERIOD / 4,
+               T_CAPTURE=8e-9, TD_1MV=8e-9, TD_SLOPE=1e-9, TD_MIN=1e-9, TD_MAX=20e-9)
+
+
+def retimed_reference(values, vin, dither):
+    """Bits of the retimed loop from its equations, with period n carrying dither bit n."""
+    current = values["K1"] * vin
+    v = 0.0
+    b_old = b_new = -1.0
+    d_old = d_new = 0.0
+    t_move = 0.0
+    held = 0.0
+    lost = 0
+    bits = []
+    for n, bit in enumerate(dither):
+        before = held - values["IDAC"] * b_old - values["IDITH"] * d_old
+        after = held - values["IDAC"] * b_new - values["IDITH"] * d_new
+        v += (before * t_move + after * (PERIOD - t_move)) / values["C_INT"]
+        magnitude = max(abs(v), 1e-9)
+        t_decide = values["TD_1MV"] - values["TD_SLOPE"] * np.log(magnitude / 1e-3)
+        t_decide = min(max(t_decide, values["TD_MIN"]), values["TD_MAX"])
+        b_old, d_old = b_new, d_new
+        if t_decide <= values["T_CAPTURE"]:
+            b_new = 1.0 if v > 0 else -1.0
+        else:
+            lost += 1
+        t_move = values["T_DAC"]
+        bits.append(int(b_new > 0))
+        held = current
+        d_new = 2.0 * bit - 1.0 if values["ORDER2"] else 0.0
+    return np.array(bits), lost
+
+
+@pytest.mark.parametrize("complement", [0, 1])
+def test_retimed_loop_applies_bit_and_dither_together(tmp_path, complement):
+    count = 4000
+    bits, dither = model.run_with_dither(dict(RETIMED, VIN_DC=0.03, DITHER_COMPLEMENT=complement, CLOCKS=count),
+                                         str(tmp_path))
+    assert np.array_equal(dither, lfsr.sequence(count, complement=bool(complement)))
+    expected, lost = retimed_reference(RETIMED, 0.03, dither)
+    assert lost > 10
+    assert np.array_equal(bits, expected)
+
+    # the same loop with the dither a period late is told apart
+    late = np.concatenate([[dither[0]], dither[:-1]])
+    assert not np.array_equal(bits, retimed_reference(RETIMED, 0.03, late)[0])
+
+
+def test_first_order_mode_dumps_the_dither(tmp_path):
+    values = dict(RETIMED, ORDER2=0, VIN_DC=0.03, CLOCKS=2000)
+    straight = model.run(values, str(tmp_path))
+    complemented = model.run(dict(values, DITHER_COMPLEMENT=1), str(tmp_path))
+    assert np.array_equal(straight, complemented)
+    assert np.array_equal(straight, retimed_reference(dict(RETIMED, ORDER2=0), 0.03, np.zeros(2000, int))[0])
+
+
+def test_late_decisions_repeat_the_bit(tmp_path):
+    values = dict(RETIMED, T_CAPTURE=0.5e-9, VIN_DC=0.03, CLOCKS=64)
+    assert list(model.run(dict(values, FIRST_BIT=1), str(tmp_path))) == [1] * 64
+    assert list(model.run(dict(values, FIRST_BIT=0), str(tmp_path))) == [0] * 64
+
+
+# open loop: v1 falls at a constant rate, v2 integrates it, and x = -v1 + v2 turns negative at 2 C2 / GM2_K1
+OPEN = dict(LINEAR, IDAC=0.0, IDITH=0.0, R_OUT=1e15, ORDER2=1, GM2_K1=2e-6, C2=2e-12, R_OUT2=1e15,
+            V_LOW=-10.0, V_HIGH=10.0, V2_LOW=-10.0, V2_HIGH=10.0, A_WEIGHT=-1.0, T_DAC=36e-9, T_CAPTURE=1e-6,
+            VIN_DC=-0.05, CLOCKS=16)
+
+
+def test_second_integrator_crosses_at_two_c2_over_gm2(tmp_path):
+    # 2 C2 / GM2_K1 is 2 us, 8.19 periods
+    assert list(model.run(OPEN, str(tmp_path))) == [0] + [1] * 8 + [0] * 7
+
+
+def test_second_integrator_is_held_within_its_swing(tmp_path):
+    assert list(model.run(dict(OPEN, V2_LOW=-0.05), str(tmp_path))) == [0] + [1] * 15
+
+
+def nominal():
+    return model.read_parameters(str(CASES / "model_nominal.txt"))
+
+
+@pytest.mark.parametrize("vin", [0.07, -0.07])
+def test_second_order_mean_with_the_dither_added_back(tmp_path, vin):
+    values = dict(nominal(), ORDER2=1, NOISE_UVRMS=0.0, VIN_DC=vin, CLOCKS=4096)
+    bits, dither = model.run_with_dither(values, str(tmp_path))
+    expected = np.polyval([values[f"K{n}"] for n in range(7, 0, -1)] + [0.0], vin) / values["IDAC"]
+    assert dithered_mean_fs(bits[256:], dither[256:]) == pytest.approx(expected, abs=0.005)
+    assert abs(expected) == pytest.approx(0.506, abs=0.002)

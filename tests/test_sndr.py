@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cacus.sndr import read_bits, sndr_db, tone_analysis
+from cacus.sndr import dithered_tone_analysis, read_bits, sndr_db, tone_analysis
 from cacus.waves import WaveError
 
 CLOCK = 4.096e6
@@ -84,3 +84,45 @@ def test_garbled_file_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WaveError, match="no such file"):
         read_bits(tmp_path / "absent.txt")
+
+
+# subtractive dither
+
+def first_order_loop(x):
+    """Bits of an ideal first-order loop for the input sequence x, in full-scale units."""
+    bits = np.empty(x.size, dtype=int)
+    state = 0.0
+    for n, value in enumerate(x):
+        bits[n] = state > 0
+        state += value - (2 * bits[n] - 1)
+    return bits
+
+
+def dithered_tone():
+    x = 0.5 * np.sin(2 * np.pi * TONE * np.arange(COUNT) / CLOCK)
+    dither = np.random.default_rng(5).integers(0, 2, COUNT)
+    bits = first_order_loop(x - (2 * dither - 1) / 8)
+    return bits, dither
+
+
+def test_dither_added_back_leaves_the_loop_noise():
+    bits, dither = dithered_tone()
+    result = dithered_tone_analysis(bits, dither, CLOCK, TONE)
+    assert result["amplitude_fs"] == pytest.approx(0.5, rel=0.02)
+    assert result["sndr_db"] > 55
+
+
+def test_dither_with_its_sign_turned_is_white_noise_in_band():
+    bits, dither = dithered_tone()
+    turned = dithered_tone_analysis(bits, dither, CLOCK, TONE, gain=-1 / 8)
+    # noise of 2 g d over the band's share of the bins
+    expected = 10 * np.log10(0.125 / ((2 / 8) ** 2 * turned["noise_bins"] / (COUNT / 2)))
+    assert turned["sndr_db"] == pytest.approx(expected, abs=1.5)
+
+
+def test_dither_of_another_length_or_kind_fails():
+    bits, dither = dithered_tone()
+    with pytest.raises(WaveError, match="dither bits"):
+        dithered_tone_analysis(bits, dither[:-1], CLOCK, TONE)
+    with pytest.raises(WaveError, match="dither holds"):
+        dithered_tone_analysis(bits, 2 * dither - 1, CLOCK, TONE)
