@@ -295,3 +295,39 @@ faster on a larger state, so the DAC's opposing pulse grows with the state and h
 fs/2 pattern. The whole modulator on transistors shows the same zone at +-0.35 mV. It is recorded
 in the datasheet and left in the design, because removing it needs a change of the loop (a DAC
 drive retimed to a fixed instant, or dither), which is later work.
+
+V/I transfer taken with the DAC split
+-------------------------------------
+
+The model's bitstream mean at +70 mV was 0.453 FS at fast_hot against the transistors' 0.477, about
+5% of gain low. The V/I transfer had been swept with the DAC split (d = db high), where both
+steering switches conduct and both folding nodes sit at their balanced voltage. In operation the DAC
+is fully on one side at every instant, and the folding nodes sit about 20 mV apart. At fast_hot the
+V/I's output conductance then adds about 89 nA at +70 mV, whichever side the DAC is on, so the loop
+sees 2.6% more signal current than the split sweep shows. Open-loop transients of the front end,
+with the DAC driven by fixed patterns, showed the same excess of 87 nA at +70 mV, independent of the
+number of DAC transitions, and none at 0 mV. The characterization now sweeps the V/I with the DAC
+fully into foldp and fully into foldn and takes the mean of the two, which moves i_vi / IDAC at
+70 mV from 0.459 to 0.471 at fast_hot and the model's mean to within one count of the transistors'.
+
+Reserved words in the model
+---------------------------
+
+Icarus rejected the model's integration step because two of its real variables were named
+``before`` and ``after``, and ``before`` is a SystemVerilog keyword. They are now ``current_old``
+and ``current_new``.
+
+Dither reset at time zero
+-------------------------
+
+The model's testbench first declared the dither reset low from time zero. Icarus then saw no
+falling edge, so the reset synchronizer and the LFSR stayed unknown and the dither file read ``x``.
+The testbench now drives the reset low at 0.5 ns and releases it at 1 ns.
+
+Numbering of the dither sequence
+--------------------------------
+
+The LFSR first advances at the third rising edge with ``rst_n`` high, which is the edge at which the
+decimator takes its first sample. So that period n carries bit n of the sequence, with bit 0 the
+value held in reset, the model's testbench gives the LFSR one clock before the model's first edge.
+The transistor benches write ``dith`` from ``cacus.lfsr`` with the same numbering.
