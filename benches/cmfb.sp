@@ -24,7 +24,7 @@ Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
 Xcore vdda vssa inp inn vdda vdda foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb_drv vbn cacus_cmfb
-Xcomp vdda vssa vssa outp outn q qb cacus_comparator
+Xcomp vdda vssa vssa vssa outp outn vssa vssa q qb cacus_comparator
 Xw_outp outp vssa cparasitic c=8f
 Xw_outn outn vssa cparasitic c=8f
 Xw_vcmfb vcmfb vssa cparasitic c=4f

@@ -25,7 +25,7 @@ Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
 Xcore vdda vssa inp inn d db foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
-Xcomp vdda vssa vssa outp outn q qb cacus_comparator
+Xcomp vdda vssa vssa vssa outp outn vssa vssa q qb cacus_comparator
 
 .control
 * dac into foldn, then into foldp; the mean of the two nulling inputs is the offset

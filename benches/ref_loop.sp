@@ -23,7 +23,7 @@ Xreplicas vdda vssa vbn vbp vbpd vbpc vbnc vcm cacus_bias_replicas
 Xcore vdda vssa inp inn vdda vdda foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
-Xcomp vdda vssa vssa outp outn q qb cacus_comparator
+Xcomp vdda vssa vssa vssa outp outn vssa vssa q qb cacus_comparator
 Xw_vbn vbn vssa cparasitic c=15f
 Xw_vbnc vbnc vssa cparasitic c=10f
 

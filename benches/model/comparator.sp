@@ -8,6 +8,10 @@ Vss vssa 0 0
 Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
 Rclk ck clk 50
 
+* first-order mode; the v2 pair's inputs rest at vssa, where the second integrator clamps them
+Vorder ord 0 0
+Rorder ord order2 50
+
 * differential input about the integrator's common mode, one step a clock
 * the steps (source vstep) come from comparator_steps.sp, written beside the run
 .include comparator_steps.sp
@@ -15,7 +19,7 @@ Einp inp cm step 0 0.5
 Einn inn cm step 0 -0.5
 Vcm cm 0 {0.52*vdd}
 
-Xdut vdda vssa clk inp inn q qb cacus_comparator
+Xdut vdda vssa clk order2 inp inn vssa vssa q qb cacus_comparator
 
 * decimator input, wire and dac driver gates
 Cq q 0 17f

@@ -27,7 +27,7 @@ Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
 Xcore vdda vssa inp inn d db foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
-Xcomp vdda vssa vssa outp outn q qb cacus_comparator
+Xcomp vdda vssa vssa vssa outp outn vssa vssa q qb cacus_comparator
 
 * ammeters that hold the outputs at the common mode, or open to free them
 Vop outp heldp 0

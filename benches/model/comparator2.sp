@@ -1,0 +1,37 @@
+CACUS model characterization, comparator weight of v1 against v2 and offset with both pairs on
+.param period=244.140625n
+
+Vdd vdda 0 {vdd}
+Vss vssa 0 0
+
+* clock through 50 ohm, 1 ns edges
+Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
+Rclk ck clk 50
+
+* second-order mode
+Vorder ord 0 {vdd}
+Rorder ord order2 50
+
+* v1 and v2 about the integrators' common mode, one pair of values a clock
+* the values (sources vstep1 and vstep2) come from comparator2_steps.sp, written beside the run
+.include comparator2_steps.sp
+Einp inp cm step1 0 0.5
+Einn inn cm step1 0 -0.5
+Einp2 inp2 cm step2 0 0.5
+Einn2 inn2 cm step2 0 -0.5
+Vcm cm 0 {0.52*vdd}
+
+Xdut vdda vssa clk order2 inp inn inp2 inn2 q qb cacus_comparator
+
+* retiming flip-flop input and wire
+Cq q 0 17f
+Cqb qb 0 17f
+
+.options method=gear reltol=1e-5 klu
+
+.control
+save v(clk) v(q) v(qb)
+tran 10p 3.45u 0 200p
+wrdata comparator2.dat v(clk) v(q) v(qb)
+.endc
+.end
