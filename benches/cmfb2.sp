@@ -2,6 +2,7 @@ CACUS second integrator common-mode loop gain, balanced and with v2 held at the 
 .param vac=1 iac=0 state=0
 
 Vdd vdda 0 {vdd}
+Vdd2 vdda2 0 {vdd}
 Vss vssa 0 0
 Iref 0 iref dc 2u
 Rref iref 0 10meg
@@ -23,11 +24,12 @@ Bservo se 0 v = 0.6*tanh(1000*v(sd)/0.6)
 Rservo se sf 1g
 Cservo sf 0 {1/(6.2832*1g*0.01)}
 
-* second path; the comparator rests in reset as the load of both integrators
+* second path on a supply of its own, so that its current can be read; the comparator rests in
+* reset as the load of both integrators
 Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xgm2 vdda vssa order2 outp outn ip2 in2 vbn cacus_gm2
-Xint2 vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpc cacus_integrator2
-Xcmfb2 vdda vssa outp2 outn2 vcm vcmfb2_drv vbn order2 cacus_cmfb2
+Xgm2 vdda2 vssa order2 outp outn ip2 in2 vbn cacus_gm2
+Xint2 vdda2 vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpc cacus_integrator2
+Xcmfb2 vdda2 vssa outp2 outn2 vcm vcmfb2_drv vbn order2 cacus_cmfb2
 Xcomp vdda vssa vssa order2 outp outn outp2 outn2 q qb cacus_comparator
 Xw_ip2 ip2 vssa cparasitic c=5f
 Xw_in2 in2 vssa cparasitic c=5f
@@ -86,5 +88,18 @@ echo "margin_swing_deg = $&margin"
 let balanced = $margin_balanced
 let worst = (balanced + margin - abs(balanced - margin))/2
 echo "phase_margin_deg = $&worst"
+
+* supply current of the second path, balanced, then powered down
+alterparam state=0
+reset
+op
+let idd2 = -1e6*i(vdd2)
+echo "idd2_on_ua = $&idd2"
+alter vorder dc=0
+op
+let idd2 = -1e6*i(vdd2)
+echo "idd2_off_ua = $&idd2"
+let out2_off_mv = 1000*max(abs(v(outp2)), abs(v(outn2)))
+echo "out2_off_mv = $&out2_off_mv"
 .endc
 .end
