@@ -18,7 +18,13 @@ Rsn sn inn 1k
 Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
 Rclk ck clk 50
 
-Xdut vdda vssa inp inn clk iref bs bsb cacus_modulator
+* first-order mode, dither held low, both from the logic through 50 ohm
+Vorder order2_source 0 0
+Rorder order2_source order2 50
+Vdith dith_source 0 0
+Rdith dith_source dith 50
+
+Xdut vdda vssa inp inn clk iref order2 dith bs bsb cacus_modulator
 
 * decimator input as the load
 Cbs bs 0 10f
@@ -26,6 +32,8 @@ Cbsb bsb 0 10f
 
 * the minus run starts from the mirrored latch state, so the window errors of the two runs cancel
 .ic v(bs)={first_bit*vdd} v(bsb)={(1 - first_bit)*vdd}
++ v(xdut.q)={first_bit*vdd} v(xdut.qb)={(1 - first_bit)*vdd}
++ v(xdut.xretime.qs)={first_bit*vdd} v(xdut.xretime.qbs)={(1 - first_bit)*vdd}
 * a newton iterate at a clock edge can take a psp103 junction past its forward limit, where the
 * model returns nan and the transient stops; klu and the tighter reltol keep every corner running
 .options method=gear reltol=1e-5 klu

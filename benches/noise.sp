@@ -25,7 +25,7 @@ Vdb db 0 {dacp*vdd}
 
 * front end; the comparator rests in reset as the load
 Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn d db foldp foldn vbp vbpd vbpc cacus_core
+Xcore vdda vssa inp inn d db vssa vssa vdda foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 Xcomp vdda vssa vssa outp outn q qb cacus_comparator

@@ -20,7 +20,7 @@ Cservo sf 0 {1/(6.2832*1g*servo_hz)}
 * reference gate; every load of the modulator sits on vbn and vbnc
 Xreference vssa iref vbnc shift gate vbn cacus_bias_reference
 Xreplicas vdda vssa vbn vbp vbpd vbpc vbnc vcm cacus_bias_replicas
-Xcore vdda vssa inp inn vdda vdda foldp foldn vbp vbpd vbpc cacus_core
+Xcore vdda vssa inp inn vdda vdda vssa vssa vdda foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 Xcomp vdda vssa vssa outp outn q qb cacus_comparator

@@ -14,7 +14,13 @@ Rsn sn inn 1k
 Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
 Rclk ck clk 50
 
-Xdut vdda vssa inp inn clk iref bs bsb cacus_modulator
+* first-order mode, dither held low, both from the logic through 50 ohm
+Vorder order2_source 0 0
+Rorder order2_source order2 50
+Vdith dith_source 0 0
+Rdith dith_source dith 50
+
+Xdut vdda vssa inp inn clk iref order2 dith bs bsb cacus_modulator
 Cbs bs 0 10f
 Cbsb bsb 0 10f
 

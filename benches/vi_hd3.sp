@@ -15,7 +15,7 @@ Rsn sn inn 1k
 
 * core with the dac split, into the integrator's folding stage
 Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn vdda vdda foldp foldn vbp vbpd vbpc cacus_core
+Xcore vdda vssa inp inn vdda vdda vssa vssa vdda foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 

@@ -39,6 +39,8 @@ def core_role(nets):
     channel = {drain, source}
     if set(nets) <= RAILS:
         return "dummies"
+    if gate in ("dd", "ddb", "dump", "xdac_gdn", "xdac_gdp", "xdac_gdump") or channel & {"xdac_srcd", "xdac_comd"}:
+        return "dither"
     if gate in ("xdac_gn", "xdac_gp"):
         return "dac_switches"
     if gate in ("d", "db", "vbpd", "vbpc"):

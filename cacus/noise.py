@@ -16,6 +16,7 @@ GROUPS = [
     ("pair", r"xcore\.xvi\.xm"),
     ("compensation", r"xcore\.xvi\.xc"),
     ("tail", r"xcore\.xvi\.xtail"),
+    ("dither", r"xcore\.xdac\.x(unitd|casd|dsw|dump|invdd|invdump)"),
     ("dac_switches", r"xcore\.xdac\.xsw"),
     ("dac", r"xcore\.xdac\."),
     ("sinks", r"xint\.xsink"),

@@ -32,10 +32,10 @@ Xdiodep vbp_diode vbp_diode vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps
 Xfiltp vbp_diode vbp vssa rhigh w=0.5u l=68u  ; 200k
 Xcapp vdda vbp cap_cmim w=30u l=30u  ; 1.35 pF, corner near 400 kHz with the tail gates
 
-* vbpd, replica of the dac at its full 8 uA
+* vbpd, replica of the dac's eight units at their full 8 uA
 Xsinkpd vbpd_sink vbn vssa vssa sg13_lv_nmos w=100u l=10u ng=16 as=20.875p ad=19p ps=119.18u pd=106.08u  ; 8 uA
 Xcascpd vbpd_diode vbnc vbpd_sink vssa sg13_lv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-Xdiodepd vbpd_diode vbpd_diode vdda vdda sg13_lv_pmos w=16u l=10u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; all four dac units, so its noise reaches the dac at a gain of one
+Xdiodepd vbpd_diode vbpd_diode vdda vdda sg13_lv_pmos w=32u l=20u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; eight fingers of the 4/20 um unit, so its noise reaches the dac at a gain of one
 Xfiltpd vbpd_diode vbpd vssa rhigh w=0.5u l=17u  ; 50k, its thermal noise reaches the dac current
 Xcappd vdda vbpd cap_cmim w=30u l=30u  ; 1.35 pF
 

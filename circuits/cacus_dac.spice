@@ -1,24 +1,47 @@
-.subckt cacus_dac vdda vssa d db foldp foldn vbpd vbpc
+.subckt cacus_dac vdda vssa d db dd ddb dump foldp foldn vbpd vbpc
 
-* unit sources, four of 2 uA
-Xunit1 src vbpd vdda vdda sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.25 V overdrive, 160 um2 for flicker
-Xunit2 src vbpd vdda vdda sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xunit3 src vbpd vdda vdda sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xunit4 src vbpd vdda vdda sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* unit sources, eight of 1 uA
+Xunit1 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.25 V overdrive, 640 um2 together for flicker
+Xunit2 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xunit3 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xunit4 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xunit5 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xunit6 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xunit7 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xunit8 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* dither unit, a ninth of the same, so the dither is 1/8 of the dac by count
+Xunitd srcd vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cascodes
 Xcas1 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; keeps 0.3 V on the units
 Xcas2 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xcas3 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xcas4 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcas5 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcas6 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcas7 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcas8 com vbpc src vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcasd comd vbpc srcd vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * steering pair in its own well on com
 Xswn foldn gn com com sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; short, small charge injection
 Xswp foldp gp com com sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* drivers; d high steers into foldn
+* dither steering pair and dump switch in their own well on comd
+Xdswn foldn gdn comd comd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; little load on the folding nodes
+Xdswp foldp gdp comd comd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdump vssa gdump comd comd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* drivers; d and dd high steer into foldn, dump high sends the dither unit to vssa
 Xinvdp gn d vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinvdn gn d vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xinvbp gp db vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinvbn gp db vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvddp gdn dd vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinvddn gdn dd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvddbp gdp ddb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinvddbn gdp ddb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvdumpp gdump dump vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xinvdumpn gdump dump vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends cacus_dac

@@ -1,9 +1,10 @@
-.subckt cacus_modulator vdda vssa inp inn clk iref bs bsb
+.subckt cacus_modulator vdda vssa inp inn clk iref order2 dith bs bsb
 Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn bs bsb foldp foldn vbp vbpd vbpc cacus_core
+Xcore vdda vssa inp inn bs bsb dd ddb dump foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
-Xcomp vdda vssa clk outp outn bs bsb cacus_comparator
+Xcomp vdda vssa clk outp outn q qb cacus_comparator
+Xretime vdda vssa clk order2 q qb dith bs bsb dd ddb dump cacus_retime
 
 * wire loads between blocks
 Xw_foldp foldp vssa cparasitic c=10f
@@ -17,6 +18,11 @@ Xw_vbpc vbpc vssa cparasitic c=15f
 Xw_vbn vbn vssa cparasitic c=15f
 Xw_vbnc vbnc vssa cparasitic c=10f
 Xw_vcm vcm vssa cparasitic c=5f
+Xw_q q vssa cparasitic c=2f
+Xw_qb qb vssa cparasitic c=2f
 Xw_bs bs vssa cparasitic c=5f
 Xw_bsb bsb vssa cparasitic c=5f
+Xw_dd dd vssa cparasitic c=5f
+Xw_ddb ddb vssa cparasitic c=5f
+Xw_dump dump vssa cparasitic c=5f
 .ends cacus_modulator

@@ -6,9 +6,10 @@ set sizes {
     tail      {kind sg13_lv_pmos w 10  l 5    nf 1}
     pair      {kind sg13_lv_pmos w 10  l 10   nf 1}
     comp      {kind sg13_lv_pmos w 12.2 l 6   nf 1}
-    unit      {kind sg13_lv_pmos w 4   l 10   nf 1}
+    unit      {kind sg13_lv_pmos w 4   l 20   nf 1}
     cascode   {kind sg13_lv_pmos w 4   l 1    nf 1}
     switch    {kind sg13_lv_pmos w 2   l 0.13 nf 1}
+    dswitch   {kind sg13_lv_pmos w 0.5 l 0.13 nf 1}
     driver_p  {kind sg13_lv_pmos w 1   l 0.13 nf 1}
     driver_n  {kind sg13_lv_nmos w 0.5 l 0.13 nf 1}
 }
@@ -16,6 +17,7 @@ set sizes {
 # the generator's full source and drain vias come within 0.12 um of the gate via on a 0.5 um nmos
 set generator_options {
     driver_n  {viasrc -1 viadrn -1}
+    dswitch   {viasrc -1 viadrn -1}
 }
 
 # spacings in um
@@ -88,6 +90,10 @@ proc height_of {name} {
     expr {$y2 - $y1}
 }
 
+proc extra_gap {group} {
+    if {[llength $group] > 2} {return [lindex $group 2]} else {return 0}
+}
+
 proc group_width {members} {
     global device_gap
     set total [expr {-$device_gap}]
@@ -98,12 +104,13 @@ proc group_width {members} {
 }
 
 # places a row with its bottom at y; flip puts the gates at the bottom
+# a group's optional third item widens the gap before it, as two wells of different nets need
 proc place_row {groups y flip {centres {}}} {
     global devices group_gap device_gap
     set height 0
     set total [expr {-$group_gap}]
     foreach group $groups {
-        set total [expr {$total + [group_width [lindex $group 1]] + $group_gap}]
+        set total [expr {$total + [group_width [lindex $group 1]] + $group_gap + [extra_gap $group]}]
         foreach member [lindex $group 1] {
             set height [expr {max($height, [height_of [lindex $member 0]])}]
         }
@@ -112,6 +119,7 @@ proc place_row {groups y flip {centres {}}} {
     set placed {}
     set index 0
     foreach group $groups {
+        set x [expr {$x + [extra_gap $group]}]
         set first [llength $devices]
         foreach member [lindex $group 1] {
             lassign $member name mirror drain gate source
@@ -254,49 +262,78 @@ proc ring {kind net devices {offset 0}} {
 # in a band, the tracks that the row above reaches lie above those that the row below reaches
 set y 0.0
 
-set top [band {vdda_ug vbpd} $y]
-set y [expr {$top + $edge_margin}]
-set unit_row [place_row {
-    {n {{unit 0 vdda vdda vdda} {unit 0 src vbpd vdda} {unit 0 src vbpd vdda}
-        {unit 1 src vbpd vdda} {unit 1 src vbpd vdda} {unit 1 vdda vdda vdda}}}
-} $y 1]
-set unit_devices [lindex $unit_row 1 0 1]
-set y [expr {$y + [lindex $unit_row 0] + $inner_margin}]
-
-set top [band {com_cascode src vdda_unit} $y]
-set y [expr {$top + $inner_margin}]
-
-# cascodes stand over their unit sources
-set centres {}
-foreach device $unit_devices {
-    lassign [dict get $device bbox] a b c d
-    lappend centres [expr {($a + $c) / 2.0}]
+# unit sources in a three by three array with a dummy at each end of a row; the dither unit sits
+# at the centre and the eight dac units around it, so both have their centroid at the centre in x and y
+# each row has a ring of its own, because one ring round all three leaves the middle row more than
+# 20 um from a well tie (LU.a)
+set unit_rows {
+    {{unit 0 vdda vdda vdda} {unit 0 src vbpd vdda} {unit 0 src vbpd vdda} {unit 1 src vbpd vdda} {unit 1 vdda vdda vdda}}
+    {{unit 0 vdda vdda vdda} {unit 0 src vbpd vdda} {unit 0 srcd vbpd vdda} {unit 1 src vbpd vdda} {unit 1 vdda vdda vdda}}
+    {{unit 0 vdda vdda vdda} {unit 0 src vbpd vdda} {unit 0 src vbpd vdda} {unit 1 src vbpd vdda} {unit 1 vdda vdda vdda}}
 }
-set cascode_row [place_row {
-    {n {{cascode 0 vdda vdda vdda} {cascode 0 com vbpc src} {cascode 0 com vbpc src}
-        {cascode 1 com vbpc src} {cascode 1 com vbpc src} {cascode 1 vdda vdda vdda}}}
-} $y 0 $centres]
-set cascode_devices [lindex $cascode_row 1 0 1]
-ring n vdda [concat $unit_devices $cascode_devices]
-set y [expr {$y + [lindex $cascode_row 0] + $edge_margin}]
+set unit_row_placed {}
+set cascode_row_placed {}
+set level 0
+set top [band {vdda_ug1 vbpd_1} $y]
+set y [expr {$top + $edge_margin}]
+foreach row $unit_rows {
+    incr level
+    set unit_row [place_row [list [list n $row]] $y 1]
+    set placed [lindex $unit_row 1 0 1]
+    lappend unit_row_placed [lindex $unit_row 1]
+    set y [expr {$y + [lindex $unit_row 0] + $inner_margin}]
 
-set top [band {d db vdda_cgate vbpc} $y]
+    # cascodes stand over their unit sources
+    set cascodes {}
+    set centres {}
+    foreach member $row device $placed {
+        lassign [dict get $device bbox] a b c d
+        lappend centres [expr {($a + $c) / 2.0}]
+        lassign $member name mirror drain gate source
+        switch $drain {
+            src {lappend cascodes [list cascode $mirror com vbpc src]}
+            srcd {lappend cascodes [list cascode $mirror comd vbpc srcd]}
+            default {lappend cascodes [list cascode $mirror vdda vdda vdda]}
+        }
+    }
+    if {$level == 2} {
+        set top [band [list com_cascode$level comd_cascode src_$level srcd vdda_unit$level] $y]
+    } else {
+        set top [band [list com_cascode$level src_$level vdda_unit$level] $y]
+    }
+    set y [expr {$top + $inner_margin}]
+    set cascode_row [place_row [list [list n $cascodes]] $y 0 $centres]
+    lappend cascode_row_placed [lindex $cascode_row 1]
+    ring n vdda [concat $placed [lindex $cascode_row 1 0 1]]
+    set y [expr {$y + [lindex $cascode_row 0] + $inner_margin}]
+    if {$level < [llength $unit_rows]} {
+        set next [expr {$level + 1}]
+        set top [band [list vdda_ug$next vbpd_$next vdda_cgate$level vbpc_$level] $y]
+        set y [expr {$top + $inner_margin}]
+    }
+}
+set y [expr {$y - $inner_margin + $edge_margin}]
+
+set top [band {dd ddb dump d db vdda_cgate3 vbpc_3} $y]
 set y [expr {$top + $edge_margin}]
 set driver_row [place_row {
-    {p {{driver_n 0 gp db vssa}}}
-    {n {{driver_p 0 gp db vdda} {driver_p 1 gn d vdda}}}
-    {p {{driver_n 1 gn d vssa}}}
+    {p {{driver_n 0 gdump dump vssa} {driver_n 0 gdp ddb vssa} {driver_n 0 gp db vssa}}}
+    {n {{driver_p 0 gdump dump vdda} {driver_p 0 gdp ddb vdda} {driver_p 0 gp db vdda}
+        {driver_p 1 gn d vdda} {driver_p 1 gdn dd vdda}}}
+    {p {{driver_n 1 gn d vssa} {driver_n 1 gdn dd vssa}}}
 } $y 1]
 set y [expr {$y + [lindex $driver_row 0] + $edge_margin}]
 
-set top [band {vssa_top gp_steer gn_steer vssa_middle gp_driver gn_driver vdda_driver vssa_driver} $y]
+set top [band {vssa_top gp_steer gn_steer gdp_steer gdn_steer gdump_steer vssa_middle
+    gp_driver gn_driver gdp_driver gdn_driver gdump_driver vdda_driver vssa_driver} $y]
 set y [expr {$top + $edge_margin}]
 set steer_row [place_row {
     {n {{switch 0 foldp gp com} {switch 1 foldn gn com}}}
+    {n {{dswitch 0 foldp gdp comd} {dswitch 1 foldn gdn comd} {dswitch 1 vssa gdump comd}} 3.0}
 } $y 1]
 set y [expr {$y + [lindex $steer_row 0] + $edge_margin}]
 
-set top [band {s_pair foldp_pair foldn_pair s_shield com_steer} $y]
+set top [band {s_pair foldp_pair foldn_pair s_shield com_steer comd_steer vssa_dump} $y]
 set y [expr {$top + $edge_margin}]
 set pair_row [place_row {
     {n {{pair 0 foldp inn s} {pair 0 foldn inp s} {pair 0 foldn inp s} {pair 0 foldp inn s}
@@ -328,12 +365,24 @@ foreach group [lindex $driver_row 1] {
     ring $kind [expr {$kind eq "n" ? "vdda" : "vssa"}] $members [expr {$kind eq "n" ? 0.5 : -0.5}]
 }
 ring n com [lindex $steer_row 1 0 1]
+ring n comd [lindex $steer_row 1 1 1] 0.8
 
 # wiring
-wire_row [lindex $unit_row 1] {src src vdda vdda_unit} {vbpd vbpd vdda vdda_ug}
-wire_row [lindex $cascode_row 1] {com com_cascode src src vdda vdda_unit} {vbpc vbpc vdda vdda_cgate}
-wire_row [lindex $driver_row 1] {gn gn_driver gp gp_driver vdda vdda_driver vssa vssa_driver} {d d db db}
-wire_row [lindex $steer_row 1] {foldp foldp_pair foldn foldn_pair com com_steer} {gp gp_steer gn gn_steer}
+set level 0
+foreach placed $unit_row_placed {
+    incr level
+    wire_row $placed [list src src_$level srcd srcd vdda vdda_unit$level] [list vbpd vbpd_$level vdda vdda_ug$level]
+}
+set level 0
+foreach placed $cascode_row_placed {
+    incr level
+    wire_row $placed [list com com_cascode$level comd comd_cascode src src_$level srcd srcd vdda vdda_unit$level] \
+        [list vbpc vbpc_$level vdda vdda_cgate$level]
+}
+wire_row [lindex $driver_row 1] {gn gn_driver gp gp_driver gdn gdn_driver gdp gdp_driver gdump gdump_driver
+    vdda vdda_driver vssa vssa_driver} {d d db db dd dd ddb ddb dump dump}
+wire_row [lindex $steer_row 1] {foldp foldp_pair foldn foldn_pair com com_steer comd comd_steer vssa vssa_dump} \
+    {gp gp_steer gn gn_steer gdp gdp_steer gdn gdn_steer gdump gdump_steer}
 wire_row [lindex $pair_row 1] {s s_pair foldp foldp_pair foldn foldn_pair} {inp inp_pair inn inn_pair}
 set mid_tracks {}
 foreach index {1 2 3 4} {
@@ -355,7 +404,7 @@ foreach entry $rings {
     set edge [expr {max($edge, -[lindex $entry 1], [lindex $entry 3])}]
 }
 set edge [expr {$edge + 2.0}]
-set strap_slots {vdda foldp foldn vdda vssa gp gn vssa inp inn s com}
+set strap_slots {vdda foldp foldn vdda vssa gp gn vssa inp inn s com comd src vbpd vbpc vssa gdp gdn vssa gdump}
 set strap_x [dict create]
 set index 0
 foreach net $strap_slots {
@@ -433,7 +482,7 @@ dict for {track y} $tracks {
 
 # port labels on metal3
 foreach {port track} {vdda vdda_tgate vssa vssa_driver inp inp_pair inn inn_pair d d db db
-        foldp foldp_pair foldn foldn_pair vbp vbp vbpd vbpd vbpc vbpc} {
+        dd dd ddb ddb dump dump foldp foldp_pair foldn foldn_pair vbp vbp vbpd vbpd_1 vbpc vbpc_3} {
     set y [dict get $tracks $track]
     set x [lindex [span $track] 0]
     box values [snap $x]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$y + 0.1}]]um

@@ -10,13 +10,18 @@ from cacus.waves import WaveError
 from test_noise import write_raw
 
 EXTRACTED = """\
-.subckt cacus_core vdda vssa inp inn d db foldp foldn vbp vbpd vbpc
+.subckt cacus_core vdda vssa inp inn d db dd ddb dump foldp foldn vbp vbpd vbpc
 X0 vdda vdda vdda vdda sg13_lv_pmos w=10u l=5u
 X1 xvi_s inp foldn xvi_s sg13_lv_pmos w=10u l=10u
 X2 xvi_mid1 inp xvi_s xvi_s sg13_lv_pmos w=12.2u l=6u
 X3 foldn xdac_gn xdac_com xdac_com sg13_lv_pmos w=2u l=0.13u
 X4 xdac_src vbpd vdda vdda sg13_lv_pmos w=4u l=10u
 X5 xvi_s vbp vdda vdda sg13_lv_pmos w=10u l=5u
+X6 vdda vbpd xdac_srcd vdda sg13_lv_pmos w=4u l=20u
+X7 xdac_srcd vbpc xdac_comd vdda sg13_lv_pmos w=4u l=1u
+X8 vssa xdac_gdump xdac_comd xdac_comd sg13_lv_pmos w=0.5u l=0.13u
+X9 xdac_gdn dd vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+X10 xdac_com vbpc xdac_src vdda sg13_lv_pmos w=4u l=1u
 .ends cacus_core
 .subckt cacus_integrator vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc
 X0 foldp vbn vssa vssa sg13_lv_nmos w=900u l=10u
@@ -29,7 +34,8 @@ def test_roles_of_the_extracted_core(tmp_path):
     devices = subcircuit_devices(tmp_path / "cells.spice", "cacus_core")
     roles = {name: core_role(nets) for name, nets in devices.items()}
     assert roles == {"x0": "dummies", "x1": "pair", "x2": "compensation", "x3": "dac_switches",
-                     "x4": "dac", "x5": "tail"}
+                     "x4": "dac", "x5": "tail", "x6": "dither", "x7": "dither", "x8": "dither",
+                     "x9": "dither", "x10": "dac"}
 
 
 def test_a_schematic_core_has_no_devices_of_its_own(tmp_path):

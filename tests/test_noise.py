@@ -52,6 +52,24 @@ def test_groups_and_the_left_out_switches(tmp_path, capsys):
     assert float(printed["vin_dac_switches_uvrms"]) == pytest.approx(np.sqrt(7980.0), rel=1e-4)
 
 
+def test_dumped_dither_unit_is_its_own_group(tmp_path, capsys):
+    # split: pair 3, dither unit 4; on one side: dither unit 50, dac sources and bias near zero; in nV/rtHz
+    write_raw(tmp_path / "noise.raw", {
+        "n.xcore.xvi.xmp1.nsg13_lv_pmos": 3e-9,
+        "n.xcore.xdac.xunitd.nsg13_lv_pmos": 4e-9,
+    })
+    write_raw(tmp_path / "noise_side.raw", {
+        "n.xcore.xdac.xunit1.nsg13_lv_pmos": 1e-15,
+        "n.xbias.xdiodepd.nsg13_lv_pmos": 1e-15,
+        "n.xcore.xdac.xunitd.nsg13_lv_pmos": 50e-9,
+    })
+    assert noise.main(["noise", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    band = 1e-3 * np.sqrt(7980.0)
+    assert float(printed["vin_dither_uvrms"]) == pytest.approx(4 * band, rel=1e-4)
+    assert float(printed["vin_uvrms"]) == pytest.approx(5 * band, rel=1e-4)
+
+
 def test_dac_sources_come_from_the_state_on_one_side(tmp_path, capsys):
     # split: pair 3, dac 12 and dac bias 7 (common mode, replaced), switches 100 (left out)
     # on one side: dac 4, dac bias 12, switch 5, pair 9; in nV/rtHz
