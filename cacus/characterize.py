@@ -290,13 +290,30 @@ def fit_delay(steps, decisions, delays, period=CLOCK_PERIOD):
     }
 
 
-def with_dac_lag(comparator, lag, period=CLOCK_PERIOD):
-    """The model's t_d runs to the moment the dac current moves, so the dac's own lag is added."""
-    delays = dict(comparator)
-    for name in ("TD_1MV", "TD_MIN", "TD_MAX"):
-        delays[name] = comparator[name] + lag
-    delays["TD_MAX"] = min(delays["TD_MAX"], period / 2)
-    return delays
+def retimed_drive(retime, lag, comparator_slowest, period=CLOCK_PERIOD):
+    """T_DAC and T_CAPTURE from the retiming block's delays (ns) and the dac's lag (s).
+
+    The dac and the dither unit move when the flip-flop's output has crossed and the folded current
+    has followed it, so T_DAC is clkd, the flip-flop and the lag together. A decision that comes
+    after capture_ns leaves the flip-flop's bit as it was.
+    """
+    clkd, flipflop, capture = (1e-9 * retime[name] for name in ("clkd_ns", "flipflop_ns", "capture_ns"))
+    if not (0 < flipflop < clkd and 0 < capture < clkd + flipflop):
+        raise WaveError(f"clkd {clkd:.3g} s, flip-flop {flipflop:.3g} s and capture {capture:.3g} s are out of order")
+    if capture <= comparator_slowest:
+        raise WaveError(f"the flip-flop takes decisions up to {capture:.3g} s, before the comparator's slowest "
+                        f"of {comparator_slowest:.3g} s")
+    t_dac = clkd + flipflop + lag
+    if t_dac >= period / 2:
+        raise WaveError(f"the dac moves {t_dac:.3g} s after the edge, more than half a clock")
+    return {"T_DAC": t_dac, "T_CAPTURE": capture}
+
+
+def dither_current(idac, dither_ratio):
+    """IDITH from the dither unit's step against the dac's, where dither_ratio is 1 for exactly an eighth."""
+    if not 0.5 < dither_ratio < 1.5:
+        raise WaveError(f"the dither unit carries {dither_ratio:.3g} of an eighth of the dac's current")
+    return idac * dither_ratio / 8
 
 
 # offset and noise
@@ -347,7 +364,16 @@ def characterize(folder, header, netlist, vdd):
     table = read_table(os.path.join(folder, "comparator.dat"), ["clk", "q", "qb"])
     decisions, delays = comparator_delays(table, vdd, steps)
     comparator = fit_delay(steps, decisions, delays)
-    parameters.update(with_dac_lag(comparator, lag))
+    parameters.update(comparator)
+
+    deck = compose(os.path.join(DECKS, "retime.sp"), folder, header, netlist)
+    retime = needed(run_ngspice(deck, folder), "clkd_ns", "flipflop_ns", "capture_ns")
+    retime = dict(zip(("clkd_ns", "flipflop_ns", "capture_ns"), retime))
+    parameters.update(retimed_drive(retime, lag, float(np.nanmax(delays))))
+
+    deck = compose(os.path.join(ROOT, "benches", "dither_ratio.sp"), folder, header, netlist)
+    (ratio,) = needed(run_ngspice(deck, folder), "dither_ratio")
+    parameters["IDITH"] = dither_current(parameters["IDAC"], ratio)
 
     deck = compose(os.path.join(ROOT, "benches", "offset.sp"), folder, header, netlist)
     printed = run_ngspice(deck, folder)
@@ -365,6 +391,8 @@ def characterize(folder, header, netlist, vdd):
     figures["comparator_td_1mv_ns"] = 1e9 * comparator["TD_1MV"]
     figures["comparator_delay_max_ns"] = 1e9 * float(np.nanmax(delays))
     figures["comparator_delay_min_ns"] = 1e9 * float(np.nanmin(delays))
+    figures.update(retime)
+    figures["dither_ratio"] = ratio
     return parameters, figures
 
 
@@ -383,6 +411,9 @@ def printable(parameters):
     scaled["td_slope_ns"] = 1e9 * parameters["TD_SLOPE"]
     scaled["td_min_ns"] = 1e9 * parameters["TD_MIN"]
     scaled["td_max_ns"] = 1e9 * parameters["TD_MAX"]
+    scaled["t_dac_ns"] = 1e9 * parameters["T_DAC"]
+    scaled["t_capture_ns"] = 1e9 * parameters["T_CAPTURE"]
+    scaled["idith_ua"] = 1e6 * parameters["IDITH"]
     scaled["vin_offset_mv"] = 1e3 * parameters["VIN_OFFSET"]
     scaled["noise_uvrms"] = parameters["NOISE_UVRMS"]
     return scaled

@@ -4,6 +4,7 @@ import sys
 
 from cacus import model
 from cacus.bitstream import DITHER_GAIN, added_back
+from cacus import second_path
 from cacus.characterize import CLOCK_PERIOD, characterize, printable
 from cacus.sndr import dithered_tone_analysis, tone_analysis
 from cacus.waves import WaveError
@@ -143,16 +144,10 @@ def dead_zone_fs(parameters, folder):
     return tuple(edges)
 
 
-def loop_coefficients(parameters):
-    """g2 = Gm2 T / C2 and the comparator's weight a of v1 against v2."""
-    return {"g2": parameters["GM2_K1"] * parameters["CLOCK_PERIOD"] / parameters["C2"],
-            "a": parameters["A_WEIGHT"]}
-
-
 def second_order_figures(parameters, folder):
     if not has_second_order(parameters):
         raise WaveError("no second-order parameters")
-    figures = loop_coefficients(parameters)
+    figures = dict(second_path.loop_coefficients(parameters), a=parameters["A_WEIGHT"])
     figures["sndr2_db"], figures["tone2_amplitude_fs"] = sndr2(parameters, folder)
     figures["sndr2_small_db"], _ = sndr2(parameters, folder, SMALL_PEAK, "tone2_small")
     figures["dc_small_ratio"] = dc_ratio(parameters, folder, True)
@@ -164,14 +159,14 @@ def second_order_figures(parameters, folder):
 def measure():
     folder, header, netlist, vdd = environment()
     parameters, figures = characterize(folder, header, netlist, vdd)
+    second, second_figures = second_path.characterize_second(folder, header, netlist, vdd)
+    parameters.update(second)
+    figures.update(second_figures)
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
     sndr_db, amplitude = sndr(parameters, folder)
     results = {"sndr_db": sndr_db, "tone_amplitude_fs": amplitude}
-
-    # the second-order figures join once the characterization measures the new blocks
-    if has_second_order(parameters):
-        results.update(second_order_figures(parameters, folder))
-    return results, printable(parameters), figures
+    results.update(second_order_figures(parameters, folder))
+    return results, printable(parameters), second_path.printable(parameters), figures
 
 
 def measure_file(path, folder, dead_zone=False):

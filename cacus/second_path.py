@@ -1,11 +1,9 @@
 import os
-import sys
 
 import numpy as np
 
 from cacus.characterize import (CLOCK_PERIOD, COMPARATOR_FIRST_EDGE, DECKS, comparator_delays, compose,
                                 integrator_impedance, needed, read_complex, run_ngspice)
-from cacus.model_bench import command, environment
 from cacus.waves import WaveError, read_table
 
 GM2_SPAN = 0.3
@@ -258,12 +256,3 @@ def printable(parameters):
         "v_os2_mv": 1e3 * parameters["V_OS2"],
     }
 
-
-def measure():
-    folder, header, netlist, vdd = environment()
-    parameters, figures = characterize_second(folder, header, netlist, vdd)
-    return printable(parameters), figures
-
-
-if __name__ == "__main__":
-    sys.exit(command(measure))

@@ -3,7 +3,10 @@ Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
 Xcore vdda vssa inp inn bs bsb dd ddb dump foldp foldn vbp vbpd vbpc cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
-Xcomp vdda vssa clk outp outn q qb cacus_comparator
+Xgm2 vdda vssa order2 outp outn ip2 in2 vbn cacus_gm2
+Xint2 vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpc cacus_integrator2
+Xcmfb2 vdda vssa outp2 outn2 vcm vcmfb2 vbn order2 cacus_cmfb2
+Xcomp vdda vssa clk order2 outp outn outp2 outn2 q qb cacus_comparator
 Xretime vdda vssa clk order2 q qb dith bs bsb dd ddb dump cacus_retime
 
 * wire loads between blocks
@@ -12,6 +15,12 @@ Xw_foldn foldn vssa cparasitic c=10f
 Xw_outp outp vssa cparasitic c=8f
 Xw_outn outn vssa cparasitic c=8f
 Xw_vcmfb vcmfb vssa cparasitic c=4f
+Xw_ip2 ip2 vssa cparasitic c=4f
+Xw_in2 in2 vssa cparasitic c=4f
+Xw_outp2 outp2 vssa cparasitic c=6f
+Xw_outn2 outn2 vssa cparasitic c=6f
+Xw_vcmfb2 vcmfb2 vssa cparasitic c=3f
+Xw_order2 order2 vssa cparasitic c=10f
 Xw_vbp vbp vssa cparasitic c=10f
 Xw_vbpd vbpd vssa cparasitic c=10f
 Xw_vbpc vbpc vssa cparasitic c=15f

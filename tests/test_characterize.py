@@ -308,10 +308,26 @@ def test_dac_lag_refuses_a_wrong_current_or_drive():
         ch.dac_lag(table, VDD, 7.4e-6)
 
 
-def test_dac_lag_is_added_to_the_delays():
-    comparator = {"V_OS": 0.0, "TD_1MV": 2e-9, "TD_SLOPE": 0.15e-9, "TD_MIN": 1.3e-9, "TD_MAX": 3e-9}
-    delays = ch.with_dac_lag(comparator, 27e-9)
-    assert delays["TD_1MV"] == pytest.approx(29e-9)
-    assert delays["TD_MIN"] == pytest.approx(28.3e-9)
-    assert delays["TD_SLOPE"] == comparator["TD_SLOPE"]
-    assert ch.with_dac_lag(comparator, 200e-9)["TD_MAX"] == pytest.approx(ch.CLOCK_PERIOD / 2)
+def test_retimed_drive_adds_clkd_flipflop_and_lag():
+    retime = {"clkd_ns": 9.0, "flipflop_ns": 0.4, "capture_ns": 9.6}
+    with pytest.raises(WaveError, match="out of order"):
+        ch.retimed_drive(retime, 27e-9, 3e-9)
+    retime["capture_ns"] = 8.7
+    drive = ch.retimed_drive(retime, 27e-9, 3e-9)
+    assert drive["T_DAC"] == pytest.approx(36.4e-9)
+    assert drive["T_CAPTURE"] == pytest.approx(8.7e-9)
+
+
+def test_retimed_drive_refuses_a_capture_before_the_slowest_decision():
+    retime = {"clkd_ns": 9.0, "flipflop_ns": 0.4, "capture_ns": 8.7}
+    with pytest.raises(WaveError, match="slowest"):
+        ch.retimed_drive(retime, 27e-9, 8.8e-9)
+    with pytest.raises(WaveError, match="half a clock"):
+        ch.retimed_drive(retime, 200e-9, 3e-9)
+
+
+def test_dither_current_is_an_eighth_of_the_dac():
+    assert ch.dither_current(8e-6, 1.0) == pytest.approx(1e-6)
+    assert ch.dither_current(8e-6, 1.01) == pytest.approx(1.01e-6)
+    with pytest.raises(WaveError):
+        ch.dither_current(8e-6, 8.0)

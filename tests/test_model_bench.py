@@ -13,12 +13,6 @@ def nominal():
     return model.read_parameters(str(CASES / "model_nominal.txt"))
 
 
-def test_loop_coefficients():
-    figures = model_bench.loop_coefficients(nominal())
-    assert figures["g2"] == pytest.approx(2e-6 * 244.140625e-9 / 2e-12)
-    assert figures["a"] == 1.0
-
-
 def test_second_order_parameters_come_all_or_none():
     assert model_bench.has_second_order(nominal())
     first = model.read_parameters(str(CASES / "model_typical.txt"))
