@@ -43,7 +43,7 @@ Cbsb bsb 0 10f
 
 .control
 save v(clk) v(bs) v(bsb) i(vdd) v(xdut.dd) v(xdut.ddb) v(xdut.outp) v(xdut.outn) v(xdut.outp2) v(xdut.outn2)
-tran 1n 70.8u 0 2n
+tran 1n 78.6u 0 2n
 wrdata modulator2.dat v(clk) v(bs) v(bsb) i(vdd) v(xdut.dd) v(xdut.ddb) v(xdut.outp) v(xdut.outn) v(xdut.outp2) v(xdut.outn2)
 let start = v(bs)[0]
 echo "bs_start_v = $&start"

@@ -7,7 +7,7 @@ from cacus import lfsr, model, second_path
 from cacus.bitstream import dithered_mean_fs, sample_bits, span_and_offset
 from cacus.characterize import CLOCK_PERIOD, ROOT, characterize, compose, needed, printable, run_ngspice
 from cacus.model_bench import command, environment
-from cacus.modulator import MEAN_CLOCKS, SETTLE_CLOCKS, rising_edges
+from cacus.modulator import MEAN_CLOCKS, rising_edges
 from cacus.waves import WaveError, read_table, window_mean
 
 DECK = os.path.join(ROOT, "benches", "modulator2.sp")
@@ -15,6 +15,10 @@ HALF_SCALE = 0.07
 FIRST_EDGE = 100e-9
 COLUMNS = ["clk", "bs", "bsb", "idd", "dd", "ddb", "outp", "outn", "outp2", "outn2"]
 STARTS = ["bs_start_v", "vint_start_v", "vint2_start_v"]
+
+# both integrators start railed, and the second-order loop takes about 30 clocks to leave the rails on
+# transistors, where the model's clamps are not exact, so the window starts later than in first-order mode
+SETTLE_CLOCKS = 64
 
 # (name, polarity, first bit, dither complemented): the minus run mirrors the plus run
 RUNS = [("plus", 1, 0, False), ("minus", -1, 1, True)]
