@@ -27,6 +27,7 @@ IMPEDANCE_BAND = (1e3, 10e3)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # ngspice's warnings (gmin stepping, a singular matrix on the way to an operating point) are not failures
+LOOSE_TRUNCATION = " trtol=50"
 FAILED = re.compile(r"\berror\b|aborted|timestep too small|could not|no such", re.IGNORECASE)
 
 
@@ -65,6 +66,28 @@ def run_ngspice(deck, folder):
         detail = problems[0].strip() if problems else f"exit status {result.returncode}"
         raise WaveError(f"{os.path.basename(deck)}: {detail}")
     return read_figures(text)
+
+
+def run_transient(deck, folder):
+    """run_ngspice for the whole-modulator decks, and the number of reruns it took.
+
+    The decks loosen the truncation-error bound (trtol=50) to save time steps. A run that stops on
+    PSP103's junction fault with that bound is run once more with the default bound, which follows
+    another trajectory; a second stop fails the run.
+    """
+    try:
+        return run_ngspice(deck, folder), 0
+    except WaveError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        first = error
+    with open(deck) as stream:
+        text = stream.read()
+    if text.count(LOOSE_TRUNCATION) != 1:
+        raise first
+    with open(deck, "w") as stream:
+        stream.write(text.replace(LOOSE_TRUNCATION, ""))
+    return run_ngspice(deck, folder), 1
 
 
 def read_figures(text):

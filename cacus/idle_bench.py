@@ -3,7 +3,7 @@ import re
 import sys
 
 from cacus.bitstream import mean_fs, sample_bits
-from cacus.characterize import CLOCK_PERIOD, characterize, compose, needed, printable, run_ngspice
+from cacus.characterize import CLOCK_PERIOD, characterize, compose, needed, printable, run_transient
 from cacus.model_bench import command, environment
 from cacus.modulator import COLUMNS, rising_edges
 from cacus.modulator_bench import DECK, STARTS, model_mean
@@ -43,11 +43,13 @@ def measure():
     deck = compose(DECK, folder, header, netlist, modulator=True)
     set_parameter(deck, "level", LEVEL)
     lengthen(deck, SETTLE_CLOCKS + MEAN_CLOCKS)
-    starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
+    printed, reruns = run_transient(deck, folder)
+    starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = {
         "level_fs": LEVEL / 0.14,
         "mean_plus_fs": transistor_mean(os.path.join(folder, "plus.dat"), vdd),
         "mean_minus_fs": transistor_mean(os.path.join(folder, "minus.dat"), vdd),
+        "solver_reruns": reruns,
     }
     values["span_fs"] = values["mean_plus_fs"] - values["mean_minus_fs"]
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from cacus import lfsr, model, second_path
 from cacus.bitstream import dithered_mean_fs, sample_bits, span_and_offset
-from cacus.characterize import CLOCK_PERIOD, ROOT, characterize, compose, needed, printable, run_ngspice
+from cacus.characterize import CLOCK_PERIOD, ROOT, characterize, compose, needed, printable, run_transient
 from cacus.model_bench import command, environment
 from cacus.modulator import MEAN_CLOCKS, rising_edges
 from cacus.waves import WaveError, read_table, window_mean
@@ -76,16 +76,19 @@ def measure():
     deck = compose(DECK, folder, header, netlist, modulator=True)
     count = SETTLE_CLOCKS + MEAN_CLOCKS + 8
     values, starts, runs = {}, {}, {}
+    reruns = 0
     for name, polarity, first_bit, complement in RUNS:
         dither = lfsr.sequence(count, complement=complement)
         write_run(os.path.join(folder, "modulator2_run.sp"), polarity, first_bit, dither, vdd, CLOCK_PERIOD)
-        printed = run_ngspice(deck, folder)
+        printed, rerun = run_transient(deck, folder)
+        reruns += rerun
         starts[name] = dict(zip(STARTS, needed(printed, *STARTS)))
         os.replace(os.path.join(folder, "modulator2.dat"), os.path.join(folder, f"{name}.dat"))
         runs[name] = half_scale_run(os.path.join(folder, f"{name}.dat"), vdd, dither)
         values[f"mean_{name}_fs"] = runs[name]["mean_fs"]
     values["span_fs"], values["offset_fs"] = span_and_offset(values["mean_plus_fs"], values["mean_minus_fs"])
     values["idd_ua"] = (runs["plus"]["idd_ua"] + runs["minus"]["idd_ua"]) / 2
+    values["solver_reruns"] = reruns
     values["v2_peak_v"] = max(runs["plus"]["v2_peak_v"], runs["minus"]["v2_peak_v"])
 
     parameters, _ = characterize(folder, header, netlist, vdd)

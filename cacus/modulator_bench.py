@@ -3,7 +3,7 @@ import sys
 
 from cacus import model, modulator
 from cacus.bitstream import mean_fs
-from cacus.characterize import ROOT, characterize, compose, needed, printable, run_ngspice
+from cacus.characterize import ROOT, characterize, compose, needed, printable, run_transient
 from cacus.model_bench import command, environment
 
 DECK = os.path.join(ROOT, "benches", "modulator.sp")
@@ -30,8 +30,10 @@ def agreement(transistor_plus, transistor_minus, model_plus, model_minus):
 def measure():
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
-    starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
+    printed, reruns = run_transient(deck, folder)
+    starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = modulator.figures(folder, vdd)
+    values["solver_reruns"] = reruns
 
     parameters, _ = characterize(folder, header, netlist, vdd)
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)

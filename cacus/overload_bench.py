@@ -3,7 +3,7 @@ import re
 import sys
 
 from cacus import model, modulator
-from cacus.characterize import characterize, compose, needed, printable, run_ngspice
+from cacus.characterize import characterize, compose, needed, printable, run_transient
 from cacus.model_bench import command, environment
 from cacus.modulator_bench import DECK, STARTS, model_mean
 from cacus.waves import WaveError
@@ -37,8 +37,9 @@ def measure(level):
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
     set_parameter(deck, "level", level)
-    starts = dict(zip(STARTS, needed(run_ngspice(deck, folder), *STARTS)))
-    values = {"level_mv": 1e3 * level}
+    printed, reruns = run_transient(deck, folder)
+    starts = dict(zip(STARTS, needed(printed, *STARTS)))
+    values = {"level_mv": 1e3 * level, "solver_reruns": reruns}
     values.update(modulator.figures(folder, vdd))
 
     parameters, _ = characterize(folder, header, netlist, vdd)

@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -331,3 +332,45 @@ def test_dither_current_is_an_eighth_of_the_dac():
     assert ch.dither_current(8e-6, 1.01) == pytest.approx(1.01e-6)
     with pytest.raises(WaveError):
         ch.dither_current(8e-6, 8.0)
+
+
+def fake_ngspice(tmp_path, stops):
+    """An ngspice stand-in that stops with the junction fault while the deck holds trtol=50."""
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      f"if grep -q 'trtol=50' \"$2\" && [ {int(stops)} = 1 ]; then\n"
+                      "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'; exit 1\n"
+                      "fi\n"
+                      "echo 'span_fs = 1.0'\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_transient_reruns_with_the_default_bound_after_a_stop(tmp_path, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.options method=gear reltol=1e-5 klu trtol=50\n.end\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    fake_ngspice(tmp_path, stops=True)
+    figures, reruns = ch.run_transient(str(deck), str(tmp_path))
+    assert figures == {"span_fs": 1.0} and reruns == 1
+    assert "trtol" not in deck.read_text()
+
+
+def test_transient_without_a_stop_keeps_the_loose_bound(tmp_path, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.options method=gear reltol=1e-5 klu trtol=50\n.end\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    fake_ngspice(tmp_path, stops=False)
+    assert ch.run_transient(str(deck), str(tmp_path)) == ({"span_fs": 1.0}, 0)
+    assert "trtol=50" in deck.read_text()
+
+
+def test_transient_stop_without_the_loose_bound_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.options method=gear reltol=1e-5 klu\n.end\n")
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(WaveError, match="Timestep too small"):
+        ch.run_transient(str(deck), str(tmp_path))
