@@ -7,7 +7,7 @@ set sizes {
     pair      {kind sg13_lv_pmos w 10  l 10   nf 1}
     comp      {kind sg13_lv_pmos w 12.2 l 6   nf 1}
     unit      {kind sg13_lv_pmos w 4   l 20   nf 1}
-    cascode   {kind sg13_lv_pmos w 4   l 1    nf 1}
+    cascode   {kind sg13_lv_pmos w 2   l 1    nf 1}
     switch    {kind sg13_lv_pmos w 2   l 0.13 nf 1}
     dswitch   {kind sg13_lv_pmos w 0.5 l 0.13 nf 1}
     driver_p  {kind sg13_lv_pmos w 1   l 0.13 nf 1}
