@@ -35,6 +35,7 @@ Xresetn stackqb resetb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 Xdut vdd_retime vssa clk order2 q qb dith bs bsb dd ddb dump cacus_retime
 
 * loads as in the modulator: the core's drivers, the decimator input and the wires
+* the folding nodes are held at their 0.2 V, since only the drivers' gates matter here
 Vinp inp 0 0.3
 Vinn inn 0 0.3
 Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
@@ -51,6 +52,8 @@ Xw_dd dd vssa cparasitic c=5f
 Xw_ddb ddb vssa cparasitic c=5f
 Xw_dump dump vssa cparasitic c=5f
 
+* at the default tolerance a clock edge can stop the transient with a time step too small, as in the
+* modulator deck
 .options method=gear reltol=1e-5 klu
 
 .control
