@@ -40,9 +40,9 @@ Cbsb bsb 0 10f
 .options method=gear reltol=1e-5 klu trtol=50
 
 .control
-save v(clk) v(bs) v(bsb) i(vdd) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+save v(clk) v(bs) v(bsb) i(vdd) v(xdut.q) v(xdut.qb) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 tran 1n 70.8u 0 2n
-wrdata plus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+wrdata plus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids] v(xdut.q) v(xdut.qb)
 let start = v(bs)[0]
 echo "bs_start_plus_v = $&start"
 let start = v(bsb)[0]
@@ -55,7 +55,7 @@ echo "vint_start_plus_v = $&start"
 alterparam polarity=-1
 alterparam first_bit=1
 reset
-save v(clk) v(bs) v(bsb) i(vdd) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+save v(clk) v(bs) v(bsb) i(vdd) v(xdut.q) v(xdut.qb) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
 tran 1n 70.8u 0 2n
 let start = v(bs)[0]
 echo "bs_start_minus_v = $&start"
@@ -63,6 +63,6 @@ let start = v(bsb)[0]
 echo "bsb_start_minus_v = $&start"
 let start = v(xdut.outp)[0] - v(xdut.outn)[0]
 echo "vint_start_minus_v = $&start"
-wrdata minus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]
+wrdata minus.dat v(clk) v(bs) v(bsb) i(vdd) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids] v(xdut.q) v(xdut.qb)
 .endc
 .end

@@ -334,7 +334,7 @@ def retimed_drive(retime, lag, comparator_slowest, period=CLOCK_PERIOD):
 
 def dither_current(idac, dither_ratio):
     """IDITH from the dither unit's step against the dac's, where dither_ratio is 1 for exactly an eighth."""
-    if not 0.5 < dither_ratio < 1.5:
+    if not 0 < dither_ratio < 8:
         raise WaveError(f"the dither unit carries {dither_ratio:.3g} of an eighth of the dac's current")
     return idac * dither_ratio / 8
 

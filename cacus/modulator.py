@@ -8,7 +8,7 @@ from cacus.waves import WaveError, read_table, window_mean
 
 SETTLE_CLOCKS = 32
 MEAN_CLOCKS = 256
-COLUMNS = ["clk", "bs", "bsb", "idd", "cascode_p", "cascode_n"]
+COLUMNS = ["clk", "bs", "bsb", "idd", "cascode_p", "cascode_n", "q", "qb"]
 
 
 def rising_edges(table, vdd):
@@ -33,7 +33,7 @@ def half_scale_run(path, vdd):
         "mean_fs": mean_fs(sample_bits(*args)),
         "idd_ua": 1e6 * window_mean(table["time"], -table["idd"], first, first + MEAN_CLOCKS * period),
         "cascode_min_ua": 1e6 * min(table["cascode_p"][window].min(), table["cascode_n"][window].min()),
-        "latch_equal_ns": 1e9 * longest_equal(*args),
+        "latch_equal_ns": 1e9 * longest_equal(table["time"], table["q"], table["qb"], vdd, first, period, MEAN_CLOCKS),
     }
 
 

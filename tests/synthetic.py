@@ -23,16 +23,16 @@ def timeline(clocks, steps=40):
 
 
 def write_run(path, bits, idd=-60e-6, cascode_p=2e-6, cascode_n=3e-6, steps=40, overlap_clock=None):
-    """A modulator run; q and qb are both held high over one time step at overlap_clock's edge."""
+    """A modulator run; the sr latch's q and qb are both held high over one time step at overlap_clock's edge."""
     time = timeline(len(bits), steps)
-    q = bitstream(time, bits)
-    qb = VDD - q
+    bs = bitstream(time, bits)
+    q, qb = bs, VDD - bs
     if overlap_clock is not None:
         start = FIRST_EDGE + overlap_clock * PERIOD
         held = (time >= start) & (time <= start + PERIOD / steps)
         q = np.where(held, VDD, q)
         qb = np.where(held, VDD, qb)
-    columns = [clock(time), q, qb, np.full_like(time, idd), np.full_like(time, cascode_p),
-               np.full_like(time, cascode_n)]
+    columns = [clock(time), bs, VDD - bs, np.full_like(time, idd), np.full_like(time, cascode_p),
+               np.full_like(time, cascode_n), q, qb]
     rows = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(path, rows)

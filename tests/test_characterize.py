@@ -332,6 +332,8 @@ def test_dither_current_is_an_eighth_of_the_dac():
     assert ch.dither_current(8e-6, 1.01) == pytest.approx(1.01e-6)
     with pytest.raises(WaveError):
         ch.dither_current(8e-6, 8.0)
+    with pytest.raises(WaveError):
+        ch.dither_current(8e-6, -1.0)
 
 
 def fake_ngspice(tmp_path, stops):

@@ -23,9 +23,12 @@ Vcm cm 0 {0.52*vdd}
 
 Xdut vdda vssa clk order2 inp inn inp2 inn2 q qb cacus_comparator
 
-* retiming flip-flop input and wire
-Cq q 0 17f
-Cqb qb 0 17f
+* the retiming flip-flops and their wire are the load, with dith low
+Xretime vdda vssa clk order2 q qb vssa bs bsb dd ddb dump cacus_retime
+Xw_q q vssa cparasitic c=2f
+Xw_qb qb vssa cparasitic c=2f
+Cbs bs 0 20f
+Cbsb bsb 0 20f
 
 .options method=gear reltol=1e-5 klu
 
