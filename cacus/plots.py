@@ -45,16 +45,21 @@ def save(figure, path):
 
 
 def sndr_plot(records, path):
-    curves = by_corner(read_record(os.path.join(records, "sndr_amplitude.csv")), "input_dbfs", "sndr_db")
+    first = by_corner(read_record(os.path.join(records, "sndr_amplitude.csv")), "input_dbfs", "sndr_db")
+    second = by_corner(read_record(os.path.join(records, "sndr2_amplitude.csv")), "input_dbfs", "sndr_db")
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        axes.plot(*curves[corner], marker="o", markersize=4, color=COLORS[corner], label=corner)
+        axes.plot(*first[corner], marker="o", markersize=4, color=COLORS[corner], label=f"first order, {corner}")
+        axes.plot(*second[corner], marker="s", markersize=4, linestyle="--", color=COLORS[corner],
+                  label=f"second order, {corner}")
     axes.axhline(60, color="gray", linestyle="--", linewidth=1)
+    axes.axhline(68, color="gray", linestyle=":", linewidth=1)
     axes.set_xlabel("input amplitude (dBFS, 0 dBFS = 140 mV peak)")
     axes.set_ylabel("SNDR in 20 Hz to 8 kHz (dB)")
     axes.set_title("SNDR against input amplitude, 1 kHz, loop model")
+    axes.set_ylim(bottom=-10)
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=8, ncol=2)
     save(figure, path)
 
 

@@ -8,10 +8,10 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 from scipy.optimize import brentq
 
-from cacus import model
+from cacus import model, model_bench
 from cacus.bitstream import mean_fs
 from cacus.characterize import CLOCK_PERIOD, SWEEP_SPAN, operating_transfer, polynomial_current, read_figures
-from cacus.sndr import LOBE_BINS, lobe_amplitude, read_bits, tone_analysis, windowed_spectrum
+from cacus.sndr import LOBE_BINS, dithered_tone_analysis, lobe_amplitude, read_bits, tone_analysis, windowed_spectrum
 from cacus.waves import WaveError
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -26,6 +26,9 @@ AMPLITUDES_DBFS = [-70, -60, -50, -45, -40, -35, -30, -25, -20, -10, -6, -4, -3,
 SPECTRUM_DBFS = -6
 # the points that set the low-amplitude slope, above the leak's dead zone and below compression
 LOW_AMPLITUDES_DBFS = (-40, -20)
+# second-order mode, with dither: no dead zone, so the slope is fitted further down
+AMPLITUDES2_DBFS = [-90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -4, -3, -2, -1, 0]
+LOW_AMPLITUDES2_DBFS = (-60, -20)
 IDLE_OFFSETS_FS = np.round(np.linspace(-0.01, 0.01, 41), 6)
 TRANSFER_LIMITS_MV = [70, 140, 160]
 SPECTRUM_GROUPS = 160
@@ -251,13 +254,20 @@ def simulate(job):
     kind, name, values, folder = job
     os.makedirs(folder, exist_ok=True)
     try:
-        bits = model.run(values, folder, name)
-        if kind == "tone":
-            result = tone_analysis(bits, CLOCK_HZ, TONE_HZ, BAND)
-        elif kind == "idle":
-            result = dict(largest_line(bits, CLOCK_HZ, BAND), mean_fs=mean_fs(bits))
+        if kind == "dead_zone":
+            low, high = model_bench.dead_zone_fs(values, folder)
+            result = {"dead_zone_low_fs": low, "dead_zone_high_fs": high}
+        elif kind == "tone2":
+            bits, dither = model.run_with_dither(values, folder, name)
+            result = dithered_tone_analysis(bits, dither, CLOCK_HZ, TONE_HZ, BAND)
         else:
-            result = {"mean_fs": mean_fs(bits)}
+            bits = model.run(values, folder, name)
+            if kind == "tone":
+                result = tone_analysis(bits, CLOCK_HZ, TONE_HZ, BAND)
+            elif kind == "idle":
+                result = dict(largest_line(bits, CLOCK_HZ, BAND), mean_fs=mean_fs(bits))
+            else:
+                result = {"mean_fs": mean_fs(bits)}
     except (WaveError, OSError) as error:
         return {"error": str(error)}
     return {key: float(value) for key, value in result.items()}
@@ -272,6 +282,13 @@ def jobs(parameters, runs):
             name = f"tone_{amplitude:+d}dbfs"
             tone = dict(values, CLOCKS=CLOCKS, TONE_PEAK=FULL_SCALE * 10 ** (amplitude / 20), TONE_HZ=TONE_HZ)
             work[("tone", corner, amplitude)] = ("tone", name, tone, os.path.join(base, corner, name))
+        for amplitude in AMPLITUDES2_DBFS:
+            name = f"tone2_{amplitude:+d}dbfs"
+            tone = dict(values, ORDER2=1, CLOCKS=CLOCKS, TONE_PEAK=FULL_SCALE * 10 ** (amplitude / 20),
+                        TONE_HZ=TONE_HZ)
+            work[("tone2", corner, amplitude)] = ("tone2", name, tone, os.path.join(base, corner, name))
+        work[("dead_zone", corner, 0)] = ("dead_zone", "dead_zone", dict(values, ORDER2=0),
+                                          os.path.join(base, corner, "dead_zone"))
         for sign in (1, -1):
             name = f"dc_{'plus' if sign > 0 else 'minus'}"
             dc = dict(values, CLOCKS=CLOCKS, VIN_DC=sign * HALF_SCALE)
@@ -348,38 +365,56 @@ def main(argv=None):
         if "error" in result:
             problems.append(("model run", f"{key[0]} {key[1]} {key[2]}", result["error"]))
 
-    # sndr against amplitude
+    # sndr against amplitude, in both modes
     source = "the loop model on 2^18 clocks, 1 kHz tone, with each corner's parameters from the model bench"
-    rows, summary = [], []
+    modes = [("tone", "sndr", AMPLITUDES_DBFS, LOW_AMPLITUDES_DBFS, source),
+             ("tone2", "sndr2", AMPLITUDES2_DBFS, LOW_AMPLITUDES2_DBFS,
+              source + ", in second-order mode with dither and y + g d added back")]
+    for kind, prefix, amplitudes_dbfs, low_dbfs, source in modes:
+        rows, summary = [], []
+        for corner in CORNERS:
+            points = [(amplitude, results.get((kind, corner, amplitude), {"error": "no parameters"}))
+                      for amplitude in amplitudes_dbfs]
+            for amplitude, result in points:
+                if "error" in result:
+                    rows.append([corner, float(amplitude), FULL_SCALE * 1e3 * 10 ** (amplitude / 20), "", "",
+                                 failed(result["error"])])
+                else:
+                    rows.append([corner, float(amplitude), FULL_SCALE * 1e3 * 10 ** (amplitude / 20),
+                                 result["sndr_db"], 20 * np.log10(result["amplitude_fs"]), "ok"])
+            good = [(amplitude, result["sndr_db"]) for amplitude, result in points if "error" not in result]
+            try:
+                if len(good) != len(points):
+                    raise WaveError("a run at this corner failed")
+                amplitudes, sndr = zip(*good)
+                best, best_at = peak_sndr(amplitudes, sndr)
+                low = dynamic_range(amplitudes, sndr, low_dbfs)
+                summary.append([corner, best, best_at, dict(good)[SPECTRUM_DBFS], low["dynamic_range_db"],
+                                low["zero_sndr_dbfs"], low["low_slope_db_per_db"], "ok"])
+            except (WaveError, ValueError) as error:
+                summary.append([corner, "", "", "", "", "", "", failed(error)])
+                problems.append((prefix, corner, str(error)))
+        record(f"{prefix}_amplitude.csv", source,
+               ["corner", "input_dbfs", "input_peak_mv", "sndr_db", "tone_dbfs", "status"], rows)
+        record(f"{prefix}_summary.csv", source + "; the dynamic range runs from 0 dBFS down to the input at which "
+               f"a line fitted to the SNDR from {low_dbfs[0]} to {low_dbfs[1]} dBFS reaches 0 dB",
+               ["corner", "peak_sndr_db", "peak_input_dbfs", "sndr_at_minus6_dbfs_db", "dynamic_range_db",
+                "zero_sndr_input_dbfs", "low_slope_db_per_db", "status"], summary)
+
+    # first-order dead zone, without noise
+    rows = []
     for corner in CORNERS:
-        points = [(amplitude, results.get(("tone", corner, amplitude), {"error": "no parameters"}))
-                  for amplitude in AMPLITUDES_DBFS]
-        for amplitude, result in points:
-            if "error" in result:
-                rows.append([corner, float(amplitude), FULL_SCALE * 1e3 * 10 ** (amplitude / 20), "", "",
-                             failed(result["error"])])
-            else:
-                rows.append([corner, float(amplitude), FULL_SCALE * 1e3 * 10 ** (amplitude / 20),
-                             result["sndr_db"], 20 * np.log10(result["amplitude_fs"]), "ok"])
-        good = [(amplitude, result["sndr_db"]) for amplitude, result in points if "error" not in result]
-        try:
-            if len(good) != len(points):
-                raise WaveError("a run at this corner failed")
-            amplitudes, sndr = zip(*good)
-            best, best_at = peak_sndr(amplitudes, sndr)
-            low = dynamic_range(amplitudes, sndr)
-            summary.append([corner, best, best_at, dict(good)[SPECTRUM_DBFS], low["dynamic_range_db"],
-                            low["zero_sndr_dbfs"], low["low_slope_db_per_db"], "ok"])
-        except (WaveError, ValueError) as error:
-            summary.append([corner, "", "", "", "", "", "", failed(error)])
-            problems.append(("sndr", corner, str(error)))
-    record("sndr_amplitude.csv", source,
-           ["corner", "input_dbfs", "input_peak_mv", "sndr_db", "tone_dbfs", "status"], rows)
-    record("sndr_summary.csv", source + "; the dynamic range runs from 0 dBFS down to the input at which "
-           f"a line fitted to the SNDR from {LOW_AMPLITUDES_DBFS[0]} to {LOW_AMPLITUDES_DBFS[1]} dBFS "
-           "reaches 0 dB",
-           ["corner", "peak_sndr_db", "peak_input_dbfs", "sndr_at_minus6_dbfs_db", "dynamic_range_db",
-            "zero_sndr_input_dbfs", "low_slope_db_per_db", "status"], summary)
+        result = results.get(("dead_zone", corner, 0), {"error": "no parameters"})
+        if "error" in result:
+            rows.append([corner, "", "", failed(result["error"])])
+            problems.append(("dead zone", corner, result["error"]))
+        else:
+            rows.append([corner, result["dead_zone_low_fs"], result["dead_zone_high_fs"], "ok"])
+    record("dead_zone_model.csv", "the loop model in first-order mode without noise: the DC inputs either side "
+           f"of zero up to which the mean of {model_bench.DEAD_ZONE_CLOCKS} clocks after "
+           f"{model_bench.DEAD_ZONE_SETTLE} stays exactly zero, found by bisection to "
+           f"{model_bench.DEAD_ZONE_RESOLUTION_FS:g} FS", ["corner", "dead_zone_low_fs", "dead_zone_high_fs",
+                                                          "status"], rows)
 
     # spectrum at -6 dbfs, typical
     name = f"tone_{SPECTRUM_DBFS:+d}dbfs"
