@@ -331,3 +331,102 @@ The LFSR first advances at the third rising edge with ``rst_n`` high, which is t
 decimator takes its first sample. So that period n carries bit n of the sequence, with bit 0 the
 value held in reset, the model's testbench gives the LFSR one clock before the model's first edge.
 The transistor benches write ``dith`` from ``cacus.lfsr`` with the same numbering.
+
+Retiming flip-flop pass gates
+-----------------------------
+
+The first transmission gates of the retiming flip-flops had their gate and source terminals swapped,
+so a master node sat at 0.21 V with q low. The terminal order was corrected.
+
+False bias point at a tight tolerance
+-------------------------------------
+
+At reltol 1e-6 the DC operating point of the dither-ratio bench did not converge. ngspice then fell
+back on a transient operating point that had not settled and left ``vbpd`` and ``vbnc`` off their
+diodes, so the DAC step read 11.2 uA instead of 14.8 uA. The bench solves at reltol 1e-5, which
+converges and agrees with 1e-4 to a few ppm.
+
+Spread of the delayed clock
+---------------------------
+
+With PMOS pull-ups as the slow edge, the clkd chain spread by 2.5 times over the corners and
+crossings, and with two long NMOS stages by 2.24 times at 0.36 uA. One long NMOS stage (0.15/25 um)
+driven from ``clk`` gives 6.46 to 14.45 ns over the three corners and three crossings, at about
+40 fF of extra load on the ``clk`` pin.
+
+DAC cascodes at half the current
+--------------------------------
+
+Eight 1 uA units on the former 4/1 um cascodes lowered the cascodes' gate-source voltage, so at
+slow_cold their drain-source voltage fell from 0.17 V to 0.14 V. Cascodes of 2/1 um restore the
+``vbpc`` replica's current density and the former headroom (0.30 V on the unit, 0.17 V on the
+cascode).
+
+Two wells shorted in the layout
+-------------------------------
+
+The ring spurs of the ``com`` and ``comd`` wells ran to their straps at the same height and crossed,
+and LVS merged the two nets. The ``comd`` spur is now 0.8 um higher and its group 3 um further away.
+A single ring around the three unit rows also left the middle row more than 20 um from a well tie
+(rule LU.a), so each row has its own ring.
+
+Capture limit by polarity
+-------------------------
+
+The retiming flip-flop takes a rising q later than a falling one, because in the NAND latch q falls
+only after qb has risen. The ``retime`` bench therefore walks the decision's arrival in 250 ps and
+then 25 ps steps and takes the last decision taken before the first one missed.
+
+Second integrator's folding nodes
+---------------------------------
+
+The first 8/10 um loads of the second integrator carried less than the pair's current at the
+``vcmfb2`` of a balanced common-mode loop, so ``ip2`` fell to 0.06 V and the pair went into triode.
+The loads and the mirror of the second common-mode loop now have one density (16/2 um), so
+``vcmfb2`` rests where the loads carry 2 uA. A weak 1/4 um PMOS cascode then left the folding node
+only 0.14 V below ``vdda``, the loads lost their output resistance and Gm2 fell from 1.88 uS at
+slow_cold to 1.57 uS at fast_hot. 2/2 um cascodes put the node 0.27 V below ``vdda`` and Gm2 reads
+1.98 to 2.09 uS (second path as schematic, ``second.sp`` characterization deck).
+
+Second common-mode loop margin
+------------------------------
+
+With 0.1 pF of Miller compensation from each output of the second integrator to ``vcmfb2`` the
+loop's phase margin was 60.8, 42.8 and 18.6 degrees at slow_cold, typical and fast_hot. 0.6 pF gives
+72 degrees or more. Each compensation capacitor adds its own value to C2 referred to the differential
+current, so each floating half was cut from 0.49 pF to 0.33 pF.
+
+Weight of the second comparator pair
+------------------------------------
+
+A NAND-gated clock of its own drove the lightly loaded tail of the v2 pair early, which weighted v2
+about 30% above v1 (A_WEIGHT 0.73 to 0.82). Passing the latch's own clock through a pass gate
+over-corrected to 1.15 to 1.20. A 1 um pass gate with the v2 pair at 1.2 um gives 0.995 to 1.018.
+Sharing each v2 drain with the v1 device beside it removed part of the 80 ps that the v2 pair's
+drains first added to the first-order decision at slow_cold. The remaining 1 to 2% comes from the
+pair's drain capacitance.
+
+A second-path fault that no row saw
+-----------------------------------
+
+The first fault planned for the second path drew the second integrator's capacitor halves at the
+first integrator's size, as if copied. C2 rose tenfold (2.00 to 20.85 pF at typical) and g2 fell to
+0.024, but the model's second-order SNDR only moved from 71.6 dB to 70.4 dB, because the loop is
+limited by the input noise at -6 dBFS. A tenfold leak of the second integrator, a comparator weight of
+0.25 or 4, and a tenth of C2 through the degeneration (which the characterization's polynomial then
+refuses) did not give a clean catch either. The planted fault is the dither unit left at the former
+unit length, which doubles its current: the add-back then leaves half the dither unshaped and the
+model's second-order SNDR reads 34.0 dB at typical.
+
+Time spent in the retimed modulator
+-----------------------------------
+
+The first-order ``modulator`` transient took 9.5 minutes a polarity at typical once the retiming
+block and the second path were in, against 3 minutes before, with 1.46 times the time points and
+about 2.2 times the cost a point (245 MOS devices against 101). A leaner retiming block of 54
+devices saved only 9%. A looser truncation bound (trtol=50, reltol kept at 1e-5) gives the same bits
+and supply current within 0.004 uA at 6.2 minutes, but one transient at ss, 85 C and 1.08 V then
+stopped on the PSP103 junction fault at 18.7 us, where the default bound ran through. The
+whole-modulator command benches therefore run with trtol=50 and run a transient that stops once
+more with the default bound, and print ``solver_reruns``. reltol 1e-4 (2.8 minutes) stopped at
+typical and is not used.
