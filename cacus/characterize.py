@@ -239,32 +239,46 @@ def write_steps(path, steps, period=CLOCK_PERIOD, first_edge=COMPARATOR_FIRST_ED
         stream.write(f"Vstep step 0 pwl({text})\n")
 
 
-def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD):
-    """Decision and clock-to-bit delay at each step; the delay runs from the clock's rise at vdd/2
-    to the mean of the q and qb crossings at vdd/2, and is nan where the bit did not change."""
+def comparator_decisions(table, vdd, count, period=CLOCK_PERIOD):
+    """The bit of each of the first count clocks, read half a period after its rising edge.
+
+    A decision near the null can glitch q or qb across vdd/2 before it settles, which the retiming
+    flip-flop, clocked several nanoseconds later, never sees, so only the settled level counts here.
+    """
     time = table["time"]
     rising = rising_edges(table, vdd)
-    if rising.size < len(steps):
-        raise WaveError(f"{rising.size} rising clock edges for {len(steps)} steps")
-    q_cross = crossings(time, table["q"], vdd / 2)
-    qb_cross = crossings(time, table["qb"], vdd / 2)
-    decisions, delays = [], []
-    for edge in rising[:len(steps)]:
+    if rising.size < count:
+        raise WaveError(f"{rising.size} rising clock edges for {count} steps")
+    decisions = []
+    for edge in rising[:count]:
         late = edge + period / 2
-        q_here = q_cross[(q_cross > edge) & (q_cross < late)]
-        qb_here = qb_cross[(qb_cross > edge) & (qb_cross < late)]
         q_level = np.interp(late, time, table["q"]) > vdd / 2
         qb_level = np.interp(late, time, table["qb"]) > vdd / 2
         if q_level == qb_level:
             raise WaveError(f"q equals qb half a period after the edge at {edge:.4g} s")
         decisions.append(1 if q_level else 0)
+    return np.array(decisions)
+
+
+def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD):
+    """Decision and clock-to-bit delay at each step; the delay runs from the clock's rise at vdd/2
+    to the mean of the q and qb crossings at vdd/2, and is nan where the bit did not change."""
+    time = table["time"]
+    decisions = comparator_decisions(table, vdd, len(steps), period)
+    q_cross = crossings(time, table["q"], vdd / 2)
+    qb_cross = crossings(time, table["qb"], vdd / 2)
+    delays = []
+    for edge in rising_edges(table, vdd)[:len(steps)]:
+        late = edge + period / 2
+        q_here = q_cross[(q_cross > edge) & (q_cross < late)]
+        qb_here = qb_cross[(qb_cross > edge) & (qb_cross < late)]
         if q_here.size == 1 and qb_here.size == 1:
             delays.append((q_here[0] + qb_here[0]) / 2 - edge)
         elif q_here.size == 0 and qb_here.size == 0:
             delays.append(np.nan)
         else:
             raise WaveError(f"q or qb crosses more than once after the edge at {edge:.4g} s")
-    return np.array(decisions), np.array(delays)
+    return decisions, np.array(delays)
 
 
 def fit_delay(steps, decisions, delays, period=CLOCK_PERIOD):

@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from cacus.characterize import (CLOCK_PERIOD, COMPARATOR_FIRST_EDGE, DECKS, comparator_delays, compose,
+from cacus.characterize import (CLOCK_PERIOD, COMPARATOR_FIRST_EDGE, DECKS, comparator_decisions, compose,
                                 integrator_impedance, needed, read_complex, run_ngspice)
 from cacus.waves import WaveError, read_table
 
@@ -192,8 +192,7 @@ def transistor_decisions(folder, header, netlist, vdd):
         table = read_table(os.path.join(folder, "comparator2.dat"), ["clk", "q", "qb"])
         if table["time"][-1] < COMPARATOR_FIRST_EDGE + (len(inputs) - 0.5) * CLOCK_PERIOD:
             raise WaveError(f"the comparator run ends at {table['time'][-1]:g} s")
-        bits, _ = comparator_delays(table, vdd, inputs)
-        return list(bits)
+        return list(comparator_decisions(table, vdd, len(inputs)))
 
     return decide
 

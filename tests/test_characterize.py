@@ -376,3 +376,15 @@ def test_transient_stop_without_the_loose_bound_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(WaveError, match="Timestep too small"):
         ch.run_transient(str(deck), str(tmp_path))
+
+
+def test_decisions_take_the_settled_level_after_a_glitch():
+    # q rises part way, falls back and qb stays high: a zero, where the delay reading refuses the glitch
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    edge = 100e-9
+    clk = np.where((time >= edge) & ((time - edge) % PERIOD < PERIOD / 2), VDD, 0.0)
+    q = np.where((time > edge + 1e-9) & (time < edge + 2e-9), 0.8 * VDD, 0.0)
+    table = {"time": time, "clk": clk, "q": q, "qb": np.full_like(time, VDD)}
+    assert list(ch.comparator_decisions(table, VDD, 1)) == [0]
+    with pytest.raises(WaveError, match="more than once"):
+        ch.comparator_delays(table, VDD, [0.001])
