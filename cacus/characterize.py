@@ -260,15 +260,19 @@ def comparator_decisions(table, vdd, count, period=CLOCK_PERIOD):
     return np.array(decisions)
 
 
-def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD):
+def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD, settle=0):
     """Decision and clock-to-bit delay at each step; the delay runs from the clock's rise at vdd/2
-    to the mean of the q and qb crossings at vdd/2, and is nan where the bit did not change."""
+    to the mean of the q and qb crossings at vdd/2, and is nan where the bit did not change and on
+    the first settle clocks, where the latch leaves the state of the operating point."""
     time = table["time"]
     decisions = comparator_decisions(table, vdd, len(steps), period)
     q_cross = crossings(time, table["q"], vdd / 2)
     qb_cross = crossings(time, table["qb"], vdd / 2)
     delays = []
-    for edge in rising_edges(table, vdd)[:len(steps)]:
+    for index, edge in enumerate(rising_edges(table, vdd)[:len(steps)]):
+        if index < settle:
+            delays.append(np.nan)
+            continue
         late = edge + period / 2
         q_here = q_cross[(q_cross > edge) & (q_cross < late)]
         qb_here = qb_cross[(qb_cross > edge) & (qb_cross < late)]
@@ -399,7 +403,7 @@ def characterize(folder, header, netlist, vdd):
     deck = compose(os.path.join(DECKS, "comparator.sp"), folder, header, netlist)
     run_ngspice(deck, folder)
     table = read_table(os.path.join(folder, "comparator.dat"), ["clk", "q", "qb"])
-    decisions, delays = comparator_delays(table, vdd, steps)
+    decisions, delays = comparator_delays(table, vdd, steps, settle=len(COMPARATOR_SETTLE_MV))
     comparator = fit_delay(steps, decisions, delays)
     parameters.update(comparator)
 

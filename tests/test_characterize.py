@@ -388,3 +388,14 @@ def test_decisions_take_the_settled_level_after_a_glitch():
     assert list(ch.comparator_decisions(table, VDD, 1)) == [0]
     with pytest.raises(WaveError, match="more than once"):
         ch.comparator_delays(table, VDD, [0.001])
+
+
+def test_settle_clocks_give_no_delay():
+    # the same glitch on the first clock is the latch leaving its operating point, and is not read
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    edge = 100e-9
+    clk = np.where((time >= edge) & ((time - edge) % PERIOD < PERIOD / 2), VDD, 0.0)
+    q = np.where((time > edge + 1e-9) & (time < edge + 2e-9), 0.8 * VDD, 0.0)
+    table = {"time": time, "clk": clk, "q": q, "qb": np.full_like(time, VDD)}
+    decisions, delays = ch.comparator_delays(table, VDD, [0.001], settle=1)
+    assert list(decisions) == [0] and np.isnan(delays[0])
