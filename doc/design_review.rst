@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. A second reading of the plan added the cases numbered S1 and on.
 A second round, R10 to R17, read the first transistor circuit and the plan for the model, layout and
-logic. Each finding below was worked by hand calculation or from a run of the first circuit; the last
+logic. A third round, R18 to R22, read the plan of the second-order mode, the retimed DAC drive and
+the subtractive dither against the signed-off first-order circuit, with a loop model of its own. Each
+finding below was worked by hand calculation or from a run of the first circuit; the last
 column names the test or run that now covers it.
 
 .. list-table::
@@ -167,3 +169,48 @@ column names the test or run that now covers it.
        bitstream mean (a pytest case on an ideal loop). The sweep also shows a dead zone of
        +-0.0025 FS, wider than the leak's, from the comparator's state-dependent delay (datasheet,
        idle channel).
+   * - R18
+     - The add-back as first planned, sinc3(bs) + (sinc3(dith) - 2^23)/8, reaches -2^20. At -1.2 FS
+       held for 20,480 clocks in second-order mode, 40 of 76 words are negative and a 25-bit
+       unsigned word wraps to about twice positive full scale.
+     - wrong output in overload
+     - g x sinc3(dith) is added without its mid-scale. ``cacus_logic`` runs one sinc3 on
+       8 bs + (order2 and dith) with 28-bit registers and outputs bits 27 to 3, so the word runs
+       from 0 to 2^24 + 2^21 in second-order mode and never wraps.
+     - The ``decimator`` bench runs both modes, each with a tone, DC inputs and overloads of
+       +-0.2 V that drive the word to both rails, and fails a mode whose words never reach a rail:
+       0 failures in 190 words, 0 unknown output bits. The planted fault
+       ``dither_midscale_subtracted`` gives 97 failures, all in second-order mode.
+   * - R19
+     - The second-order offset read from bs alone carries minus g times the dither's 256-clock mean,
+       and both half-scale runs used the same seed, so each corner's verdict was luck (sigma
+       0.0077 FS over 300 seeds).
+     - blocks the second-order offset and span rows
+     - Means of y + g d over the same clocks, the -70 mV run fed the complemented dither and
+       started from the mirrored latch state.
+     - ``modulator2`` at every corner: the retimed dither read back on transistors must equal the
+       sequence fed, clock for clock, or the run fails. Offset 0 FS at typical, slow_cold and
+       fast_hot, span 1.037, 1.178 and 0.943 FS (rows ``offset2`` and ``converts2``).
+   * - R20
+     - A dither unit of one eighth of the DAC's width has a ratio sigma of about 0.3%, which leaves
+       -80 dBFS of dither in the band on a 3-sigma part.
+     - costs margin
+     - Eight equal 1 uA DAC units (4/20 um) and a ninth identical unit for the dither, in a 3 x 3
+       common-centroid array of the drawn core with the dither unit at the centre.
+     - ``dither_ratio`` over 20 mismatch samples at typical, drawn core extracted: sigma 0.148%
+       (row ``dither_ratio_sigma``, at most 0.3%), samples from -0.46% to +0.04%.
+   * - R21
+     - C2 of 2 pF floating appears as about 4.3 pF referred to the differential current, so g2 would
+       be 0.11, half the design value.
+     - costs margin
+     - C2 is two anti-parallel 0.33 pF halves, which with the common-mode compensation
+       capacitors give about 2 pF referred to the differential current, against Gm2 of 2 uS.
+     - The ``model`` bench prints g2 and a at every corner: g2 0.245, 0.220 and 0.281 and a 1.018,
+       0.999 and 0.995 at typical, slow_cold and fast_hot.
+   * - R22
+     - First-order supply was budgeted within 1 uA of 62.7 uA, but the dumped dither unit alone
+       draws 0.91 uA and the delayed-clock chain and flip-flops about 0.25 uA more.
+     - cosmetic
+     - Budget of 2 uA over the first-order figure, the dither unit counted in the second-order list.
+     - Locked row ``supply_current`` in first-order mode: 63.99 uA at typical; ``supply_current2``
+       in second-order mode: 71.56 uA at typical.
