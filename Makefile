@@ -72,7 +72,7 @@ records: venv layout
 plots: venv
 	$(PY) -m cacus.plots doc/records doc
 
-# decimator through the kit's stock openroad flow, timed at the slow and fast corners
+# the logic through the kit's stock openroad flow, timed at the slow and fast corners
 flow: venv
 	$(PY) flow/run.py
 

@@ -1,31 +1,39 @@
 # CACUS
 
-CACUS is a continuous-time, current-steering, first-order 1-bit sigma-delta modulator for the voice
-channel of a digital MEMS microphone, on IHP SG13G2 with sg13_lv MOS only. It converts a 20 Hz to
-8 kHz band at a 4.096 MHz clock (oversampling ratio 256) from a 1.08 to 1.32 V analog supply, over
--40 to 85 C. The input voltage becomes a current in a linearized V/I converter, a compensated PMOS
-pair whose compensation paths shed current into the pair as the input grows, so its gm stays flat.
-That current and a 1-bit DAC current are summed at the folding nodes of a folded-cascode integrator
-and integrated on a floating MIM capacitor. A StrongARM comparator decides at each rising clock
-edge, and its SR latch holds the bit for the whole period, so the DAC is non-return-to-zero. Nothing
+CACUS is a continuous-time, current-steering 1-bit sigma-delta modulator for the voice channel of a
+digital MEMS microphone, on IHP SG13G2 with sg13_lv MOS only. It converts a 20 Hz to 8 kHz band at a
+4.096 MHz clock (oversampling ratio 256) from a 1.08 to 1.32 V analog supply, over -40 to 85 C. The
+input voltage becomes a current in a linearized V/I converter, a compensated PMOS pair whose
+compensation paths shed current into the pair as the input grows, so its gm stays flat. That current
+and a 1-bit DAC current are summed at the folding nodes of a folded-cascode integrator and
+integrated on a floating MIM capacitor. A StrongARM comparator decides at each rising clock edge, a
+flip-flop on a delayed clock (clkd, 6 to 16 ns after the edge) retimes the decision, and the
+retimed bit drives the non-return-to-zero DAC and leaves the macro as the bitstream. Nothing
 samples the input, so digital supply spikes are averaged rather than aliased into the band.
 
+The macro has two modes, chosen by the `order2` pin. In first-order mode the loop is the one above,
+and every row of the specification is judged in this mode. In second-order mode a second integrator
+integrates the first one's output through a transconductor, the comparator decides on a weighted sum
+of both states (feed-forward), and a ninth DAC unit of one eighth of the DAC current is steered by a
+pseudo-random dither bit from the logic. The logic adds the dither back, so it leaves the output,
+while it breaks up the first-order loop's dead zone and idle tones.
+
 ```
-            iref                                       clk
-              |                                         |
-        +-----------+ vbp vbpd vbpc vbn vbnc vcm        |
-        | bias      |--------------------+              |
-        +-----------+                    |              v
-inp -1k-+  +-----------+ foldp  +--------------+ outp +------------+ bs
-inn -1k-+->| core:     |------->| integrator   |----->| comparator |--+-->
-           | V/I + DAC | foldn  | folded       | outn | StrongARM  |  |
-           | sources   |------->| cascode, MIM |----->| + SR latch |--|-+ bsb
-           +-----------+        +--------------+      +------------+  | |
-                 ^                  ^   | outp outn                   | |
-                 |           vcmfb  | +------+                        | |
-                 |                  +-| CMFB |<- vcm                  | |
-                 |                    +------+                        | |
-                 +---------------- d, db (DAC drive) -----------------+-+
+                                                     clk            clk, order2, dith
+            iref                                      |                   |
+              |                                       v                   v
+        +-----------+                          +------------+ q, qb +-----------+ bs, bsb
+        | bias      |                 outp,outn| comparator |------>| retime    |------+--->
+        +-----------+                   +----->| StrongARM  |       | (clkd)    |--+   |
+inp -1k-+  +-----------+ foldp  +------------+ | + SR latch |       +-----------+  |   |
+inn -1k-+->| core:     |------->| integrator |-+ +------------+            dd, ddb,|   |
+           | V/I + DAC |        | + CMFB     |       ^  outp2, outn2         dump |   |
+           | + dither  |------->|            |-+     |                           |   |
+           | unit      | foldn  +------------+ |  +------------+   +---------+  |   |
+           +-----------+                       +->| gm2        |-->| integr. |--+   |
+                 ^                                | (order2)   |   | 2 + CMFB|      |
+                 |                                +------------+   +---------+      |
+                 +--------- d, db = bs, bsb; dd, ddb, dump -------------------------+
 ```
 
 ## Blocks
@@ -34,69 +42,99 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 
 | cell | ports | contents |
 |---|---|---|
-| `cacus_core` | vdda vssa inp inn d db foldp foldn vbp vbpd vbpc | `cacus_vi` and `cacus_dac` |
+| `cacus_core` | vdda vssa inp inn d db dd ddb dump foldp foldn vbp vbpd vbpc | `cacus_vi` and `cacus_dac` |
 | `cacus_vi` | vdda inp inn foldp foldn vbp | main PMOS pair (4 x 10/10 um a side) with its well on the common source, four compensation paths of two 12.2/6 um devices, six 3 uA tail units |
-| `cacus_dac` | vdda vssa d db foldp foldn vbpd vbpc | four 2 uA PMOS unit sources, PMOS cascodes, a steering pair in its own well, and its drivers |
+| `cacus_dac` | vdda vssa d db dd ddb dump foldp foldn vbpd vbpc | eight 1 uA PMOS unit sources (4/20 um) and a ninth for the dither, each with a 2/1 um cascode; the DAC's steering pair, the dither unit's steering pair and its dump switch to vssa, in wells of their own, and their drivers |
 | `cacus_integrator` | vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc | NMOS folding sinks (each three 900/10 um devices in series) and cascodes, cascoded PMOS loads, 10 pF of floating cap_cmim in two anti-parallel halves, Miller common-mode compensation to vcmfb |
 | `cacus_cmfb` | vdda vssa outp outn vcm vcmfb vbn | differential-difference amplifier with degenerated NMOS pairs |
-| `cacus_comparator` | vdda vssa clk inp inn q qb | clock buffer, StrongARM latch with 0.5 um regenerative devices, NAND SR latch |
+| `cacus_gm2` | vdda vssa order2 outp outn ip2 in2 vbn | NMOS pair on the first integrator's outputs, degenerated by 905 kohm of rppd for Gm2 near 2 uS, its 1 uA tails switched off in first-order mode |
+| `cacus_integrator2` | vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpc | folded integrator with 2 uA PMOS loads on vcmfb2, PMOS and NMOS cascodes, C2 of two anti-parallel 0.33 pF halves (about 2 pF referred to the differential current with the compensation), outputs clamped to vssa in first-order mode |
+| `cacus_cmfb2` | vdda vssa outp outn vcm vcmfb vbn order2 | the common-mode loop of the second integrator, `cacus_cmfb` with switched tails, vcmfb pulled to vdda in first-order mode |
+| `cacus_comparator` | vdda vssa clk order2 inp inn inp2 inn2 q qb | clock buffer, StrongARM latch with 0.5 um regenerative devices and a second input pair on v2 whose tail is clocked only in second-order mode, NAND SR latch |
+| `cacus_retime` | vdda vssa clk order2 q qb dith bs bsb dd ddb dump | clkd delay chain (one 0.15/25 um NMOS pull-down and a squaring inverter), two static master-slave flip-flops on clkd for the decision and the dither bit, and the gating that holds dd and ddb low and dump high in first-order mode |
 | `cacus_bias` | vdda vssa iref vbp vbpd vbpc vbn vbnc vcm | `cacus_bias_reference` (cascoded NMOS reference at the iref pin, closed through a level shift) and `cacus_bias_replicas` (replica bias lines with RC filters, a 0.52 x vdda divider), joined at the level shift so that a bench can open the reference loop |
-| `cacus_modulator` | vdda vssa inp inn clk iref bs bsb | the whole modulator; decks include it |
+| `cacus_modulator` | vdda vssa inp inn clk iref order2 dith bs bsb | the whole modulator; decks include it |
 
-`cacus_dac` and `cacus_core` carry a `vssa` port for the DAC drivers. The bitstream `bs` is high for
-a one, and a positive input (inp above inn) gives more ones.
+The bitstream `bs` is high for a one, and a positive input (inp above inn) gives more ones. `d` high
+steers the DAC current into foldn, and `dd` high steers the dither unit into foldn, so the loop's
+feedback is y + g d with y = 2 bs - 1, d = 2 dith - 1 and g = 1/8 by unit count. `order2` and `dith`
+are CMOS inputs from the logic, and the logic changes `dith` shortly after each rising clock edge, so
+the flip-flop takes it at clkd of the same period as the decision.
 
 ## Model
 
 `model/cacus_modulator_model.sv` is a real-number SystemVerilog model of the loop for Icarus. Between
 rising clock edges it integrates
 
-    dv/dt = (i_vi(vin + VIN_OFFSET + noise) - IDAC * b(t - t_d)) / C_INT - v / (R_OUT * C_INT)
+    dv1/dt = (i_vi(vin + VIN_OFFSET + noise) - IDAC b(t - T_DAC) - IDITH d(t - T_DAC)) / C_INT - v1 / (R_OUT C_INT)
+    dv2/dt = i2(v1) / C2 - v2 / (R_OUT2 C2)
 
-in a fixed number of steps a clock and holds v within [V_LOW, V_HIGH]. At each edge the bit becomes
-sign(v - V_OS), and the DAC takes it t_d(v) later. Every parameter comes from block simulations at
-the corner, made by `cacus/characterize.py` with the decks in `benches/model/`.
+in a fixed number of steps a clock and holds v1 within [V_LOW, V_HIGH] and v2 within
+[V2_LOW, V2_HIGH]. The second state and the dither term (d) exist in second-order mode only. At each
+edge the bit becomes sign(v1 - V_OS) in first-order mode and sign(A_WEIGHT v1 + v2 - V_OS2) in
+second-order mode. A decision that takes longer than T_CAPTURE, by the comparator's delay
+TD_1MV - TD_SLOPE ln(|x| / 1 mV), is lost and the bit repeats. Every parameter comes from block
+simulations at the corner, made by `cacus/characterize.py` and `cacus/second_path.py` with the decks
+in `benches/model/` and two decks of `benches/`.
 
 | parameter | measured by |
 |---|---|
-| K1 to K7, i_vi as a polynomial to the seventh power | DC sweep of the core into the folding stage, -160 to +160 mV, outputs held at the common mode; ip - in |
+| K1 to K7, i_vi as a polynomial to the seventh power | DC sweep of the core into the folding stage, -160 to +160 mV, outputs held at the common mode; ip - in, the mean of the sweeps with the DAC fully into foldp and fully into foldn |
 | IDAC | the same bench, half the change of ip - in between the DAC fully on either side |
+| IDITH | `dither_ratio`, the dither unit's step against the DAC's, times IDAC / 8 |
 | C_INT, R_OUT | the integrator's free differential output over the held folded current, 1 to 10 kHz |
 | V_LOW, V_HIGH | the integrator's output with the DAC on one side |
-| V_OS, TD_1MV, TD_SLOPE | the comparator alone, clocked, inputs from 0.1 to 100 mV of either sign |
-| DAC lag, added to t_d | a short transient of the V/I bench, the folded current against the DAC drive |
+| V_OS, TD_1MV, TD_SLOPE | the comparator alone, clocked and loaded by the retiming block, inputs from 0.1 to 100 mV of either sign |
+| T_DAC | clkd and the flip-flop's delay (`retime`), and the DAC current's lag behind its drive (a short transient of the V/I bench) |
+| T_CAPTURE | `retime`, the latest decision the flip-flop still takes |
+| GM2_K1 to GM2_K3 | the second path's output current against v1 over +-0.3 V, outputs held |
+| C2, R_OUT2, V2_LOW, V2_HIGH | the second integrator's free output over its held current, and the v2 at which its current falls by a tenth |
+| A_WEIGHT, V_OS2 | the comparator with both pairs on, the v2 that nulls v1 of +50, 0 and -50 mV |
 | VIN_OFFSET | the input that nulls the integrator in the `offset` bench |
 | NOISE_UVRMS | `vin_uvrms` of the `noise` bench; seeded input noise in the model |
 
-The `model` bench characterizes the blocks and runs the model on 2^18 clocks with a 70 mV peak,
-1 kHz tone (bin 64) and prints `sndr_db`. The `modulator` bench runs the transistor deck at plus and
-minus 70 mV, characterizes the blocks again, runs the model without noise from the same starting
-states over the same 32 settling and 256 averaged clocks, and prints `agreement_fs`, the larger
-difference of the two means. SNDR is measured in `cacus/sndr.py` over 20 Hz to 8 kHz with a
-Blackman-Harris window, the mean removed and the DC lobe left out.
+The `model` bench characterizes every block and runs the model on 2^18 clocks. It prints `sndr_db`
+(first-order mode, 70 mV peak, 1 kHz), `sndr2_db` and `sndr2_small_db` (second-order mode at -6 and
+-60 dBFS, SNDR of y + g d), `dc_small_ratio` (the mean of y + g d at a DC input of 0.0005 FS over that
+input; `dc_small_ratio_first` is the same in first-order mode), `recovery_fs` (the mean of 1,024
+clocks from 256 clocks after 1.2 FS held for 600 clocks, less that of the same clocks without the
+overload), g2 = Gm2 T / C2 and a. The `modulator` bench runs the transistor deck at plus and minus
+70 mV in first-order mode, characterizes the blocks again, runs the model without noise from the same
+starting states over the same 32 settling and 256 averaged clocks, and prints `agreement_fs`, the
+larger difference of the two means. `modulator2` does the same in second-order mode with the dither
+fed as a PWL of the logic's sequence (complemented for the -70 mV run), over 256 clocks after 64, on
+means of y + g d. SNDR is measured in `cacus/sndr.py` over 20 Hz to 8 kHz with a Blackman-Harris
+window, the mean removed and the DC lobe left out.
 
-## Decimator
+## Logic
 
-`rtl/cacus_sinc3.sv` is a sinc3 decimator by 256 with three 25-bit integrators at the modulator clock
-and three 25-bit combs on a clock enable every 256 clocks. It reads `bs` as 0 and 1, so its words are
-unsigned with a DC gain of 2^24, and mid-scale (2^23) is a zero input.
+`rtl/cacus_logic.sv` holds the dither generator and the decimator. `rtl/cacus_dither.sv` is a 23-bit
+LFSR (x^23 + x^18 + 1, seed 0x3A5C96) giving one dither bit a clock, held at its seed while `order2`
+is low. `rtl/cacus_sinc3.sv` is a sinc3 decimator by 256 with three integrators at the modulator
+clock and three combs on a clock enable every 256 clocks. The logic decimates 8 bs + (order2 and
+dith) with 28-bit registers and outputs bits 27 to 3. In first-order mode the word is sinc3(bs),
+unsigned with a DC gain of 2^24 and mid-scale 2^23. In second-order mode it is sinc3(bs) +
+sinc3(dith) / 8, from 0 to 2^24 + 2^21 with mid-scale 2^23 + 2^20, so it never wraps in an overload of
+either sign. The bit that the logic samples at edge n + 1 was retimed at edge n together with the
+dither bit that the LFSR gave in that period, which is the one the logic still holds.
 
 | port | direction | function |
 |---|---|---|
 | `clk` | in | modulator clock, 4.096 MHz |
 | `rst_n` | in | reset, asserted asynchronously, released on the second rising edge |
+| `order2` | in | mode, high for second-order mode |
 | `bs` | in | bitstream, 1 for a positive input |
+| `dith` | out | dither bit to the macro, changes after each rising edge |
 | `data[24:0]` | out | output word at 16 kHz, unsigned |
 | `valid` | out | one-clock pulse with each new word |
 
-`rtl/tb/cacus_sinc3_tb.sv` drives the model with a tone, DC inputs and overloads, and compares every
-word with a reference that convolves the same bits with the sinc3 impulse response. A bit is taken
-from the third rising edge with `rst_n` high, and the word after edge 255 + 256 m (counting those
-edges from 0) is the sum over the bits of edges j - 768 to j - 3. The testbench also counts unknown
-output bits at every clock after reset and asserts a second reset in the middle of the run.
-`flow/run.py` takes the decimator through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
-ihp-sg13g2) and times the routed result in OpenSTA at the slow and the fast corner, one at a time,
-with the flow's parasitics and a 5% derate.
+`rtl/tb/cacus_logic_tb.sv` drives the model in both modes with a tone, DC inputs, overloads of
+either sign and a mid-run reset, and compares every word with a reference that it computes from the
+same bits and dither bits. It counts unknown output bits at every clock after reset. `flow/run.py`
+takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) and times
+the routed result in OpenSTA at the slow and the fast corner, one at a time, with the flow's
+parasitics and a 5% derate. `cacus/lfsr.py` gives the same dither sequence in Python for the
+transistor benches; a test holds it to the RTL over 10,238 bits.
 
 ## Layout of the core
 
@@ -104,13 +142,13 @@ with the flow's parasitics and a 5% derate.
 
 `cacus_core` is drawn by `layout/cacus_core.tcl`, a Magic script that places the kit's generated
 devices and wires them. The tail units sit in one row with a dummy at each end, the main pair is
-interdigitated A B B A A B B A in its own n-well on the common source with its own guard ring, the
-compensation devices are mirrored about the pair's centre line in the same well, the DAC unit
-sources form a common-centroid row with dummies under their cascodes, the steering pair has its own
-n-well on `com`, and the drivers' NMOS sit in a vssa tap ring. Differential wires run side by side
-with the same neighbours. In the CI run, `signoff run signoff/cacus_core.toml` reads 12,712 um2,
-zero DRC errors, an LVS match of 36 devices and 11 ports, and 693 fF of extracted wiring. Its
-planted fault, one DAC unit with its gate on vdda, is caught by LVS.
+interdigitated A B B A A B B A in its own n-well on the common source with its own guard ring, and
+the compensation devices are mirrored about the pair's centre line in the same well. The nine DAC
+units form a 3 x 3 array with the dither unit at the centre, so the DAC's eight units and the dither
+unit have their centroids at one point, with a dummy at each end of every row, the cascodes above
+each row and a ring around each row. The DAC's steering pair has its own n-well on `com`, the dither
+pair and dump switch their own on `comd`, and the drivers' NMOS sit in a vssa tap ring. Differential
+wires run side by side with the same neighbours.
 
 Once drawn, the core's estimated wire loads left `cacus_vi` and `cacus_dac`, and `signoff/cacus.toml`
 names the layout, so every bench below simulates the core's extraction (C only) with the other
@@ -216,7 +254,7 @@ that failed is on the pending list.
 | `make layout` | the core's layout from `layout/cacus_core.tcl` into `build/layout/` |
 | `make layout-png` | `doc/cacus_core_layout.png` from that layout, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
-| `make flow` | the decimator through the kit's stock OpenROAD flow into `build/flow/`, with its slacks |
+| `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow/`, with its slacks |
 | `make records` | the datasheet's long records from the model, and the transistor runs beside them, into `doc/records/`, outside CI |
 | `make plots` | the datasheet's plots in `doc/` from those records |
 | `make test` | pytest on the measurement code, the layout, then `signoff run` on each configuration in `signoff/` |
@@ -238,7 +276,7 @@ empty.
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `model/` | the real-number loop model and its testbench |
-| `rtl/` | the sinc3 decimator and, in `rtl/tb/`, its self-checking testbench |
-| `flow/` | the decimator's OpenROAD settings, constraints and flow script |
+| `rtl/` | the logic (dither LFSR and sinc3 decimator) and, in `rtl/tb/`, the self-checking testbenches |
+| `flow/` | the logic's OpenROAD settings, constraints and flow script |
 | `records/` | the configuration of the datasheet's transistor runs, which CI does not run |
 | `doc/` | datasheet, design review, design notes, the crossing record, the records and the plots |
