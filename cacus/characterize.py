@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 
@@ -19,9 +20,13 @@ CLOCK_PERIOD = 244.140625e-9
 SWEEP_SPAN = 0.16
 ORDER = 7
 
-# comparator steps: two to settle the latch, then each magnitude with either sign
+# comparator steps: two to settle the latch, then each magnitude with either sign about a centre
 COMPARATOR_SETTLE_MV = [10.0, -10.0]
 COMPARATOR_STEPS_MV = [0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0]
+# a mismatch sample's latch offset can exceed the small steps; the steps are then centred again
+# on the middle of the bracket that the decisions give, at most this many runs in all
+COMPARATOR_RUNS = 3
+COMPARATOR_MEASURED = 6
 COMPARATOR_FIRST_EDGE = 100e-9
 IMPEDANCE_BAND = (1e3, 10e3)
 
@@ -88,6 +93,39 @@ def run_transient(deck, folder):
     with open(deck, "w") as stream:
         stream.write(text.replace(LOOSE_TRUNCATION, ""))
     return run_ngspice(deck, folder), 1
+
+
+def run_transients(decks, folder):
+    """run_transient for several decks side by side, one ngspice process (one thread) each, and
+    [(figures, reruns)] in the decks' order; the first failure is raised once all have ended."""
+    with ThreadPoolExecutor(len(decks)) as pool:
+        futures = [pool.submit(run_transient, deck, folder) for deck in decks]
+    return [future.result() for future in futures]
+
+
+def split_runs(deck):
+    """The deck's two runs as two decks beside it, so that they can run side by side. The control
+    block is cut at its first alterparam: the first deck keeps what comes before, the second what
+    comes from there on, which sets its parameters and resets before its analysis as before."""
+    with open(deck) as stream:
+        lines = stream.read().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or not starts[0] < ends[0]:
+        raise WaveError(f"{os.path.basename(deck)}: one .control block is needed to split its runs")
+    start, end = starts[0], ends[0]
+    cuts = [index for index in range(start + 1, end) if lines[index].strip().lower().startswith("alterparam")]
+    if not cuts:
+        raise WaveError(f"{os.path.basename(deck)}: no alterparam starts a second run")
+    cut = cuts[0]
+    base = os.path.splitext(deck)[0]
+    paths = []
+    for number, body in ((1, lines[start + 1:cut]), (2, lines[cut:end])):
+        path = f"{base}_{number}.sp"
+        with open(path, "w") as stream:
+            stream.write("\n".join(lines[:start + 1] + body + lines[end:]) + "\n")
+        paths.append(path)
+    return paths
 
 
 def read_figures(text):
@@ -220,12 +258,36 @@ def swing(dac_into_foldn, dac_into_foldp):
 
 # comparator
 
-def comparator_steps():
-    """Differential inputs in volts, one a clock; the sign alternates so that every decision toggles."""
+def comparator_steps(center=0.0):
+    """Differential inputs in volts, one a clock; the sign alternates about center (volts) so that
+    every decision toggles once center lies near the latch's offset."""
     steps = list(COMPARATOR_SETTLE_MV)
     for magnitude in COMPARATOR_STEPS_MV:
         steps += [magnitude, -magnitude]
-    return 1e-3 * np.array(steps)
+    return center + 1e-3 * np.array(steps)
+
+
+def decision_bracket(steps, decisions):
+    """(low, high): the highest input decided 0 and the lowest decided 1; the offset lies between."""
+    steps = np.asarray(steps, dtype=float)
+    decisions = np.asarray(decisions)
+    below = steps[decisions == 0]
+    above = steps[decisions == 1]
+    return (below.max() if below.size else -np.inf), (above.min() if above.size else np.inf)
+
+
+def next_center(low, high):
+    """The middle of the bracket; an open side is taken at the largest step beyond the known one."""
+    reach = 2e-3 * max(COMPARATOR_STEPS_MV)
+    if not np.isfinite(low) and not np.isfinite(high):
+        raise WaveError("the comparator made no decision")
+    if not np.isfinite(low):
+        low = high - reach
+    if not np.isfinite(high):
+        high = low + reach
+    if not low < high:
+        raise WaveError("the decisions do not follow the input's sign about any one offset")
+    return 0.5 * (low + high)
 
 
 def write_steps(path, steps, period=CLOCK_PERIOD, first_edge=COMPARATOR_FIRST_EDGE):
@@ -285,6 +347,26 @@ def comparator_delays(table, vdd, steps, period=CLOCK_PERIOD, settle=0):
     return decisions, np.array(delays)
 
 
+def comparator_runs(folder, header, netlist, vdd):
+    """Decisions, delays, steps and the number of runs of the comparator deck. A run whose steps
+    leave fewer than COMPARATOR_MEASURED decisions that change the bit is repeated with the steps
+    centred on the bracket of its decisions."""
+    settle = len(COMPARATOR_SETTLE_MV)
+    center = 0.0
+    for run in range(1, COMPARATOR_RUNS + 1):
+        steps = comparator_steps(center)
+        write_steps(os.path.join(folder, "comparator_steps.sp"), steps)
+        deck = compose(os.path.join(DECKS, "comparator.sp"), folder, header, netlist)
+        run_ngspice(deck, folder)
+        table = read_table(os.path.join(folder, "comparator.dat"), ["clk", "q", "qb"])
+        decisions, delays = comparator_delays(table, vdd, steps, settle=settle)
+        if np.isfinite(delays).sum() >= COMPARATOR_MEASURED:
+            return decisions, delays, steps, run
+        center = next_center(*decision_bracket(steps[settle:], decisions[settle:]))
+    raise WaveError(f"{COMPARATOR_RUNS} runs of the comparator left fewer than {COMPARATOR_MEASURED} "
+                    "decisions that changed the bit")
+
+
 def fit_delay(steps, decisions, delays, period=CLOCK_PERIOD):
     """V_OS and t_d = TD_1MV - TD_SLOPE ln(|v - V_OS| / 1 mV), with TD_MIN and TD_MAX.
 
@@ -295,14 +377,11 @@ def fit_delay(steps, decisions, delays, period=CLOCK_PERIOD):
     delays = np.asarray(delays, dtype=float)
     if not (steps.size == decisions.size == delays.size):
         raise WaveError("steps, decisions and delays differ in length")
-    above = steps[decisions == 1]
-    below = steps[decisions == 0]
-    low = below.max() if below.size else -np.inf
-    high = above.min() if above.size else np.inf
+    low, high = decision_bracket(steps, decisions)
     if not low < high:
         raise WaveError("the decisions do not follow the input's sign about any one offset")
     measured = np.isfinite(delays)
-    if measured.sum() < 6:
+    if measured.sum() < COMPARATOR_MEASURED:
         raise WaveError(f"only {measured.sum()} decisions changed the bit")
     if np.any(delays[measured] <= 0) or np.any(delays[measured] > period / 2):
         raise WaveError("a clock-to-bit delay lies outside half a clock")
@@ -398,12 +477,7 @@ def characterize(folder, header, netlist, vdd):
     parameters["R_OUT"], parameters["C_INT"] = integrator_impedance(frequency, held, free)
     parameters["V_LOW"], parameters["V_HIGH"] = swing(*needed(printed, "vout_dac_n_v", "vout_dac_p_v"))
 
-    steps = comparator_steps()
-    write_steps(os.path.join(folder, "comparator_steps.sp"), steps)
-    deck = compose(os.path.join(DECKS, "comparator.sp"), folder, header, netlist)
-    run_ngspice(deck, folder)
-    table = read_table(os.path.join(folder, "comparator.dat"), ["clk", "q", "qb"])
-    decisions, delays = comparator_delays(table, vdd, steps, settle=len(COMPARATOR_SETTLE_MV))
+    decisions, delays, steps, runs = comparator_runs(folder, header, netlist, vdd)
     comparator = fit_delay(steps, decisions, delays)
     parameters.update(comparator)
 
@@ -432,6 +506,7 @@ def characterize(folder, header, netlist, vdd):
     figures["comparator_td_1mv_ns"] = 1e9 * comparator["TD_1MV"]
     figures["comparator_delay_max_ns"] = 1e9 * float(np.nanmax(delays))
     figures["comparator_delay_min_ns"] = 1e9 * float(np.nanmin(delays))
+    figures["comparator_runs"] = runs
     figures.update(retime)
     figures["dither_ratio"] = ratio
     return parameters, figures

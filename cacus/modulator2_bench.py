@@ -5,7 +5,7 @@ import numpy as np
 
 from cacus import lfsr, model, second_path
 from cacus.bitstream import dithered_mean_fs, sample_bits, span_and_offset
-from cacus.characterize import CLOCK_PERIOD, ROOT, characterize, compose, needed, printable, run_transient
+from cacus.characterize import CLOCK_PERIOD, ROOT, characterize, compose, needed, printable, run_transients
 from cacus.model_bench import command, environment
 from cacus.modulator import MEAN_CLOCKS, rising_edges
 from cacus.waves import WaveError, read_table, window_mean
@@ -34,6 +34,21 @@ def write_run(path, polarity, first_bit, dither, vdd, period):
     ]
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")
+
+
+def run_deck(deck, name):
+    """A copy of the composed deck for one run, with that run's include and waveform file, so that
+    the two runs can go side by side."""
+    with open(deck) as stream:
+        text = stream.read()
+    for word in ("modulator2_run.sp", "modulator2.dat"):
+        if text.count(word) != 1:
+            raise WaveError(f"{os.path.basename(deck)}: {word} appears {text.count(word)} times, once is needed")
+    text = text.replace("modulator2_run.sp", f"modulator2_run_{name}.sp").replace("modulator2.dat", f"{name}.dat")
+    path = os.path.join(os.path.dirname(deck), f"modulator2_{name}.sp")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
 
 
 def half_scale_run(path, vdd, dither):
@@ -76,14 +91,15 @@ def measure():
     deck = compose(DECK, folder, header, netlist, modulator=True)
     count = SETTLE_CLOCKS + MEAN_CLOCKS + 8
     values, starts, runs = {}, {}, {}
-    reruns = 0
+    decks = [run_deck(deck, name) for name, *_ in RUNS]
     for name, polarity, first_bit, complement in RUNS:
         dither = lfsr.sequence(count, complement=complement)
-        write_run(os.path.join(folder, "modulator2_run.sp"), polarity, first_bit, dither, vdd, CLOCK_PERIOD)
-        printed, rerun = run_transient(deck, folder)
-        reruns += rerun
+        write_run(os.path.join(folder, f"modulator2_run_{name}.sp"), polarity, first_bit, dither, vdd, CLOCK_PERIOD)
+    finished = run_transients(decks, folder)
+    reruns = sum(rerun for _, rerun in finished)
+    for (name, polarity, first_bit, complement), (printed, _) in zip(RUNS, finished):
+        dither = lfsr.sequence(count, complement=complement)
         starts[name] = dict(zip(STARTS, needed(printed, *STARTS)))
-        os.replace(os.path.join(folder, "modulator2.dat"), os.path.join(folder, f"{name}.dat"))
         runs[name] = half_scale_run(os.path.join(folder, f"{name}.dat"), vdd, dither)
         values[f"mean_{name}_fs"] = runs[name]["mean_fs"]
     values["span_fs"], values["offset_fs"] = span_and_offset(values["mean_plus_fs"], values["mean_minus_fs"])

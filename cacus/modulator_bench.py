@@ -3,7 +3,7 @@ import sys
 
 from cacus import model, modulator
 from cacus.bitstream import mean_fs
-from cacus.characterize import ROOT, characterize, compose, needed, printable, run_transient
+from cacus.characterize import ROOT, characterize, compose, needed, printable, run_transients, split_runs
 from cacus.model_bench import command, environment
 
 DECK = os.path.join(ROOT, "benches", "modulator.sp")
@@ -30,7 +30,8 @@ def agreement(transistor_plus, transistor_minus, model_plus, model_minus):
 def measure():
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
-    printed, reruns = run_transient(deck, folder)
+    (first, first_reruns), (second, second_reruns) = run_transients(split_runs(deck), folder)
+    printed, reruns = first | second, first_reruns + second_reruns
     starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = modulator.figures(folder, vdd)
     values["solver_reruns"] = reruns

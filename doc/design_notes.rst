@@ -430,3 +430,51 @@ stopped on the PSP103 junction fault at 18.7 us, where the default bound ran thr
 whole-modulator command benches therefore run with trtol=50 and run a transient that stops once
 more with the default bound, and print ``solver_reruns``. reltol 1e-4 (2.8 minutes) stopped at
 typical and is not used.
+The two runs of each whole-modulator bench (plus and minus half scale) now go side by side, one
+ngspice process each, so that a bench ends in the time of one transient. Under the sign-off run
+the 8-sample mismatch run and the second-order bench were the last to end: the sign-off run of the
+last CI took 6,262 s in all (spec 4,488 s, faults 1,726 s), far over the 30 minutes aimed at.
+
+Latch offset of a mismatch sample
+---------------------------------
+
+In the last CI run the ``modulator`` bench of mismatch sample 1 at typical stopped in the model's
+characterization: "only 5 decisions changed the bit". Since the comparator's two settling clocks
+are left out of the delay reading, the steps of 0.1 to 5 mV about zero cannot toggle a latch whose
+offset is larger, and this sample's offset is -10.4 mV. The comparator deck is now run again, at
+most three times in all, with its steps centred on the middle of the bracket that the decisions
+give, whenever fewer than six decisions change the bit. A run of the comparator deck alone on the
+mismatch samples 1 to 8 at typical (the kit's mismatch libraries, the extracted core's netlist)
+took two runs for samples 1 and 5 and one for the rest, with offsets from -10.44 to 6.92 mV. The
+corners without mismatch take one run, as before, and ``comparator_runs`` is printed.
+
+Input offset with the new draws
+-------------------------------
+
+The last CI run read ``input_offset`` at 0.479 mV (20 samples, limit 0.35 mV). The earlier 0.287 mV
+was a lucky draw: the kit draws each device's mismatch in netlist order, so the new devices changed
+every sample. 100-sample runs of the ``offset`` bench with the extracted core read 0.414 mV for
+this design and 0.349 mV for the design before the retimed DAC, so the row never had the margin
+that its 20-sample reading showed.
+
+60-sample runs of the ``offset`` bench on the schematic cells, with each block's mismatch switched
+on alone through the devices' ``mm_ok``, give the shares: the folding sinks 0.355 mV, the
+integrator's loads 0.237 mV, the V/I converter 0.165 mV, the integrator's cascodes 0.014 mV, the DAC
+0.0007 mV, and nothing from the bias, the common-mode loop or the comparator. The sinks run at a
+gm/Id near 16 to 25 (vbn 0.22 V at typical), with the folding nodes at 0.19 V (0.17 V at ss, -40 C,
+1.08 V), so there is no headroom to run them at a lower gm/Id from vbn. Three attempts, each a
+60-sample run of the whole bench on the schematic:
+
+1. Sinks as six 1800/10 um devices in series (four times the area, same ratio to the reference):
+   0.286 mV, the integrator's share 0.328 mV. A stack shares its mismatch less than its area says.
+2. Loads at 55/20 um (same area, twice the overdrive): 0.307 mV, the integrator's share 0.377 mV.
+   The loads then sit at the edge of saturation (0.279 V across them against a saturation voltage
+   of 0.266 V at typical, 0.298 V against 0.292 V at ff, 85 C, 1.32 V).
+3. Both: 0.239 mV, the integrator's share 0.223 mV.
+
+The third meets the limit on its own samples, but it is not adopted: the sinks would take
+216,000 um2, their drain capacitance on the folding nodes grows fourfold, and the loads lose their
+margin, and the rows that these move (DAC lag and agreement, start-up, HD3, the common-mode loop)
+have not been run again with it. The row stays on the pending list. The way on is a bias of the
+sinks' own, with the folding nodes raised through vbnc, so that the sinks can run at a lower gm/Id
+in the area they have.

@@ -103,9 +103,11 @@ column names the test or run that now covers it.
        times the area), the compensation devices are 12.2/6 um (4.4 times the area), and the -70 mV
        run starts with the latch set the other way.
      - Locked row offset_mismatch: the eight samples read -0.0039 to +0.0039 FS. The project's row
-       ``input_offset`` (sigma of the ``offset`` bench over 20 samples, at most 0.35 mV) reads
-       0.287 mV with the drawn core extracted and 0.384 mV with the core as its schematic, two
-       draws of 20 samples whose sigma estimates differ by about 16% each.
+       ``input_offset`` (sigma of the ``offset`` bench over 20 samples, at most 0.35 mV) read
+       0.287 mV with the drawn core extracted before the retimed DAC, and reads 0.479 mV in the
+       last CI run with the new devices' draws; a 100-sample run reads 0.414 mV (0.349 mV for the
+       earlier design). The row is on the pending list, with the shares and three attempts in the
+       design notes (Input offset with the new draws).
    * - R11
      - A mismatch sample stopped with "timestep too small, trouble with node iref".
      - blocks offset_mismatch

@@ -399,3 +399,70 @@ def test_settle_clocks_give_no_delay():
     table = {"time": time, "clk": clk, "q": q, "qb": np.full_like(time, VDD)}
     decisions, delays = ch.comparator_delays(table, VDD, [0.001], settle=1)
     assert list(decisions) == [0] and np.isnan(delays[0])
+
+
+def test_steps_about_a_center():
+    steps = ch.comparator_steps(0.03)
+    assert np.allclose(steps - 0.03, ch.comparator_steps())
+
+
+def test_next_center_from_a_bracket():
+    steps = ch.comparator_steps()[len(ch.COMPARATOR_SETTLE_MV):]
+    offset = 0.03
+    decisions = (steps > offset).astype(int)
+    low, high = ch.decision_bracket(steps, decisions)
+    assert low < offset < high
+    center = ch.next_center(low, high)
+    assert low < center < high
+    # centred again, every magnitude above the distance to the offset toggles the bit
+    again = ch.comparator_steps(center)[len(ch.COMPARATOR_SETTLE_MV):]
+    toggled = np.abs(again - center) > abs(offset - center)
+    assert toggled.sum() >= ch.COMPARATOR_MEASURED
+
+
+def test_next_center_with_one_side_open():
+    assert ch.next_center(-np.inf, 0.02) == pytest.approx(0.02 - 1e-3 * max(ch.COMPARATOR_STEPS_MV))
+    assert ch.next_center(0.02, np.inf) == pytest.approx(0.02 + 1e-3 * max(ch.COMPARATOR_STEPS_MV))
+    with pytest.raises(WaveError, match="no decision"):
+        ch.next_center(-np.inf, np.inf)
+
+
+def test_split_runs_cuts_the_control_block_at_its_first_alterparam(tmp_path):
+    deck = tmp_path / "modulator.sp"
+    deck.write_text("title\nR1 a 0 1\n.control\ntran 1n 1u\necho \"a = 1\"\n* second run\n"
+                    "alterparam polarity=-1\nalterparam first_bit=1\nreset\ntran 1n 1u\necho \"b = 2\"\n.endc\n.end\n")
+    first, second = ch.split_runs(str(deck))
+    one = open(first).read().splitlines()
+    two = open(second).read().splitlines()
+    assert one == ["title", "R1 a 0 1", ".control", "tran 1n 1u", "echo \"a = 1\"", "* second run", ".endc", ".end"]
+    assert two == ["title", "R1 a 0 1", ".control", "alterparam polarity=-1", "alterparam first_bit=1", "reset",
+                   "tran 1n 1u", "echo \"b = 2\"", ".endc", ".end"]
+
+
+def test_split_runs_needs_a_second_run(tmp_path):
+    deck = tmp_path / "modulator.sp"
+    deck.write_text("title\n.control\ntran 1n 1u\n.endc\n.end\n")
+    with pytest.raises(WaveError, match="alterparam"):
+        ch.split_runs(str(deck))
+
+
+def test_the_real_modulator_deck_splits_into_two_runs(tmp_path):
+    deck = tmp_path / "modulator.sp"
+    deck.write_text(open(os.path.join(ch.ROOT, "benches", "modulator.sp")).read())
+    first, second = (open(path).read() for path in ch.split_runs(str(deck)))
+    assert "plus.dat" in first and "minus.dat" not in first
+    assert "minus.dat" in second and "plus.dat" not in second
+    assert first.count("tran ") == second.count("tran ") == 1
+
+
+def test_transients_side_by_side_keep_their_order(tmp_path, monkeypatch):
+    decks = []
+    for name in ("one", "two"):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"title\n* {name}\n.options method=gear reltol=1e-5 klu trtol=50\n.end\n")
+        decks.append(str(deck))
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -q one \"$2\"; then sleep 0.2; echo 'a = 1'; else echo 'a = 2'; fi\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    assert ch.run_transients(decks, str(tmp_path)) == [({"a": 1.0}, 0), ({"a": 2.0}, 0)]

@@ -63,3 +63,21 @@ def test_run_include_sets_the_input_sign_and_the_dither_state(tmp_path):
     assert lines[0] == ".param polarity=-1 first_bit=1"
     assert lines[1].startswith("Vdith dith_source 0 pwl(0 ")
     assert f"v(xdut.xretime.ds)={dither[0] * VDD:g}" in lines[2]
+
+
+def test_each_run_has_its_own_include_and_waveform(tmp_path):
+    deck = tmp_path / "modulator2.sp"
+    deck.write_text(open(bench.DECK).read())
+    paths = [bench.run_deck(str(deck), name) for name, *_ in bench.RUNS]
+    for (name, *_), path in zip(bench.RUNS, paths):
+        text = open(path).read()
+        assert f".include modulator2_run_{name}.sp" in text
+        assert f"wrdata {name}.dat" in text
+        assert "modulator2_run.sp" not in text and "modulator2.dat" not in text
+
+
+def test_a_deck_without_its_include_is_refused(tmp_path):
+    deck = tmp_path / "modulator2.sp"
+    deck.write_text("title\n.control\nwrdata modulator2.dat v(a)\n.endc\n.end\n")
+    with pytest.raises(WaveError, match="modulator2_run.sp"):
+        bench.run_deck(str(deck), "plus")
