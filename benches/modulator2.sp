@@ -38,9 +38,10 @@ Cbsb bsb 0 10f
 + v(xdut.q)={first_bit*vdd} v(xdut.qb)={(1 - first_bit)*vdd}
 + v(xdut.xretime.qs)={first_bit*vdd} v(xdut.xretime.qbs)={(1 - first_bit)*vdd}
 * a newton iterate at a clock edge can take a psp103 junction past its forward limit, where the
-* model returns nan and the transient stops; klu and the tighter reltol keep every corner running,
-* and the looser truncation-error bound wins back the time steps that the tighter reltol costs
-.options method=gear reltol=1e-5 klu trtol=50
+* model returns nan and the transient stops; klu and the tighter reltol keep every corner running.
+* the looser truncation-error bound of the first-order deck stops this deck within the first 20 us,
+* so it keeps the default bound
+.options method=gear reltol=1e-5 klu
 
 .control
 save v(clk) v(bs) v(bsb) i(vdd) v(xdut.dd) v(xdut.ddb) v(xdut.outp) v(xdut.outn) v(xdut.outp2) v(xdut.outn2)

@@ -1,22 +1,33 @@
 CACUS datasheet
 ===============
 
-CACUS is a continuous-time, first-order, 1-bit sigma-delta modulator for the voice channel of a
-digital MEMS microphone, on IHP SG13G2 with sg13_lv MOS only. The input voltage becomes a current in
-a compensated PMOS pair, whose compensation paths shed current into the pair as the input grows so
+CACUS is a continuous-time, 1-bit sigma-delta modulator for the voice channel of a digital MEMS
+microphone, on IHP SG13G2 with sg13_lv MOS only. The input voltage becomes a current in a
+compensated PMOS pair, whose compensation paths shed current into the pair as the input grows so
 that its gm stays flat. That current and the current of a 1-bit feedback DAC are integrated on a
 floating MIM capacitor in a folded-cascode integrator. A StrongARM comparator decides at each rising
-edge of the 4.096 MHz clock, and an SR latch holds the bit for the whole period. A sinc3 decimator by
-256 turns the bitstream into 25-bit words at 16 kHz.
+edge of the 4.096 MHz clock, and a flip-flop on a delayed clock (clkd, 6 to 16 ns after the edge)
+retimes the decision, so that the DAC switches at a fixed instant and the bit that leaves the macro
+is the bit that the DAC used. A sinc3 decimator by 256 turns the bitstream into 25-bit words at
+16 kHz.
+
+The macro has two modes, set by the ``order2`` pin. First-order mode is the loop above; every row of
+the specification is judged in it. Second-order mode adds a transconductor and a second integrator
+(``cacus_gm2``, ``cacus_integrator2`` and its common-mode loop ``cacus_cmfb2``), a second input pair
+of the comparator on the second state (feed-forward), and a ninth DAC unit of one eighth of the DAC
+current that a pseudo-random dither bit from the logic steers. The logic adds the dither back
+(subtractive dither). In first-order mode the second path is powered down and the dither unit's
+current goes to vssa.
 
 Every figure below names its source. *Extracted* is the whole circuit on transistors with the drawn
 core (``cacus_vi`` and ``cacus_dac``) extracted by Magic (capacitance only) and the other blocks as
 schematics with estimated wire loads. *Model* is the real-number loop model in Icarus, with the
 parameters that its characterization measured on that same netlist at the corner. *Logic* is the
-decimator's RTL in Icarus, and *flow* its routed netlist from the kit's stock OpenROAD flow. The
-figures come from two runs. *CI* is ``make test``, which runs ``signoff run signoff/cacus.toml`` and
-``signoff run signoff/cacus_core.toml``. *Records* is ``make records`` followed by ``make plots``,
-whose results are in ``doc/records/``.
+RTL in Icarus, and *flow* its routed netlist from the kit's stock OpenROAD flow. The figures come
+from two kinds of run. *Sim* is ``signoff sim signoff/cacus.toml BENCH`` at the corners, made while
+this design was built, with the netlists that CI's ``signoff run signoff/cacus.toml`` uses; CI
+prints its own figures for every row. *Records* is ``make records`` followed by ``make plots``, whose
+results are in ``doc/records/``.
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
 (ff, 1.32 V, 85 C, bcs passives).
@@ -42,15 +53,26 @@ Pins
    * - ``iref``
      - in
      - reference current, 2 uA pushed into the pin
+   * - ``order2``
+     - in
+     - mode: low for first-order mode, high for second-order mode; driven from the logic's supply
+   * - ``dith``
+     - in
+     - dither bit from ``cacus_dither`` (the logic), retimed with the decision; the logic holds
+       it low in first-order mode (its LFSR rests at the seed), and the retiming block ignores it
+       there
    * - ``bs``, ``bsb``
      - out
      - bitstream and its complement; ``bs`` is high for a one, and a positive input gives more ones
    * - ``rst_n``
      - in
-     - decimator reset, asserted asynchronously, released at the second rising edge of ``clk``
+     - logic reset, asserted asynchronously, released at the second rising edge of ``clk``; it
+       also sets the dither LFSR to its seed
    * - ``data[24:0]``
      - out
-     - decimator word at 16 kHz, unsigned, 2^23 for a zero input and a DC gain of 2^24
+     - decimator word at 16 kHz, unsigned, 2^23 for a zero input and a DC gain of 2^24; in
+       second-order mode the dither is added back, and the word runs from 0 to 2^24 + 2^21, so it
+       never wraps
    * - ``valid``
      - out
      - one-clock pulse with each new word
@@ -80,8 +102,8 @@ Operating conditions
 Performance
 -----------
 
-The binding rows of the specification, with the project's own rows beside them. SNDR rows are the
-model's at 70 mV peak and 1 kHz on 2^18 clocks.
+First-order mode: the binding rows of the specification, with the project's own rows beside them.
+SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
 
 .. list-table::
    :header-rows: 1
@@ -94,105 +116,209 @@ model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - Source
    * - SNDR at -6 dBFS, 1 kHz, 20 Hz to 8 kHz
      - at least 60 dB (stretch 64)
-     - 62.26
-     - 63.18
-     - 61.32
-     - model, CI
+     - 62.73
+     - 64.18
+     - 62.63
+     - model, sim
    * - V/I HD3 at -6 dBFS, 1 kHz
      - at most -63 dBc (stretch -70)
-     - -101.8
-     - -77.4
-     - -77.4
-     - extracted, CI
+     - -102.03
+     - -77.45
+     - -77.42
+     - extracted, sim
    * - input noise, 20 Hz to 8 kHz, a ``.noise`` estimate
      - at most 20 uVrms
-     - 13.96
-     - 12.34
-     - 15.56
-     - extracted, CI
+     - 12.78
+     - 11.30
+     - 14.33
+     - extracted, sim
    * - supply rejection, 1 Hz to 1 MHz, worst of 20 mismatch samples
      - at least 40 dB
-     - 64.3
+     - 56.39
      -
      -
-     - extracted, CI
+     - extracted, sim
    * - bitstream offset before trim
      - within +-0.01 FS
      - 0
      - 0
      - 0
-     - extracted, CI
+     - extracted, sim
    * - bitstream offset, 8 mismatch samples
      - within +-0.01 FS
-     - -0.0039 to +0.0039
+     - not read yet
      -
      -
-     - extracted, CI
+     - extracted
    * - CMFB phase margin
      - at least 55 deg
      - 73.3
      - 79.3
-     - 63.7
-     - extracted, CI
+     - 63.8
+     - extracted, sim
    * - analog supply current
      - at most 80 uA at typical
-     - 62.7
-     - 61.0
-     - 64.1
-     - extracted, CI
+     - 63.99
+     - 62.14
+     - 65.67
+     - extracted, sim
    * - model against transistors, +-70 mV means
-     - at most 0.02 FS at typical
+     - at most 0.02 FS (at every corner, the project's row)
+     - 0.0078
      - 0
      - 0.0078
-     - 0.0234
-     - extracted and model, CI
+     - extracted and model, sim
    * - span of the +-70 mV means
      - 0.5 to 1.5 FS
      - 1.016
      - 1.172
      - 0.953
-     - extracted, CI
+     - extracted, sim
    * - start-up, output common mode error
      - within +-30 mV
-     - -2.46
-     - -1.12
-     - -2.15
-     - extracted, CI
+     - -2.76
+     - 0.75
+     - -2.82
+     - extracted, sim
    * - input offset sigma, 20 mismatch samples
      - at most 0.35 mV
-     - 0.287
+     - 0.479, not met
      -
      -
-     - extracted, CI
+     - extracted, sim
    * - reference loop phase margin
      - at least 55 deg
      - 147.5
      - 160.5
      - 135.3
-     - extracted, CI
-   * - decimator outputs that differ from the reference, of 89 checked
+     - extracted, sim
+   * - delayed clock clkd after the edge
+     - 6 to 16 ns
+     - 9.77
+     - 9.04
+     - 11.29
+     - schematic, sim
+   * - dither unit to DAC unit, sigma of 20 mismatch samples
+     - at most 0.3%
+     - 0.148%
+     -
+     -
+     - extracted, sim
+   * - decimator outputs that differ from the reference, both modes
+     - 0
+     - 0 of 190
+     -
+     -
+     - logic, sim
+   * - logic output bits unknown after reset
      - 0
      - 0
      -
      -
-     - logic, CI
-   * - decimator output bits unknown after reset
-     - 0
-     - 0
-     -
-     -
-     - logic, CI
+     - logic, sim
    * - routing violations, worst slack at the slow and the fast corner with a 5% derate
      - 0, at least 0 ns
-     - 0, 0.536 ns, 0.194 ns
+     - 0, 0.535 ns, 0.194 ns
      -
      -
-     - flow, CI
+     - flow, sim
 
-The agreement row binds at typical only. At fast_hot the model's means are 0.0234 FS under the
-transistors', because its gain there is about 5% lower. The SNDR of a first-order loop is tonal, so it
-moves by about 1 dB with a small change of amplitude. At 70.17 mV (exactly -6 dBFS) the records read
-61.93, 62.50 and 62.51 dB.
+The agreement row of the specification binds at typical only; the project's row
+``agreement_every_corner`` holds it at every corner in first-order mode. The model's V/I transfer
+is now the mean of the sweeps with the DAC into either folding node, which brought fast_hot from
+0.0234 FS to 0.0078 FS (design notes). The mismatch run of the ``modulator`` bench stopped at sample 1
+in the last CI run, in the comparator's characterization, which has been repaired since; the eight
+samples are read by the next CI run. The input offset row is on the pending list: its shares and
+three attempts are in the design notes (Input offset with the new draws). The SNDR of a first-order
+loop is tonal, so it moves by about 1 dB with a small change of amplitude.
+
+Second-order mode: the project's own rows, with the dither on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - SNDR at -6 dBFS, 1 kHz
+     - at least 68 dB
+     - 71.47
+     - 71.12
+     - 70.17
+     - model, sim
+   * - SNDR at -60 dBFS, 1 kHz
+     - at least 10 dB
+     - 17.68
+     - 18.80
+     - 16.57
+     - model, sim
+   * - mean of 2^18 clocks at 0.0005 FS DC, over that input
+     - 0.7 to 1.3
+     - 1.038
+     - 1.175
+     - 0.961
+     - model, sim
+   * - mean after 1.2 FS held for 600 clocks, less the same clocks without it
+     - within +-0.01 FS
+     - 0
+     - -0.002
+     - -0.002
+     - model, sim
+   * - span of the +-70 mV means of y + g d
+     - 0.5 to 1.5 FS
+     - 1.037
+     - 1.178
+     - 0.943
+     - extracted, sim
+   * - bitstream offset, y + g d
+     - within +-0.01 FS
+     - 0
+     - 0
+     - 0
+     - extracted, sim
+   * - analog supply current
+     - at most 80 uA at typical
+     - 71.56
+     - 69.24
+     - 73.57
+     - extracted, sim
+   * - model against transistors
+     - at most 0.02 FS at typical
+     - 0.0156
+     -
+     -
+     - extracted and model, sim
+   * - second CMFB phase margin
+     - at least 55 deg
+     - 78.8
+     - 83.0
+     - 72.0
+     - extracted, sim
+   * - start-up of both integrators' common mode
+     - within +-30 mV
+     - -1.77
+     - -0.63
+     - -1.89
+     - extracted, sim
+   * - g2, second integrator's gain a clock
+     - reported
+     - 0.245
+     - 0.220
+     - 0.281
+     - model characterization, sim
+   * - a, comparator weight of the second state
+     - reported
+     - 1.018
+     - 0.999
+     - 0.995
+     - model characterization, sim
+
+The ``modulator2`` span, offset and supply current at slow_cold and fast_hot were read from the
+transients of runs whose model part had not finished within the bench's time; the agreement at
+typical is from a run with 32 settling clocks, before they became 64.
 
 Gain error and overload
 -----------------------

@@ -430,7 +430,10 @@ stopped on the PSP103 junction fault at 18.7 us, where the default bound ran thr
 whole-modulator command benches therefore run with trtol=50 and run a transient that stops once
 more with the default bound, and print ``solver_reruns``. reltol 1e-4 (2.8 minutes) stopped at
 typical and is not used.
-The two runs of each whole-modulator bench (plus and minus half scale) now go side by side, one
+The second-order deck stopped on the junction fault within its first 20 us with trtol=50 in each
+run at typical that was looked at, so every ``modulator2`` run took the default bound in the end,
+after a wasted start; the deck now keeps the default bound. The two runs of each whole-modulator
+bench (plus and minus half scale) now go side by side, one
 ngspice process each, so that a bench ends in the time of one transient. Under the sign-off run
 the 8-sample mismatch run and the second-order bench were the last to end: the sign-off run of the
 last CI took 6,262 s in all (spec 4,488 s, faults 1,726 s), far over the 30 minutes aimed at.

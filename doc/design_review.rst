@@ -128,8 +128,10 @@ column names the test or run that now covers it.
        the generators of ``vbpd`` and ``vbpc`` from that state. That state showed the bias lines'
        noise, so the ``vbpd`` generator now carries the DAC's full current and the ``vbpc``
        generator's devices have four times their area.
-     - ``noise`` at every corner prints both states and their groups; ``vin_uvrms`` reads 13.96, 12.34 and 15.56
-       uVrms at typical, slow_cold and fast_hot, and the model takes it as its seeded input noise.
+     - ``noise`` at every corner prints both states and their groups; ``vin_uvrms`` reads 12.78, 11.30 and 14.33
+       uVrms at typical, slow_cold and fast_hot (runs of ``signoff sim`` on the present design; 13.96,
+       12.34 and 15.56 before the DAC became eight units), and the model takes it as its seeded
+       input noise.
    * - R13
      - The comparator's clock-to-bit delay depends on the state (1.2 to 2.2 ns at typical), so the
        NRZ DAC's charge per clock moves with it.

@@ -157,84 +157,104 @@ netlist that each run includes holds the extracted core.
 
 ## Results
 
-Every figure below is from the CI run of this repository (`.ci/run`, that is `make test`, which runs
-`signoff run signoff/cacus.toml` and `signoff run signoff/cacus_core.toml`), at the corners typical
-(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C,
-passives bcs). The source column says where each figure comes from. *Extracted* is the whole circuit
-on transistors with the drawn core extracted (C only) and the other blocks as schematics, *model* the
-loop model with the parameters that its characterization measured on that netlist at the corner,
-*logic* the decimator's RTL in Icarus, and *flow* the routed decimator. The noise figure is a
-`.noise` estimate, since ngspice has no periodic noise analysis. `doc/datasheet.rst` gives the
-longer records.
+The figures below come from runs of this design with the commands that CI runs, made while it was
+built: `signoff sim signoff/cacus.toml BENCH --corner typical,slow_cold,fast_hot` (and the rows'
+own conditions for the crossing rows), which use the same netlists as `signoff run`. The corners are
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V,
+85 C, passives bcs). *Extracted* is the whole circuit on transistors with the drawn core extracted
+(C only) and the other blocks as schematics, *model* the loop model with the parameters that its
+characterization measured on that netlist at the corner, *logic* the RTL in Icarus, and *flow* the
+routed logic. The noise figure is a `.noise` estimate, since ngspice has no periodic noise analysis.
+`doc/datasheet.rst` gives the longer records. The CI run prints its own figures for every row.
+
+### First-order mode, the specification's rows
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz | at least 60 dB (stretch 64) | 62.26 | 63.18 | 61.32 | model | `model` |
-| model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0 | 0.0078 | 0.0234 | extracted and model | `modulator` |
+| SNDR at -6 dBFS, 1 kHz | at least 60 dB (stretch 64) | 62.73 | 64.18 | 62.63 | model | `model` |
+| model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0.0078 | 0 | 0.0078 | extracted and model | `modulator` |
 | converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | extracted | `modulator` |
 | bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
-| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 | | | extracted | `modulator` |
-| analog supply current | at most 80 uA (typical) | 62.7 | 61.0 | 64.1 | extracted | `modulator` |
-| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -101.8 | -77.4 | -77.4 | extracted | `vi_hd3` |
-| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 64.3 (worst of 20 mismatch samples) | | | extracted | `psrr` |
-| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 73.3 | 79.3 | 63.7 | extracted | `cmfb` |
-| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 13.96 | 12.34 | 15.56 | extracted | `noise` |
-| start-up, output common mode error 20 us after the ramp | within +-30 mV | -2.46 | -1.12 | -2.15 | extracted | `startup` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | not read yet (see below) | | | extracted | `modulator` |
+| analog supply current | at most 80 uA (typical) | 63.99 | 62.14 | 65.67 | extracted | `modulator` |
+| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -102.03 | -77.45 | -77.42 | extracted | `vi_hd3` |
+| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 56.39 (worst of 20 mismatch samples) | | | extracted | `psrr` |
+| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 73.3 | 79.3 | 63.8 | extracted | `cmfb` |
+| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 12.78 | 11.30 | 14.33 | extracted | `noise` |
+| start-up, output common mode error 20 us after the ramp | within +-30 mV | -2.76 | 0.75 | -2.82 | extracted | `startup` |
 | decimator words that differ from the reference | 0 | 0 | | | logic | `decimator` |
-| decimator words checked | at least 64 | 89 | | | logic | `decimator` |
 | decimator output bits unknown after reset | 0 | 0 | | | logic | `decimator` |
-| decimator routing violations | 0 | 0 | | | flow | `flow` |
-| decimator worst slack, 5% derate, slow and fast corner | at least 0 ns | 0.536 and 0.194 | | | flow | `flow` |
+| logic routing violations | 0 | 0 | | | flow | `flow` |
+| logic worst slack, 5% derate, slow and fast corner | at least 0 ns | 0.535 and 0.194 | | | flow | `flow` |
 
-The agreement row binds at typical only, and the `modulator` bench prints it at the other corners.
-The logic rows are judged once, at typical, because their benches simulate no corner. The flow
-times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, and hold is
-the worst check at both. The stretch row on SNDR is missed by 0.8 to 2.7 dB.
+The agreement row binds at typical only; the project's row `agreement_every_corner` holds it at
+every corner in first-order mode, and the figures above meet it. The stretch row on SNDR is met at
+slow_cold and missed by 1.3 and 1.4 dB at typical and fast_hot. The mismatch run of the `modulator`
+bench stopped in the last CI run at sample 1, whose latch offset (-10.4 mV) left too few decisions
+for the comparator's delay fit; the comparator's characterization now centres its steps on such an
+offset (design notes, Latch offset of a mismatch sample), and the next CI run reads the eight samples.
 
-The project adds rows of its own, also judged in CI:
+### The project's own rows
 
-| row | limit | figure | bench |
-|---|---|---|---|
-| `input_offset`, sigma of the input that nulls the integrator, 20 mismatch samples at typical | at most 0.35 mV | 0.287 mV | `offset` |
-| `ref_loop_phase_margin`, the reference loop at the iref pin | at least 55 deg | 147.5, 160.5 and 135.3 deg at typical, slow_cold and fast_hot | `ref_loop` |
-| `noise_slow_hot`, noise at ss, 1.08 V, 85 C | at most 20 uVrms | 16.49 | `noise` |
-| `converts_fast_cold`, span at ff, 1.32 V, -40 C | 0.5 to 1.5 FS | 1.203 | `modulator` |
-| `converts_fast_low_supply`, span at ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.953 | `modulator` |
-| `startup_slow_hot`, start-up at ss, 1.08 V, 85 C | within +-30 mV | -4.22 | `startup` |
-| `startup_fast_cold`, start-up at ff, 1.32 V, -40 C | within +-30 mV | -2.71 | `startup` |
+| row | limit | typical | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| `input_offset`, sigma of the input that nulls the integrator, 20 mismatch samples | at most 0.35 mV | **0.479, not met** | | | `offset` |
+| `ref_loop_phase_margin` | at least 55 deg | 147.5 | 160.5 | 135.3 | `ref_loop` |
+| `retime_delay`, delayed clock after the edge | 6 to 16 ns | 9.77 | 9.04 | 11.29 | `retime` |
+| `dither_ratio_sigma`, dither unit to DAC unit, 20 mismatch samples | at most 0.3% | 0.148% | | | `dither_ratio` |
+| `noise_slow_hot`, ss, 1.08 V, 85 C | at most 20 uVrms | 15.16 | | | `noise` |
+| `converts_fast_cold`, ff, 1.32 V, -40 C | 0.5 to 1.5 FS | 1.188 | | | `modulator` |
+| `converts_fast_low_supply`, ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.953 | | | `modulator` |
+| `startup_slow_hot`, ss, 1.08 V, 85 C | within +-30 mV | -4.08 | | | `startup` |
+| `startup_fast_cold`, ff, 1.32 V, -40 C | within +-30 mV | -2.23 | | | `startup` |
 
-The five crossing rows keep the cases recorded in `doc/crossings.rst`. The `offset` bench is a
-20-sample estimate of one sigma, good to about 16%. With the core as its schematic it read 0.384 mV
-in an earlier run (`signoff sim signoff/cacus.toml offset --schematic`), so the row has little margin.
-That run and the other schematic-core comparisons of the earlier CI run moved no figure by more than
-its last digit but the supply current (0.2 uA higher when extracted), the cascode current and the
-latch time.
+`input_offset` is on `signoff/pending`. The kit draws each device's mismatch in netlist order, so
+the new devices of the retimed DAC and the second path changed every sample, and the row that read
+0.287 mV before now reads 0.479 mV; 100 samples read 0.414 mV for this design and 0.349 mV for the
+one before, so the row never had the margin its 20-sample figure showed. The folding sinks (0.355 mV)
+and the integrator's loads (0.237 mV) carry most of it. The design notes (Input offset with the new
+draws) give the shares and three attempts, the best of which reads 0.239 mV but is not adopted yet.
+
+### Second-order mode, the project's rows
+
+| row | limit | typical | slow_cold | fast_hot | source | bench |
+|---|---|---|---|---|---|---|
+| `sndr2`, -6 dBFS, 1 kHz | at least 68 dB | 71.47 | 71.12 | 70.17 | model | `model` |
+| `sndr2_small`, -60 dBFS, 1 kHz | at least 10 dB | 17.68 | 18.80 | 16.57 | model | `model` |
+| `dc_small_ratio`, mean of 2^18 clocks at 0.0005 FS over that input | 0.7 to 1.3 | 1.038 | 1.175 | 0.961 | model | `model` |
+| `recovery`, after 1.2 FS held for 600 clocks | within +-0.01 FS | 0 | -0.002 | -0.002 | model | `model` |
+| `converts2`, span of the +-70 mV means of y + g d | 0.5 to 1.5 FS | 1.037 | 1.178 | 0.943 | extracted | `modulator2` |
+| `offset2` | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator2` |
+| `supply_current2` | at most 80 uA (typical) | 71.56 | 69.24 | 73.57 | extracted | `modulator2` |
+| `agreement2` | at most 0.02 FS (typical) | 0.0156 | | | extracted and model | `modulator2` |
+| `cmfb2_phase_margin`, worse of balanced and at the swing | at least 55 deg | 78.8 | 83.0 | 72.0 | extracted | `cmfb2` |
+| `startup2`, both integrators' common mode after the ramp | within +-30 mV | -1.77 | -0.63 | -1.89 | extracted | `startup2` |
+
+The same `model` bench prints g2 (0.245, 0.220 and 0.281) and the comparator's weight a (1.018, 0.999
+and 0.995), and `dc_small_ratio` in first-order mode, where the dead zone shows: 0.458, 0.732 and
+0.015. The `modulator2` figures at slow_cold and fast_hot, and its agreement, come from runs of its
+transients in which the bench's model part had not finished within its time; its own reading of the
+transients' waveforms gave them. The agreement at typical is from a run with 32 settling clocks,
+before they became 64.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
 and the offset reads exactly 0 without mismatch. Gain error follows the pair's mobility, since the
 reference current is fixed, and is reported, not bound: the span is 15% higher at slow_cold than
 at typical and 6% lower at fast_hot. The `modulator` bench also prints the least current of either
-integrator cascode (4.6, 4.2 and 5.0 uA) and the longest time in any clock for which q and qb are
-equal (0.23, 0.43 and 0.14 ns). The fifth harmonic of the V/I reads -95.9, -90.0 and -100.2 dBc.
+integrator cascode (4.62, 4.29 and 4.95 uA) and the longest time in any clock for which q and qb are
+equal (0.145, 0.251 and 0.076 ns). The fifth harmonic of the V/I reads -95.9, -90.0 and -100.2 dBc.
 
 The `noise` bench runs twice. With the DAC split, both steering switches conduct and their flicker
-noise would read about 190 uVrms, which never happens in operation, so that share is left out. With
-the DAC fully on one side, the noise of the DAC current (the unit sources and the generators of
-`vbpd` and `vbpc`) reaches the input as it does in operation, and `vin_uvrms` takes that share from
-this state. Of the 13.96 uVrms at typical, the DAC current gives 8.5, the loads 7.1, the folding
-sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
+noise would read about 196 uVrms, which never happens in operation, so that share is left out. With
+the DAC fully on one side, the noise of the DAC current reaches the input as it does in operation,
+and `vin_uvrms` takes that share from this state. Of the 12.78 uVrms at typical, the loads give 7.1,
+the DAC current 6.4, the folding sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
 
-The model's SNDR is set by the first-order loop's quantization noise. Its characterization found
-that the DAC current follows its drive about 27.5 ns late at typical, which the model adds to the
-comparator's delay. In `make records` the loop idles at fs/2 for inputs within about +-0.0025 FS
-(0.35 mV) at typical, on transistors and in the model alike, so tones below about -50 dBFS do not
-pass. The datasheet gives the record, its cause and the ways to remove it.
-
-The `modulator` and `startup` benches solve with KLU at a relative tolerance of 1e-5. With the
-default options a transient could stop with "timestep too small" when a Newton iterate at a clock
-edge drove a PSP103 junction past the point where the model returns NaN (see the design notes).
-The whole CI run took 985 s on 8 cores.
+The `modulator`, `modulator2` and `startup` benches solve with KLU at a relative tolerance of 1e-5,
+and the whole-modulator benches with a loose truncation bound and a rerun at the default one if a
+transient stops (see the design notes). The last CI run on record took 6,262 s on 8 cores and failed
+on the two offset rows above; the whole run is far over the 30 minutes aimed at.
 
 ## Use
 
@@ -261,8 +281,8 @@ that failed is on the pending list.
 
 They set up a Python virtual environment in `.venv` with the packages in `requirements.txt`.
 `.ci/run` installs make and patch, checks for the other tools, runs `make test` and prints
-`signoff/pending`. Its verdict is SIGNOFF PASS for both configurations, and `signoff/pending` is
-empty.
+`signoff/pending`. While `input_offset` stands on that list, the verdict of `signoff/cacus.toml`
+is SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
 
 ## Layout of the repository
 
