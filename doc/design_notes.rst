@@ -449,7 +449,7 @@ most three times in all, with its steps centred on the middle of the bracket tha
 give, whenever fewer than six decisions change the bit. A run of the comparator deck alone on the
 mismatch samples 1 to 8 at typical (the kit's mismatch libraries, the extracted core's netlist)
 took two runs for samples 1 and 5 and one for the rest, with offsets from -10.44 to 6.92 mV. The
-corners without mismatch take one run, as before, and ``comparator_runs`` is printed.
+corners without mismatch take one run, as before, and the ``model`` bench prints ``comparator_runs``.
 
 Input offset with the new draws
 -------------------------------
