@@ -41,8 +41,193 @@ every figure below simulates the drawn core's extraction with the other blocks a
      - 85 C
      - wcs
 
-Results after resizing
-----------------------
+Results with the retimed DAC and the second path
+------------------------------------------------
+
+These figures are from one ``make crossings`` run (``make crossings JOBS=6``) on the circuit as it
+now stands, with the retimed DAC, the nine DAC units and the second path, run beside two other
+simulation jobs on the same 8 cores. ``modulator`` is the first-order bench (``modulator_crossing``,
+a copy with no rows), and ``modulator2`` the second-order bench with the dither. Every figure that
+was read meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - ``vi_hd3.hd3_dbc``
+     - at most -63
+     - -94.9
+     - -78.1
+     - -82.9
+     - -77.4
+     - -76.0
+   * - ``vi_hd3.hd5_dbc``
+     -
+     - -101.1
+     - -100.1
+     - -89.6
+     - -89.9
+     - -100.8
+   * - ``cmfb.phase_margin_deg``
+     - at least 55
+     - 71.1
+     - 70.5
+     - 76.0
+     - 71.4
+     - 74.8
+   * - ``noise.vin_uvrms``
+     - at most 20
+     - 15.8
+     - 14.4
+     - 10.6
+     - 11.4
+     - 13.9
+   * - ``startup.cm_error_mv``
+     - within +-30
+     - -3.47
+     - -3.30
+     - -2.64
+     - -1.42
+     - -3.61
+   * - ``ref_loop.phase_margin_deg``
+     - at least 55
+     - 139.4
+     - 140.3
+     - 160.6
+     - 149.7
+     - 145.5
+   * - ``retime.clkd_ns``
+     - 6 to 16
+     - 14.45
+     - 13.90
+     - 6.46
+     - 8.63
+     - 11.61
+   * - ``retime.capture_ns``
+     -
+     - 13.75
+     - 13.40
+     - 6.14
+     - 7.88
+     - 11.29
+   * - ``modulator.span_fs``
+     - 0.5 to 1.5
+     - 0.922
+     - 0.938
+     - 1.188
+     - 1.188
+     - 0.922
+   * - ``modulator.offset_fs``
+     - within +-0.01
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``modulator.idd_ua``
+     -
+     - 63.9
+     - 64.6
+     - 63.5
+     - 62.6
+     - 65.0
+   * - ``modulator.cascode_min_ua``
+     -
+     - 5.32
+     - 5.05
+     - 3.90
+     - 4.52
+     - 4.69
+   * - ``modulator.latch_equal_ns``
+     -
+     - 0.24
+     - 0.16
+     - 0.09
+     - 0.24
+     - 0.08
+   * - ``modulator.agreement_fs``
+     -
+     - 0.0000
+     - 0.0078
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - ``modulator.solver_reruns``
+     -
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+   * - ``cmfb2.phase_margin_deg``
+     - at least 55
+     - 76.2
+     - 76.3
+     - 81.4
+     - 77.9
+     - 79.4
+   * - ``startup2.cm_error_mv``
+     - within +-30
+     - -2.41
+     - -2.38
+     - -4.10
+     - -0.84
+     - -2.53
+   * - ``modulator2.span_fs``
+     - 0.5 to 1.5
+     - 0.912
+     - 0.943
+     - 1.193
+     - 1.186
+     - 0.928
+   * - ``modulator2.offset_fs``
+     - within +-0.01
+     - 0
+     - 0
+     - 0
+     - 0.0039
+     - 0
+   * - ``modulator2.idd_ua``
+     -
+     - 71.4
+     - 72.1
+     - 71.2
+     - 69.7
+     - 72.8
+   * - ``modulator2.agreement_fs``
+     -
+     - not read
+     - not read
+     - not read
+     - not read
+     - not read
+   * - ``modulator2.solver_reruns``
+     -
+     - not read
+     - not read
+     - not read
+     - not read
+     - not read
+
+
+``modulator2`` did not finish at any crossing: each run was stopped at its time limit (its log reads "had not finished
+after 60 minutes") while the model's characterization was running, after both transients had
+ended. Its span, offset and supply current above were read from those
+transients' waveforms with the bench's own reading (``half_scale_run``), which also checks that the
+retimed dither equals the sequence fed; its agreement with the model was not read at the crossings.
+The second-order deck then still held the loose truncation bound, and its transients stopped early
+and ran again with the default one, which the deck now keeps. ``solver_reruns`` counts those
+reruns in the first-order bench. Listed as not done: ``modulator2`` agreement at the five
+crossings.
+
+Results after resizing, first-order circuit before the retimed DAC
+------------------------------------------------------------------
 
 These figures are from ``make crossings`` on the circuit as it now stands, with the ``modulator``
 and ``startup`` runs repeated after their solver options changed (see the design notes, "Time step

@@ -146,7 +146,7 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - extracted, sim
    * - bitstream offset, 8 mismatch samples
      - within +-0.01 FS
-     - not read yet
+     - -0.0039 to +0.0039, 6 of 8 read
      -
      -
      - extracted
@@ -227,8 +227,9 @@ The agreement row of the specification binds at typical only; the project's row
 ``agreement_every_corner`` holds it at every corner in first-order mode. The model's V/I transfer
 is now the mean of the sweeps with the DAC into either folding node, which brought fast_hot from
 0.0234 FS to 0.0078 FS (design notes). The mismatch run of the ``modulator`` bench stopped at sample 1
-in the last CI run, in the comparator's characterization, which has been repaired since; the eight
-samples are read by the next CI run. The input offset row is on the pending list: its shares and
+in the last CI run, in the comparator's characterization, which has been repaired since; a run of
+the eight samples since read six of them at -0.0039 to +0.0039 FS, and stopped samples 2 and 3 at
+the bench's former time limit under a triple load. The input offset row is on the pending list: its shares and
 three attempts are in the design notes (Input offset with the new draws). The SNDR of a first-order
 loop is tonal, so it moves by about 1 dB with a small change of amplitude.
 
@@ -287,7 +288,7 @@ Second-order mode: the project's own rows, with the dither on.
      - extracted, sim
    * - model against transistors
      - at most 0.02 FS at typical
-     - 0.0156
+     - 0.0078
      -
      -
      - extracted and model, sim
@@ -317,8 +318,8 @@ Second-order mode: the project's own rows, with the dither on.
      - model characterization, sim
 
 The ``modulator2`` span, offset and supply current at slow_cold and fast_hot were read from the
-transients of runs whose model part had not finished within the bench's time; the agreement at
-typical is from a run with 32 settling clocks, before they became 64.
+transients of runs whose model part had not finished within the bench's time; the typical figures
+are from a whole run of the bench's command at typical.
 
 Gain error and overload
 -----------------------

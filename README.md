@@ -175,7 +175,7 @@ routed logic. The noise figure is a `.noise` estimate, since ngspice has no peri
 | model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0.0078 | 0 | 0.0078 | extracted and model | `modulator` |
 | converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | extracted | `modulator` |
 | bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
-| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | not read yet (see below) | | | extracted | `modulator` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 (6 of 8 read, see below) | | | extracted | `modulator` |
 | analog supply current | at most 80 uA (typical) | 63.99 | 62.14 | 65.67 | extracted | `modulator` |
 | V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -102.03 | -77.45 | -77.42 | extracted | `vi_hd3` |
 | input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 56.39 (worst of 20 mismatch samples) | | | extracted | `psrr` |
@@ -192,7 +192,10 @@ every corner in first-order mode, and the figures above meet it. The stretch row
 slow_cold and missed by 1.3 and 1.4 dB at typical and fast_hot. The mismatch run of the `modulator`
 bench stopped in the last CI run at sample 1, whose latch offset (-10.4 mV) left too few decisions
 for the comparator's delay fit; the comparator's characterization now centres its steps on such an
-offset (design notes, Latch offset of a mismatch sample), and the next CI run reads the eight samples.
+offset (design notes, Latch offset of a mismatch sample). A run of the eight samples since
+(`signoff sim signoff/cacus.toml modulator --corner typical --samples 8`, beside two other
+simulation jobs) read samples 1, 4, 5, 6, 7 and 8 at -0.0039, +0.0039, +0.0039, -0.0039, +0.0039
+and +0.0039 FS; samples 2 and 3 were stopped at the bench's former 45-minute limit under that load.
 
 ### The project's own rows
 
@@ -226,7 +229,7 @@ draws) give the shares and three attempts, the best of which reads 0.239 mV but 
 | `converts2`, span of the +-70 mV means of y + g d | 0.5 to 1.5 FS | 1.037 | 1.178 | 0.943 | extracted | `modulator2` |
 | `offset2` | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator2` |
 | `supply_current2` | at most 80 uA (typical) | 71.56 | 69.24 | 73.57 | extracted | `modulator2` |
-| `agreement2` | at most 0.02 FS (typical) | 0.0156 | | | extracted and model | `modulator2` |
+| `agreement2` | at most 0.02 FS (typical) | 0.0078 | | | extracted and model | `modulator2` |
 | `cmfb2_phase_margin`, worse of balanced and at the swing | at least 55 deg | 78.8 | 83.0 | 72.0 | extracted | `cmfb2` |
 | `startup2`, both integrators' common mode after the ramp | within +-30 mV | -1.77 | -0.63 | -1.89 | extracted | `startup2` |
 
@@ -234,8 +237,9 @@ The same `model` bench prints g2 (0.245, 0.220 and 0.281) and the comparator's w
 and 0.995), and `dc_small_ratio` in first-order mode, where the dead zone shows: 0.458, 0.732 and
 0.015. The `modulator2` figures at slow_cold and fast_hot, and its agreement, come from runs of its
 transients in which the bench's model part had not finished within its time; its own reading of the
-transients' waveforms gave them. The agreement at typical is from a run with 32 settling clocks,
-before they became 64.
+transients' waveforms gave them. The typical figures are from a run of the bench's command with
+the netlists of `signoff sim` at typical, with its two transients side by side (span 1.037 FS,
+offset 0, 71.56 uA, agreement 0.0078 FS).
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
