@@ -324,6 +324,11 @@ are from a whole run of the bench's command at typical.
 Gain error and overload
 -----------------------
 
+The records below (``make records``) were made on the first-order circuit before the retimed DAC,
+the nine DAC units and the second path; they have not been made again on this design, so they
+describe the earlier circuit. A run of ``make records`` on this design stopped when its model step
+reached the bench's time limit beside two other simulation jobs.
+
 Gain error is reported, not bound, because the DSP trims it. It follows the pair's mobility, since
 the reference current is fixed. The overload input is the input at which the fitted V/I curve
 reaches the DAC current.
@@ -406,8 +411,8 @@ and +0.35 mV) at typical, and no line rises above -165 dBFS in the band. Just ou
 the loop puts its loudest in-band line, -67.0 dBFS at 7.97 kHz for -0.0035 FS. From +-0.0045 FS
 outward the largest in-band line lies between -84 and -91 dBFS. An ideal first-order loop with a
 bitstream mean u puts its lines at multiples of u x fs, so once the mean leaves the dead zone the
-first line lies above the band. The input offset sigma is 0.287 mV (``input_offset``), so most parts
-idle inside the dead zone.
+first line lies above the band. The input offset sigma of that circuit read 0.287 mV (``input_offset``), so most parts idle
+inside the dead zone.
 
 The dead zone comes from the loop, not from the input. The comparator decides faster on a larger
 state, so the DAC's opposing pulse takes more of the clock when the state is larger, and the state
