@@ -452,51 +452,67 @@ def noise_uvrms(folder, netlist):
 
 # whole characterization
 
+def run_deck(name, folder, header, netlist, decks=DECKS):
+    """run_ngspice on one characterization deck, composed into folder."""
+    return run_ngspice(compose(os.path.join(decks, name), folder, header, netlist), folder)
+
+
+def side_by_side(tasks):
+    """{name: result} of the functions of tasks, one thread each, side by side; the first failure,
+    in the tasks' order, is raised once all have ended. Each task runs its own ngspice decks,
+    whose files have names of their own."""
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
 def characterize(folder, header, netlist, vdd):
-    """Every model parameter at the corner and sample of header, with the figures behind them."""
+    """Every model parameter at the corner and sample of header, with the figures behind them.
+
+    The block decks share no file, so they run side by side, one ngspice process each."""
     figures = {}
     parameters = {"CLOCK_PERIOD": CLOCK_PERIOD}
+    benches = os.path.join(ROOT, "benches")
+    printed = side_by_side({
+        "vi": lambda: run_deck("vi.sp", folder, header, netlist),
+        "integrator": lambda: run_deck("integrator.sp", folder, header, netlist),
+        "comparator": lambda: comparator_runs(folder, header, netlist, vdd),
+        "retime": lambda: run_deck("retime.sp", folder, header, netlist),
+        "dither_ratio": lambda: run_deck("dither_ratio.sp", folder, header, netlist, benches),
+        "offset": lambda: run_deck("offset.sp", folder, header, netlist, benches),
+        "noise": lambda: run_deck("noise.sp", folder, header, netlist, benches),
+    })
 
-    deck = compose(os.path.join(DECKS, "vi.sp"), folder, header, netlist)
-    printed = run_ngspice(deck, folder)
     vin, current = operating_transfer(folder)
     if vin.min() > -SWEEP_SPAN * 0.99 or vin.max() < SWEEP_SPAN * 0.99:
         raise WaveError(f"the sweep runs from {vin.min():g} to {vin.max():g} V")
     parameters.update(fit_transfer(vin, current))
-    into_foldn, into_foldp = needed(printed, "ifold_dac_n_ua", "ifold_dac_p_ua")
+    into_foldn, into_foldp = needed(printed["vi"], "ifold_dac_n_ua", "ifold_dac_p_ua")
     parameters["IDAC"] = dac_current(1e-6 * into_foldp, 1e-6 * into_foldn)
     table = read_table(os.path.join(folder, "vi_dac_step.dat"), ["ip", "in", "d"])
     lag = dac_lag(table, vdd, parameters["IDAC"])
 
-    deck = compose(os.path.join(DECKS, "integrator.sp"), folder, header, netlist)
-    printed = run_ngspice(deck, folder)
     frequency, held = read_complex(os.path.join(folder, "integrator_held.dat"))
     frequency_free, free = read_complex(os.path.join(folder, "integrator_free.dat"))
     if frequency.size != frequency_free.size or np.any(frequency != frequency_free):
         raise WaveError("the held and free ac runs differ in frequency")
     parameters["R_OUT"], parameters["C_INT"] = integrator_impedance(frequency, held, free)
-    parameters["V_LOW"], parameters["V_HIGH"] = swing(*needed(printed, "vout_dac_n_v", "vout_dac_p_v"))
+    parameters["V_LOW"], parameters["V_HIGH"] = swing(*needed(printed["integrator"], "vout_dac_n_v", "vout_dac_p_v"))
 
-    decisions, delays, steps, runs = comparator_runs(folder, header, netlist, vdd)
+    decisions, delays, steps, runs = printed["comparator"]
     comparator = fit_delay(steps, decisions, delays)
     parameters.update(comparator)
 
-    deck = compose(os.path.join(DECKS, "retime.sp"), folder, header, netlist)
-    retime = needed(run_ngspice(deck, folder), "clkd_ns", "flipflop_ns", "capture_ns")
+    retime = needed(printed["retime"], "clkd_ns", "flipflop_ns", "capture_ns")
     retime = dict(zip(("clkd_ns", "flipflop_ns", "capture_ns"), retime))
     parameters.update(retimed_drive(retime, lag, float(np.nanmax(delays))))
 
-    deck = compose(os.path.join(ROOT, "benches", "dither_ratio.sp"), folder, header, netlist)
-    (ratio,) = needed(run_ngspice(deck, folder), "dither_ratio")
+    (ratio,) = needed(printed["dither_ratio"], "dither_ratio")
     parameters["IDITH"] = dither_current(parameters["IDAC"], ratio)
 
-    deck = compose(os.path.join(ROOT, "benches", "offset.sp"), folder, header, netlist)
-    printed = run_ngspice(deck, folder)
-    (vos_mv,) = needed(printed, "vos_mv")
+    (vos_mv,) = needed(printed["offset"], "vos_mv")
     parameters["VIN_OFFSET"] = input_offset(vos_mv)
 
-    deck = compose(os.path.join(ROOT, "benches", "noise.sp"), folder, header, netlist)
-    run_ngspice(deck, folder)
     parameters["NOISE_UVRMS"] = noise_uvrms(folder, netlist)
 
     figures["vi_at_70mv_ua"] = 1e6 * float(polynomial_current(parameters, 0.07))

@@ -5,7 +5,7 @@ import sys
 from cacus import model
 from cacus.bitstream import DITHER_GAIN, added_back
 from cacus import second_path
-from cacus.characterize import CLOCK_PERIOD, characterize, printable
+from cacus.characterize import CLOCK_PERIOD, printable, side_by_side
 from cacus.sndr import dithered_tone_analysis, tone_analysis
 from cacus.waves import WaveError
 
@@ -144,28 +144,37 @@ def dead_zone_fs(parameters, folder):
     return tuple(edges)
 
 
-def second_order_figures(parameters, folder):
-    if not has_second_order(parameters):
-        raise WaveError("no second-order parameters")
-    figures = dict(second_path.loop_coefficients(parameters), a=parameters["A_WEIGHT"])
-    figures["sndr2_db"], figures["tone2_amplitude_fs"] = sndr2(parameters, folder)
-    figures["sndr2_small_db"], _ = sndr2(parameters, folder, SMALL_PEAK, "tone2_small")
-    figures["dc_small_ratio"] = dc_ratio(parameters, folder, True)
-    figures["dc_small_ratio_first"] = dc_ratio(parameters, folder, False)
-    figures["recovery_fs"] = recovery_fs(parameters, folder)
+def model_figures(parameters, folder):
+    """The first-order SNDR and, where the parameters hold the second path, the second-order figures.
+
+    The model runs share no file, so they go side by side, one Icarus process each."""
+    second_order = has_second_order(parameters)
+    tasks = {"sndr": lambda: sndr(parameters, folder)}
+    if second_order:
+        tasks |= {
+            "sndr2": lambda: sndr2(parameters, folder),
+            "sndr2_small": lambda: sndr2(parameters, folder, SMALL_PEAK, "tone2_small"),
+            "dc_small_ratio": lambda: dc_ratio(parameters, folder, True),
+            "dc_small_ratio_first": lambda: dc_ratio(parameters, folder, False),
+            "recovery_fs": lambda: recovery_fs(parameters, folder),
+        }
+    done = side_by_side(tasks)
+    figures = {"sndr_db": done["sndr"][0], "tone_amplitude_fs": done["sndr"][1]}
+    if second_order:
+        figures |= dict(second_path.loop_coefficients(parameters), a=parameters["A_WEIGHT"])
+        figures["sndr2_db"], figures["tone2_amplitude_fs"] = done["sndr2"]
+        figures["sndr2_small_db"] = done["sndr2_small"][0]
+        for name in ("dc_small_ratio", "dc_small_ratio_first", "recovery_fs"):
+            figures[name] = done[name]
     return figures
 
 
 def measure():
     folder, header, netlist, vdd = environment()
-    parameters, figures = characterize(folder, header, netlist, vdd)
-    second, second_figures = second_path.characterize_second(folder, header, netlist, vdd)
-    parameters.update(second)
+    parameters, figures, second_figures = second_path.characterize_both(folder, header, netlist, vdd)
     figures.update(second_figures)
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
-    sndr_db, amplitude = sndr(parameters, folder)
-    results = {"sndr_db": sndr_db, "tone_amplitude_fs": amplitude}
-    results.update(second_order_figures(parameters, folder))
+    results = model_figures(parameters, folder)
     return results, printable(parameters), second_path.printable(parameters), figures
 
 
@@ -173,10 +182,7 @@ def measure_file(path, folder, dead_zone=False):
     """The model's figures from a parameter file instead of a characterization."""
     parameters = model.read_parameters(path)
     os.makedirs(folder, exist_ok=True)
-    sndr_db, amplitude = sndr(parameters, folder)
-    results = {"sndr_db": sndr_db, "tone_amplitude_fs": amplitude}
-    if has_second_order(parameters):
-        results.update(second_order_figures(parameters, folder))
+    results = model_figures(parameters, folder)
     if dead_zone:
         results["dead_zone_low_fs"], results["dead_zone_high_fs"] = dead_zone_fs(parameters, folder)
     return (results,)

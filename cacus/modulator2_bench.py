@@ -5,7 +5,7 @@ import numpy as np
 
 from cacus import lfsr, model, second_path
 from cacus.bitstream import dithered_mean_fs, sample_bits, span_and_offset
-from cacus.characterize import CLOCK_PERIOD, ROOT, characterize, compose, needed, printable, run_transients
+from cacus.characterize import CLOCK_PERIOD, ROOT, compose, needed, printable, run_transients, side_by_side
 from cacus.model_bench import command, environment
 from cacus.modulator import MEAN_CLOCKS, rising_edges
 from cacus.waves import WaveError, read_table, window_mean
@@ -95,7 +95,12 @@ def measure():
     for name, polarity, first_bit, complement in RUNS:
         dither = lfsr.sequence(count, complement=complement)
         write_run(os.path.join(folder, f"modulator2_run_{name}.sp"), polarity, first_bit, dither, vdd, CLOCK_PERIOD)
-    finished = run_transients(decks, folder)
+    # the characterization shares no file with the transients, so it runs beside them
+    done = side_by_side({
+        "transients": lambda: run_transients(decks, folder),
+        "characterization": lambda: second_path.characterize_both(folder, header, netlist, vdd),
+    })
+    finished = done["transients"]
     reruns = sum(rerun for _, rerun in finished)
     for (name, polarity, first_bit, complement), (printed, _) in zip(RUNS, finished):
         dither = lfsr.sequence(count, complement=complement)
@@ -107,9 +112,7 @@ def measure():
     values["solver_reruns"] = reruns
     values["v2_peak_v"] = max(runs["plus"]["v2_peak_v"], runs["minus"]["v2_peak_v"])
 
-    parameters, _ = characterize(folder, header, netlist, vdd)
-    second, _ = second_path.characterize_second(folder, header, netlist, vdd)
-    parameters.update(second)
+    parameters, _, _ = done["characterization"]
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
     for name, polarity, first_bit, complement in RUNS:
         dither = lfsr.sequence(count, complement=complement)

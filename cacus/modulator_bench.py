@@ -3,7 +3,8 @@ import sys
 
 from cacus import model, modulator
 from cacus.bitstream import mean_fs
-from cacus.characterize import ROOT, characterize, compose, needed, printable, run_transients, split_runs
+from cacus.characterize import (ROOT, characterize, compose, needed, printable, run_transients, side_by_side,
+                                split_runs)
 from cacus.model_bench import command, environment
 
 DECK = os.path.join(ROOT, "benches", "modulator.sp")
@@ -27,16 +28,35 @@ def agreement(transistor_plus, transistor_minus, model_plus, model_minus):
     return max(abs(model_plus - transistor_plus), abs(model_minus - transistor_minus))
 
 
+def mismatch_sample():
+    """Whether this run is a sample of a mismatch run: signoff then sets a seed, and leaves it empty
+    at a corner."""
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
 def measure():
+    """The transistors' means, supply current and offset; at a corner also the model's means from
+    that corner's characterization, which runs beside the two transients. The specification
+    compares the model with the transistors at corners, so a mismatch sample leaves the
+    characterization and the model out and prints no agreement."""
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
-    (first, first_reruns), (second, second_reruns) = run_transients(split_runs(deck), folder)
+    tasks = {"transients": lambda: run_transients(split_runs(deck), folder)}
+    compared = not mismatch_sample()
+    if compared:
+        tasks["characterization"] = lambda: characterize(folder, header, netlist, vdd)
+    else:
+        print("the model comparison is left out of this mismatch sample", file=sys.stderr)
+    done = side_by_side(tasks)
+    (first, first_reruns), (second, second_reruns) = done["transients"]
     printed, reruns = first | second, first_reruns + second_reruns
     starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = modulator.figures(folder, vdd)
     values["solver_reruns"] = reruns
+    if not compared:
+        return values, starts
 
-    parameters, _ = characterize(folder, header, netlist, vdd)
+    parameters, _ = done["characterization"]
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
     values["model_plus_fs"] = model_mean(parameters, folder, HALF_SCALE, 0, starts["vint_start_plus_v"])
     values["model_minus_fs"] = model_mean(parameters, folder, -HALF_SCALE, 1, starts["vint_start_minus_v"])

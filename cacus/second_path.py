@@ -2,8 +2,8 @@ import os
 
 import numpy as np
 
-from cacus.characterize import (CLOCK_PERIOD, COMPARATOR_FIRST_EDGE, DECKS, comparator_decisions, compose,
-                                integrator_impedance, needed, read_complex, run_ngspice)
+from cacus.characterize import (CLOCK_PERIOD, COMPARATOR_FIRST_EDGE, DECKS, characterize, comparator_decisions, compose,
+                                integrator_impedance, needed, read_complex, run_ngspice, side_by_side)
 from cacus.waves import WaveError, read_table
 
 GM2_SPAN = 0.3
@@ -229,6 +229,16 @@ def characterize_second(folder, header, netlist, vdd):
     figures["a_bend_mv"] = 1e3 * weight["bend"]
     figures["hysteresis2_mv"] = 1e3 * weight["hysteresis"]
     return parameters, figures
+
+
+def characterize_both(folder, header, netlist, vdd):
+    """Both characterizations side by side: the parameters of both paths, and the figures of each."""
+    done = side_by_side({
+        "first": lambda: characterize(folder, header, netlist, vdd),
+        "second": lambda: characterize_second(folder, header, netlist, vdd),
+    })
+    (parameters, figures), (second, second_figures) = done["first"], done["second"]
+    return parameters | second, figures, second_figures
 
 
 def loop_coefficients(parameters, period=CLOCK_PERIOD):

@@ -19,8 +19,12 @@ def test_second_order_parameters_come_all_or_none():
     assert not model_bench.has_second_order(first)
     with pytest.raises(WaveError, match="lack GM2_K2, GM2_K3, C2"):
         model_bench.has_second_order(dict(first, GM2_K1=2e-6))
-    with pytest.raises(WaveError, match="no second-order"):
-        model_bench.second_order_figures(first, "unused")
+
+
+def test_first_order_parameters_give_first_order_figures(monkeypatch):
+    first = model.read_parameters(str(CASES / "model_typical.txt"))
+    monkeypatch.setattr(model_bench, "sndr", lambda parameters, folder: (61.5, 0.5))
+    assert model_bench.model_figures(first, "unused") == {"sndr_db": 61.5, "tone_amplitude_fs": 0.5}
 
 
 def test_small_dc_reads_its_level(tmp_path):
