@@ -52,20 +52,24 @@ crossings: venv layout
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # the datasheet's long records from the loop model and one overload point on transistors, outside ci;
-# a failed step is recorded and the rest still run
+# the long dead-zone transients run beside the other steps, and the model step runs before the
+# span and overload steps so that its serial comparator searches keep a core; each step writes its
+# own log, and a failed step is recorded while the rest still run
 RECORD_CORNERS := typical,slow_cold,fast_hot
 define record_step
-	@start=$$(date +%s); set -o pipefail; $(2) 2>&1 | tee build/records/$(1).log; \
-		echo "$${PIPESTATUS[0]} $$(( $$(date +%s) - start ))" > build/records/$(1).status
+( start=$$(date +%s); $(2) > build/records/$(1).log 2>&1; \
+	echo "$$? $$(( $$(date +%s) - start ))" > build/records/$(1).status )
 endef
 
 records: venv layout
 	rm -rf build/records
 	mkdir -p build/records doc/records
-	$(call record_step,model,signoff sim signoff/cacus.toml model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/model)
-	$(call record_step,span,signoff sim records/cacus_records.toml span --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/span)
-	$(call record_step,overload,signoff sim records/cacus_records.toml overload near_overload --corner slow_cold --samples 0 -j $(if $(filter 1,$(JOBS)),1,2) --out build/records/overload)
-	$(call record_step,dead_zone,signoff sim records/cacus_records.toml dead_zone --corner typical --samples 0 -j 1 --out build/records/dead_zone)
+	$(call record_step,dead_zone,signoff sim records/cacus_records.toml dead_zone --corner typical --samples 0 -j 1 --out build/records/dead_zone) & \
+	( $(call record_step,model,signoff sim signoff/cacus.toml model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/model); \
+	  $(call record_step,span,signoff sim records/cacus_records.toml span --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out build/records/span) & \
+	  $(call record_step,overload,signoff sim records/cacus_records.toml overload near_overload --corner slow_cold --samples 0 -j 2 --out build/records/overload) & \
+	  wait ) & \
+	wait
 	$(PY) -m cacus.records --jobs $(JOBS) build/records doc/records
 
 # the datasheet's plots from the records, with no simulation

@@ -459,8 +459,7 @@ def run_deck(name, folder, header, netlist, decks=DECKS):
 
 def side_by_side(tasks):
     """{name: result} of the functions of tasks, one thread each, side by side; the first failure,
-    in the tasks' order, is raised once all have ended. Each task runs its own ngspice decks,
-    whose files have names of their own."""
+    in the tasks' order, is raised once all have ended. The tasks must share no file."""
     with ThreadPoolExecutor(len(tasks)) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
     return {name: future.result() for name, future in futures.items()}
@@ -469,19 +468,20 @@ def side_by_side(tasks):
 def characterize(folder, header, netlist, vdd):
     """Every model parameter at the corner and sample of header, with the figures behind them.
 
-    The block decks share no file, so they run side by side, one ngspice process each."""
+    The block decks run one after another, so that a characterization is one ngspice process at a
+    time beside whatever else the bench runs."""
     figures = {}
     parameters = {"CLOCK_PERIOD": CLOCK_PERIOD}
     benches = os.path.join(ROOT, "benches")
-    printed = side_by_side({
-        "vi": lambda: run_deck("vi.sp", folder, header, netlist),
-        "integrator": lambda: run_deck("integrator.sp", folder, header, netlist),
-        "comparator": lambda: comparator_runs(folder, header, netlist, vdd),
-        "retime": lambda: run_deck("retime.sp", folder, header, netlist),
-        "dither_ratio": lambda: run_deck("dither_ratio.sp", folder, header, netlist, benches),
-        "offset": lambda: run_deck("offset.sp", folder, header, netlist, benches),
-        "noise": lambda: run_deck("noise.sp", folder, header, netlist, benches),
-    })
+    printed = {
+        "vi": run_deck("vi.sp", folder, header, netlist),
+        "integrator": run_deck("integrator.sp", folder, header, netlist),
+        "comparator": comparator_runs(folder, header, netlist, vdd),
+        "retime": run_deck("retime.sp", folder, header, netlist),
+        "dither_ratio": run_deck("dither_ratio.sp", folder, header, netlist, benches),
+        "offset": run_deck("offset.sp", folder, header, netlist, benches),
+        "noise": run_deck("noise.sp", folder, header, netlist, benches),
+    }
 
     vin, current = operating_transfer(folder)
     if vin.min() > -SWEEP_SPAN * 0.99 or vin.max() < SWEEP_SPAN * 0.99:

@@ -3,10 +3,10 @@ import re
 import sys
 
 from cacus.bitstream import mean_fs, sample_bits
-from cacus.characterize import CLOCK_PERIOD, characterize, compose, needed, printable, run_transient
+from cacus.characterize import CLOCK_PERIOD, compose, needed, printable
 from cacus.model_bench import command, environment
 from cacus.modulator import COLUMNS, rising_edges
-from cacus.modulator_bench import DECK, STARTS, model_mean
+from cacus.modulator_bench import DECK, STARTS, model_mean, runs_and_characterization
 from cacus.overload_bench import set_parameter
 from cacus.waves import WaveError, read_table
 
@@ -43,7 +43,7 @@ def measure():
     deck = compose(DECK, folder, header, netlist, modulator=True)
     set_parameter(deck, "level", LEVEL)
     lengthen(deck, SETTLE_CLOCKS + MEAN_CLOCKS)
-    printed, reruns = run_transient(deck, folder)
+    printed, reruns, parameters = runs_and_characterization(deck, folder, header, netlist, vdd)
     starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = {
         "level_fs": LEVEL / 0.14,
@@ -53,7 +53,6 @@ def measure():
     }
     values["span_fs"] = values["mean_plus_fs"] - values["mean_minus_fs"]
 
-    parameters, _ = characterize(folder, header, netlist, vdd)
     for noise in (False, True):
         suffix = "_noise" if noise else ""
         values[f"model_plus{suffix}_fs"] = model_mean(parameters, folder, LEVEL, 0, starts["vint_start_plus_v"],

@@ -34,6 +34,19 @@ def mismatch_sample():
     return bool(os.environ.get("SIGNOFF_SEED"))
 
 
+def runs_and_characterization(deck, folder, header, netlist, vdd, compared=True):
+    """The composed deck's plus and minus runs side by side, with the characterization beside them
+    when the model is compared: the figures the runs echoed, their solver reruns, and the
+    parameters (None when not compared)."""
+    tasks = {"transients": lambda: run_transients(split_runs(deck), folder)}
+    if compared:
+        tasks["characterization"] = lambda: characterize(folder, header, netlist, vdd)
+    done = side_by_side(tasks)
+    (first, first_reruns), (second, second_reruns) = done["transients"]
+    parameters = done["characterization"][0] if compared else None
+    return first | second, first_reruns + second_reruns, parameters
+
+
 def measure():
     """The transistors' means, supply current and offset; at a corner also the model's means from
     that corner's characterization, which runs beside the two transients. The specification
@@ -41,22 +54,16 @@ def measure():
     characterization and the model out and prints no agreement."""
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
-    tasks = {"transients": lambda: run_transients(split_runs(deck), folder)}
     compared = not mismatch_sample()
-    if compared:
-        tasks["characterization"] = lambda: characterize(folder, header, netlist, vdd)
-    else:
+    if not compared:
         print("the model comparison is left out of this mismatch sample", file=sys.stderr)
-    done = side_by_side(tasks)
-    (first, first_reruns), (second, second_reruns) = done["transients"]
-    printed, reruns = first | second, first_reruns + second_reruns
+    printed, reruns, parameters = runs_and_characterization(deck, folder, header, netlist, vdd, compared)
     starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = modulator.figures(folder, vdd)
     values["solver_reruns"] = reruns
     if not compared:
         return values, starts
 
-    parameters, _ = done["characterization"]
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
     values["model_plus_fs"] = model_mean(parameters, folder, HALF_SCALE, 0, starts["vint_start_plus_v"])
     values["model_minus_fs"] = model_mean(parameters, folder, -HALF_SCALE, 1, starts["vint_start_minus_v"])

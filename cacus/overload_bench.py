@@ -3,9 +3,9 @@ import re
 import sys
 
 from cacus import model, modulator
-from cacus.characterize import characterize, compose, needed, printable, run_transient
+from cacus.characterize import compose, needed, printable
 from cacus.model_bench import command, environment
-from cacus.modulator_bench import DECK, STARTS, model_mean
+from cacus.modulator_bench import DECK, STARTS, model_mean, runs_and_characterization
 from cacus.waves import WaveError
 
 # past overload at slow_cold, where the span is about 1.18
@@ -37,12 +37,11 @@ def measure(level):
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
     set_parameter(deck, "level", level)
-    printed, reruns = run_transient(deck, folder)
+    printed, reruns, parameters = runs_and_characterization(deck, folder, header, netlist, vdd)
     starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = {"level_mv": 1e3 * level, "solver_reruns": reruns}
     values.update(modulator.figures(folder, vdd))
 
-    parameters, _ = characterize(folder, header, netlist, vdd)
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
     values["model_plus_fs"] = model_mean(parameters, folder, level, 0, starts["vint_start_plus_v"])
     values["model_minus_fs"] = model_mean(parameters, folder, -level, 1, starts["vint_start_minus_v"])
