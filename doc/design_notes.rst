@@ -438,6 +438,35 @@ ngspice process each, so that a bench ends in the time of one transient. Under t
 the 8-sample mismatch run and the second-order bench were the last to end: the sign-off run of the
 last CI took 6,262 s in all (spec 4,488 s, faults 1,726 s), far over the 30 minutes aimed at.
 
+Where the sign-off run spends its time
+--------------------------------------
+
+Runs of single benches at typical with ``signoff sim`` (beside two other benches, 8 cores) took:
+the ``model`` bench 16.0 minutes, of which the comparator's weight search of the second path
+(14 runs of its deck, one after another) took 9.7 minutes and the first-order characterization
+3.5; the ``modulator`` bench about 11 minutes a transient, the two side by side, then 4 minutes
+of characterization; the ``modulator2`` bench 20.5 minutes for its two transients side by side,
+then 11 minutes of characterization, 31.7 minutes in all. The sign-off run needs 13 ``modulator``
+runs (three corners, two crossing rows and eight mismatch samples), three ``modulator2`` runs and
+three ``model`` runs, and its faults run the ``model`` bench at three corners twice more.
+
+Three changes cut the time without touching a deck or a limit. The characterization of the
+whole-modulator benches now runs beside their two transients, one ngspice process at a time, and
+the ``model`` bench runs the first-order and second-path characterizations side by side and its
+model runs side by side: the ``model`` bench at typical took 9.2 minutes with the same
+figures (SNDR 62.73 dB, sndr2 71.47 dB). A mismatch sample of the ``modulator`` bench leaves the
+characterization and the model out, since only its offset is held (one sample: 9.6 minutes, the
+same means as the corner run). The block decks within one characterization stay one after
+another: with each deck in its own process, up to nine processes a bench would share the 8 cores
+with every other bench of the sign-off run, and the longest serial parts (the weight search and
+the second-order transients) would come near their benches' time limits.
+
+A looser maximum step does not help: with 20 ns in place of 2 ns the first-order transient made
+168 points a clock against the clock's, the comparator's and the DAC's edges, took about as long,
+and stopped at 41 us on a time step too small at the reference node. A 1 ns maximum step in the
+weight search's deck halved its time but changed one decision at the search's last resolution, so
+it was not taken.
+
 Latch offset of a mismatch sample
 ---------------------------------
 
