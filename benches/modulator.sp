@@ -35,9 +35,10 @@ Cbsb bsb 0 10f
 + v(xdut.q)={first_bit*vdd} v(xdut.qb)={(1 - first_bit)*vdd}
 + v(xdut.xretime.qs)={first_bit*vdd} v(xdut.xretime.qbs)={(1 - first_bit)*vdd}
 * a newton iterate at a clock edge can take a psp103 junction past its forward limit, where the
-* model returns nan and the transient stops; klu and the tighter reltol keep every corner running,
-* and the looser truncation-error bound wins back the time steps that the tighter reltol costs
-.options method=gear reltol=1e-5 klu trtol=50
+* model returns nan and the transient stops; klu and the tighter reltol keep every corner running.
+* a looser truncation-error bound (trtol=50) saved a third of the time steps but stopped in about
+* one transient in three under a full sign-off load, each then run again, so the default is kept
+.options method=gear reltol=1e-5 klu
 
 .control
 save v(clk) v(bs) v(bsb) i(vdd) v(xdut.q) v(xdut.qb) v(xdut.outp) v(xdut.outn) @n.xdut.xint.xcasp.nsg13_lv_nmos[ids] @n.xdut.xint.xcasn.nsg13_lv_nmos[ids]

@@ -76,9 +76,9 @@ def run_ngspice(deck, folder):
 def run_transient(deck, folder):
     """run_ngspice for the whole-modulator decks, and the number of reruns it took.
 
-    The decks loosen the truncation-error bound (trtol=50) to save time steps. A run that stops on
+    A deck that loosens the truncation-error bound (trtol=50) to save time steps and stops on
     PSP103's junction fault with that bound is run once more with the default bound, which follows
-    another trajectory; a second stop fails the run.
+    another trajectory; a second stop, or a stop of a deck at the default bound, fails the run.
     """
     try:
         return run_ngspice(deck, folder), 0

@@ -20,6 +20,8 @@ STARTS = ["bs_start_v", "vint_start_v", "vint2_start_v"]
 # transistors, where the model's clamps are not exact, so the window starts later than in first-order mode
 SETTLE_CLOCKS = 64
 
+COMPARED_CORNER = "typical"
+
 # (name, polarity, first bit, dither complemented): the minus run mirrors the plus run
 RUNS = [("plus", 1, 0, False), ("minus", -1, 1, True)]
 
@@ -86,6 +88,13 @@ def model_mean(parameters, folder, name, vin, first_bit, complement, starts, dit
     return dithered_mean_fs(bits[SETTLE_CLOCKS:], fed[SETTLE_CLOCKS:])
 
 
+def compared_here():
+    """Whether this run compares the model with the transistors: only at the typical corner, where
+    the agreement row binds, and never on a mismatch sample. The second-order characterization
+    takes about 15 minutes of a core, which the other corners are spared."""
+    return os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER and not os.environ.get("SIGNOFF_SEED")
+
+
 def measure():
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
@@ -96,10 +105,13 @@ def measure():
         dither = lfsr.sequence(count, complement=complement)
         write_run(os.path.join(folder, f"modulator2_run_{name}.sp"), polarity, first_bit, dither, vdd, CLOCK_PERIOD)
     # the characterization shares no file with the transients, so it runs beside them
-    done = side_by_side({
-        "transients": lambda: run_transients(decks, folder),
-        "characterization": lambda: second_path.characterize_both(folder, header, netlist, vdd),
-    })
+    tasks = {"transients": lambda: run_transients(decks, folder)}
+    compared = compared_here()
+    if compared:
+        tasks["characterization"] = lambda: second_path.characterize_both(folder, header, netlist, vdd)
+    else:
+        print(f"the model comparison is made at the {COMPARED_CORNER} corner alone", file=sys.stderr)
+    done = side_by_side(tasks)
     finished = done["transients"]
     reruns = sum(rerun for _, rerun in finished)
     for (name, polarity, first_bit, complement), (printed, _) in zip(RUNS, finished):
@@ -112,6 +124,9 @@ def measure():
     values["solver_reruns"] = reruns
     values["v2_peak_v"] = max(runs["plus"]["v2_peak_v"], runs["minus"]["v2_peak_v"])
 
+    printed_starts = {f"{key}_{name}": value for name in starts for key, value in starts[name].items()}
+    if not compared:
+        return values, printed_starts
     parameters, _, _ = done["characterization"]
     model.write_parameters(os.path.join(folder, "parameters.txt"), parameters)
     for name, polarity, first_bit, complement in RUNS:
@@ -120,7 +135,6 @@ def measure():
                                                 complement, starts[name], dither)
     values["agreement_fs"] = max(abs(values["model_plus_fs"] - values["mean_plus_fs"]),
                                  abs(values["model_minus_fs"] - values["mean_minus_fs"]))
-    printed_starts = {f"{key}_{name}": value for name in starts for key, value in starts[name].items()}
     return values, printed_starts, printable(parameters), second_path.printable(parameters)
 
 

@@ -91,3 +91,11 @@ def test_main_exits_non_zero_without_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert modulator.main(["modulator", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_mismatch_sample_is_told_by_the_seed(monkeypatch):
+    from cacus import modulator_bench
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not modulator_bench.mismatch_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "10001")
+    assert modulator_bench.mismatch_sample()

@@ -81,3 +81,15 @@ def test_a_deck_without_its_include_is_refused(tmp_path):
     deck.write_text("title\n.control\nwrdata modulator2.dat v(a)\n.endc\n.end\n")
     with pytest.raises(WaveError, match="modulator2_run.sp"):
         bench.run_deck(str(deck), "plus")
+
+
+def test_model_is_compared_at_typical_alone(monkeypatch):
+    from cacus import modulator2_bench
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert modulator2_bench.compared_here()
+    monkeypatch.setenv("SIGNOFF_SEED", "10001")
+    assert not modulator2_bench.compared_here()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    assert not modulator2_bench.compared_here()
