@@ -83,11 +83,24 @@ flow: venv
 pytest: venv
 	$(PY) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in turn once all have ended
 signoff: venv layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+		  echo $$? > build/signoff-logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+		cat build/signoff-logs/$$name.log; \
+		code=$$(cat build/signoff-logs/$$name.status 2>/dev/null || echo 1); \
+		[ "$$code" = 0 ] || status=$$code; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build $(VENV)
