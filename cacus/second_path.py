@@ -20,8 +20,7 @@ OFFSET_RANGE = 0.005
 PRESET = 0.05
 SETTLE = [(0.0, 0.01), (0.0, -0.01)]
 # eight rounds narrow each bracket of about 60 mV to 0.23 mV, a weight to about 0.2% and the offset to
-# about 0.1 mV, against a second state that swings by hundreds of millivolts; finer rounds fall
-# below the level at which the deck's time step moves a decision
+# about 0.1 mV, against a second state that swings by hundreds of millivolts
 ROUNDS = 8
 COMPARATOR_STOP = 3.45e-6
 

@@ -461,6 +461,36 @@ another: with each deck in its own process, up to nine processes a bench would s
 with every other bench of the sign-off run, and the longest serial parts (the weight search and
 the second-order transients) would come near their benches' time limits.
 
+A clean-clone CI run of these changes was stopped after 25 minutes: of the first 16 first-order
+transients (three corners and five mismatch samples), five had stopped with the loose truncation
+bound (trtol=50) after 9 to 19 minutes and started again at the default bound, so that a bench
+would take a stopped start and a whole run at the default bound, near its 60-minute limit under
+that load. A ``make records`` run beside it lost its ``span`` step at slow_cold to the same double
+run (its 30-minute limit). The first-order deck now keeps the default bound, as the second-order
+deck does: about 1.5 times the time of a run that goes through, with no stopped start, and the
+``modulator`` bench has 75 minutes. The ``modulator2`` bench now compares the model with the
+transistors at typical alone, where its agreement row binds, so the two other corners skip the
+two characterizations (about 15 minutes of a core each).
+
+A second clean-clone run, with the default bound, was stopped after 33 minutes: its first 16
+transients had each taken over 15 minutes of a core and not ended, against about 9.5 minutes for a
+transient alone on the machine. With 16 to 20 simulator processes on the 8 cores, each takes about
+1.6 to 1.8 times its own time of a core, and the same was seen with 9 processes, so the cores'
+shared cache and memory, not the number of processes, set the pace: the sign-off run's length
+follows the total work, about 420 core-minutes of lone-process time for the ``cacus``
+configuration, and the whole-modulator transients are about 80% of it. Two cuts followed. The second
+comparator pair's null search runs eight rounds in place of twelve, which bracket each null to
+0.23 mV in place of 15 uV, and the ``cacus`` and ``cacus_core`` configurations now run side by
+side. A third cut failed: a 1 ns step limit in the search's deck, in place of 0.2 ns, took 24 in
+place of 43 seconds of a core at typical and changed one decision there at 15 uV from the null,
+but in the next clean-clone CI run the ``model`` bench stopped at slow_cold, where the last check
+of the search found the null at v1 = -50 mV after a zero outside its bracket of 0.04961 to
+0.04984 V: the coarser step moved a decision of the slower latch by more than the bracket. The
+step is back at 0.2 ns; that CI run's other rows were as listed in the README. The 30 minutes aimed at for the whole CI run are not
+reachable with the rows as they stand: the first-order transients that the specification's rows
+need (three corners, two crossing rows and eight mismatch samples, two polarities each) alone are
+about 250 core-minutes.
+
 A looser maximum step does not help: with 20 ns in place of 2 ns the first-order transient made
 168 points a clock against the clock's, the comparator's and the DAC's edges, took about as long,
 and stopped at 41 us on a time step too small at the reference node. A 1 ns maximum step in the

@@ -32,11 +32,11 @@ Cbsb bsb 0 20f
 
 .options method=gear reltol=1e-5 klu
 
-* a 1 ns step limit halves the run's time against 0.2 ns and moved one decision only at 15 uV from
-* the null, far inside the search's last bracket
+* a 1 ns step limit halved the run's time, but at slow_cold it moved a decision by more than the
+* 0.23 mV of the search's last bracket, so the step stays at 0.2 ns
 .control
 save v(clk) v(q) v(qb)
-tran 10p 3.45u 0 1n
+tran 10p 3.45u 0 200p
 wrdata comparator2.dat v(clk) v(q) v(qb)
 .endc
 .end
