@@ -246,21 +246,21 @@ Second-order mode: the project's own rows, with the dither on.
      - Source
    * - SNDR at -6 dBFS, 1 kHz
      - at least 68 dB
-     - 71.47
-     - 71.12
-     - 70.17
+     - 71.44
+     - 71.17
+     - 70.19
      - model, sim
    * - SNDR at -60 dBFS, 1 kHz
      - at least 10 dB
      - 17.68
-     - 18.80
-     - 16.57
+     - 18.79
+     - 16.54
      - model, sim
    * - mean of 2^18 clocks at 0.0005 FS DC, over that input
      - 0.7 to 1.3
      - 1.038
      - 1.175
-     - 0.961
+     - 0.946
      - model, sim
    * - mean after 1.2 FS held for 600 clocks, less the same clocks without it
      - within +-0.01 FS
@@ -313,13 +313,16 @@ Second-order mode: the project's own rows, with the dither on.
    * - a, comparator weight of the second state
      - reported
      - 1.018
-     - 0.999
+     - 0.997
      - 0.995
      - model characterization, sim
 
-The ``modulator2`` span, offset and supply current at slow_cold and fast_hot were read from the
-transients of runs whose model part had not finished within the bench's time; the typical figures
-are from a whole run of the bench's command at typical.
+The transistor figures of this table are those of the last clean-clone CI run; the model figures
+(sndr2, sndr2_small, dc_small_ratio, recovery, g2 and a) are from ``signoff sim`` of the ``model``
+bench at the three corners on the final design, since that CI run's ``model`` bench stopped at
+slow_cold on a null search at a 1 ns step limit that has since been put back to 0.2 ns. The
+``modulator2`` bench compares the model with the transistors at typical alone, where the agreement
+row binds.
 
 Gain error and overload
 -----------------------
@@ -459,7 +462,8 @@ from the DC sweep that characterizes the model (extracted, records):
 Model parameters
 ----------------
 
-As the ``model`` bench measured them (extracted, records):
+As the ``model`` bench measured them in ``make records`` on this design (extracted core, the other
+blocks as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -469,44 +473,87 @@ As the ``model`` bench measured them (extracted, records):
      - slow_cold
      - fast_hot
    * - i_vi / IDAC at 70 mV
-     - 0.506
-     - 0.580
-     - 0.459
+     - 0.513
+     - 0.586
+     - 0.470
    * - IDAC
-     - 7.36 uA
-     - 7.30 uA
-     - 7.28 uA
+     - 7.38 uA
+     - 7.32 uA
+     - 7.29 uA
+   * - dither unit current, IDITH
+     - 0.921 uA
+     - 0.914 uA
+     - 0.909 uA
    * - C_INT
      - 21.6 pF
      - 23.7 pF
      - 19.5 pF
    * - R_OUT
-     - 7.06 Mohm
-     - 6.63 Mohm
+     - 7.05 Mohm
+     - 6.62 Mohm
      - 5.69 Mohm
    * - swing, V_HIGH = -V_LOW
-     - 0.862 V
+     - 0.863 V
      - 0.736 V
      - 1.002 V
    * - comparator delay, 100 mV to 0.1 mV
-     - 1.32 to 2.27 ns
-     - 2.19 to 3.75 ns
-     - 1.01 to 1.83 ns
+     - 1.19 to 2.24 ns
+     - 1.98 to 3.47 ns
+     - 0.92 to 1.76 ns
+   * - delayed clock of the retiming flip-flops
+     - 9.77 ns
+     - 9.04 ns
+     - 11.29 ns
    * - DAC current lag behind its drive
-     - 27.5 ns
-     - 23.0 ns
-     - 33.2 ns
+     - 27.6 ns
+     - 23.1 ns
+     - 33.3 ns
+   * - DAC delay from the clock edge, T_DAC
+     - 37.7 ns
+     - 32.8 ns
+     - 44.8 ns
+   * - latest decision that is kept, T_CAPTURE
+     - 9.28 ns
+     - 8.40 ns
+     - 10.98 ns
    * - step per clock, IDAC x T / C_INT
-     - 83.2 mV
-     - 75.1 mV
-     - 91.3 mV
+     - 83.4 mV
+     - 75.3 mV
+     - 91.5 mV
    * - noise
-     - 13.96 uVrms
-     - 12.34 uVrms
-     - 15.56 uVrms
+     - 12.78 uVrms
+     - 11.30 uVrms
+     - 14.33 uVrms
+   * - Gm2
+     - 2.01 uS
+     - 1.98 uS
+     - 2.09 uS
+   * - C2, referred to the differential current
+     - 2.00 pF
+     - 2.19 pF
+     - 1.81 pF
+   * - R_OUT2
+     - 108 Mohm
+     - 91.7 Mohm
+     - 119 Mohm
+   * - second swing, V2_HIGH = -V2_LOW
+     - 0.676 V
+     - 0.442 V
+     - 0.628 V
+   * - g2 = Gm2 T / C2
+     - 0.245
+     - 0.220
+     - 0.281
+   * - comparator weight of v1 against v2, a
+     - 1.018
+     - 0.999
+     - 0.995
 
 IDAC and i_vi are both ip - in at the folding nodes, and C_INT refers the differential output to
-that current, so C_INT is about twice the floating 10 pF capacitor.
+that current, so C_INT is about twice the floating 10 pF capacitor. T_DAC is the delayed clock plus
+the flip-flop's own delay and the DAC current's lag, and the model switches its DAC at that fixed
+instant; a decision later than T_CAPTURE after the edge repeats the previous bit. The comparator's
+slowest decision (2.24, 3.47 and 1.76 ns) lies well before the delayed clock at each corner.
 
 Decimator
 ---------

@@ -486,16 +486,16 @@ place of 43 seconds of a core at typical and changed one decision there at 15 uV
 but in the next clean-clone CI run the ``model`` bench stopped at slow_cold, where the last check
 of the search found the null at v1 = -50 mV after a zero outside its bracket of 0.04961 to
 0.04984 V: the coarser step moved a decision of the slower latch by more than the bracket. The
-step is back at 0.2 ns; that CI run's other rows were as listed in the README. The 30 minutes aimed at for the whole CI run are not
+step is back at 0.2 ns, and the ``model`` bench at the three corners with ``signoff sim`` then gave
+every figure. That CI run took 5,018 s in all (the ``cacus`` rows 4,308 s, its faults 632 s), and
+its other rows were as listed in the README. The 30 minutes aimed at for the whole CI run are not
 reachable with the rows as they stand: the first-order transients that the specification's rows
 need (three corners, two crossing rows and eight mismatch samples, two polarities each) alone are
 about 250 core-minutes.
 
 A looser maximum step does not help: with 20 ns in place of 2 ns the first-order transient made
 168 points a clock against the clock's, the comparator's and the DAC's edges, took about as long,
-and stopped at 41 us on a time step too small at the reference node. A 1 ns maximum step in the
-weight search's deck halved its time but changed one decision at the search's last resolution, so
-it was not taken.
+and stopped at 41 us on a time step too small at the reference node.
 
 Latch offset of a mismatch sample
 ---------------------------------

@@ -210,7 +210,7 @@ column names the test or run that now covers it.
      - C2 is two anti-parallel 0.33 pF halves, which with the common-mode compensation
        capacitors give about 2 pF referred to the differential current, against Gm2 of 2 uS.
      - The ``model`` bench prints g2 and a at every corner: g2 0.245, 0.220 and 0.281 and a 1.018,
-       0.999 and 0.995 at typical, slow_cold and fast_hot.
+       0.997 and 0.995 at typical, slow_cold and fast_hot (``signoff sim`` of the final design).
    * - R22
      - First-order supply was budgeted within 1 uA of 62.7 uA, but the dumped dither unit alone
        draws 0.91 uA and the delayed-clock chain and flip-flops about 0.25 uA more.

@@ -157,15 +157,17 @@ netlist that each run includes holds the extracted core.
 
 ## Results
 
-The figures below come from runs of this design with the commands that CI runs, made while it was
-built: `signoff sim signoff/cacus.toml BENCH --corner typical,slow_cold,fast_hot` (and the rows'
-own conditions for the crossing rows), which use the same netlists as `signoff run`. The corners are
-typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V,
-85 C, passives bcs). *Extracted* is the whole circuit on transistors with the drawn core extracted
-(C only) and the other blocks as schematics, *model* the loop model with the parameters that its
-characterization measured on that netlist at the corner, *logic* the RTL in Icarus, and *flow* the
-routed logic. The noise figure is a `.noise` estimate, since ngspice has no periodic noise analysis.
-`doc/datasheet.rst` gives the longer records. The CI run prints its own figures for every row.
+The transistor, logic and flow figures below are those of the last clean-clone CI run of this
+design (`bash .ci/run`, 5,018 s), whose `signoff run` gave them at every corner, and which stopped
+only on the `model` bench at slow_cold (see below). The model figures are from
+`signoff sim signoff/cacus.toml model --corner typical,slow_cold,fast_hot` on the final design,
+which uses the same netlists as `signoff run`. The corners are typical (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). *Extracted* is the
+whole circuit on transistors with the drawn core extracted (C only) and the other blocks as
+schematics, *model* the loop model with the parameters that its characterization measured on that
+netlist at the corner, *logic* the RTL in Icarus, and *flow* the routed logic. The noise figure is a
+`.noise` estimate, since ngspice has no periodic noise analysis. `doc/datasheet.rst` gives the
+longer records. The CI run prints its own figures for every row.
 
 ### First-order mode, the specification's rows
 
@@ -175,7 +177,7 @@ routed logic. The noise figure is a `.noise` estimate, since ngspice has no peri
 | model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0.0078 | 0 | 0.0078 | extracted and model | `modulator` |
 | converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | extracted | `modulator` |
 | bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
-| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 (6 of 8 read, see below) | | | extracted | `modulator` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0078 to +0.0039 | | | extracted | `modulator` |
 | analog supply current | at most 80 uA (typical) | 63.99 | 62.14 | 65.67 | extracted | `modulator` |
 | V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -102.03 | -77.45 | -77.42 | extracted | `vi_hd3` |
 | input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 56.39 (worst of 20 mismatch samples) | | | extracted | `psrr` |
@@ -189,13 +191,11 @@ routed logic. The noise figure is a `.noise` estimate, since ngspice has no peri
 
 The agreement row binds at typical only; the project's row `agreement_every_corner` holds it at
 every corner in first-order mode, and the figures above meet it. The stretch row on SNDR is met at
-slow_cold and missed by 1.3 and 1.4 dB at typical and fast_hot. The mismatch run of the `modulator`
-bench stopped in the last CI run at sample 1, whose latch offset (-10.4 mV) left too few decisions
-for the comparator's delay fit; the comparator's characterization now centres its steps on such an
-offset (design notes, Latch offset of a mismatch sample). A run of the eight samples since
-(`signoff sim signoff/cacus.toml modulator --corner typical --samples 8`, beside two other
-simulation jobs) read samples 1, 4, 5, 6, 7 and 8 at -0.0039, +0.0039, +0.0039, -0.0039, +0.0039
-and +0.0039 FS; samples 2 and 3 were stopped at the bench's former 45-minute limit under that load.
+slow_cold and missed by 1.3 and 1.4 dB at typical and fast_hot. The eight mismatch samples of the
+`modulator` bench at typical read -0.0039, 0, -0.0078, +0.0039, +0.0039, -0.0039, +0.0039 and
++0.0039 FS in the clean-clone CI run of this design; a mismatch sample leaves the model comparison
+out, since only its offset is held. The comparator's characterization centres its steps on a large
+latch offset (design notes, Latch offset of a mismatch sample).
 
 ### The project's own rows
 
@@ -222,9 +222,9 @@ draws) give the shares and three attempts, the best of which reads 0.239 mV but 
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| `sndr2`, -6 dBFS, 1 kHz | at least 68 dB | 71.47 | 71.12 | 70.17 | model | `model` |
-| `sndr2_small`, -60 dBFS, 1 kHz | at least 10 dB | 17.68 | 18.80 | 16.57 | model | `model` |
-| `dc_small_ratio`, mean of 2^18 clocks at 0.0005 FS over that input | 0.7 to 1.3 | 1.038 | 1.175 | 0.961 | model | `model` |
+| `sndr2`, -6 dBFS, 1 kHz | at least 68 dB | 71.44 | 71.17 | 70.19 | model | `model` |
+| `sndr2_small`, -60 dBFS, 1 kHz | at least 10 dB | 17.68 | 18.79 | 16.54 | model | `model` |
+| `dc_small_ratio`, mean of 2^18 clocks at 0.0005 FS over that input | 0.7 to 1.3 | 1.038 | 1.175 | 0.946 | model | `model` |
 | `recovery`, after 1.2 FS held for 600 clocks | within +-0.01 FS | 0 | -0.002 | -0.002 | model | `model` |
 | `converts2`, span of the +-70 mV means of y + g d | 0.5 to 1.5 FS | 1.037 | 1.178 | 0.943 | extracted | `modulator2` |
 | `offset2` | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator2` |
@@ -233,13 +233,18 @@ draws) give the shares and three attempts, the best of which reads 0.239 mV but 
 | `cmfb2_phase_margin`, worse of balanced and at the swing | at least 55 deg | 78.8 | 83.0 | 72.0 | extracted | `cmfb2` |
 | `startup2`, both integrators' common mode after the ramp | within +-30 mV | -1.77 | -0.63 | -1.89 | extracted | `startup2` |
 
-The same `model` bench prints g2 (0.245, 0.220 and 0.281) and the comparator's weight a (1.018, 0.999
+The same `model` bench prints g2 (0.245, 0.220 and 0.281) and the comparator's weight a (1.018, 0.997
 and 0.995), and `dc_small_ratio` in first-order mode, where the dead zone shows: 0.458, 0.732 and
-0.015. The `modulator2` figures at slow_cold and fast_hot, and its agreement, come from runs of its
-transients in which the bench's model part had not finished within its time; its own reading of the
-transients' waveforms gave them. The typical figures are from a run of the bench's command with
-the netlists of `signoff sim` at typical, with its two transients side by side (span 1.037 FS,
-offset 0, 71.56 uA, agreement 0.0078 FS).
+0.015. The `modulator2` bench compares the model with the transistors at typical alone, where
+`agreement2` binds; its supply current at slow_cold and fast_hot is printed, not bound.
+
+In that CI run the `model` bench stopped at slow_cold: its second-path null search, then run at a
+1 ns step limit to save time, found a null outside its last bracket. The step limit is back at
+0.2 ns with eight rounds of search, and the `model` run above gave every figure at the three
+corners; the whole CI run has not been repeated since (design notes, Where the sign-off run spends
+its time). The faults that run the `model` bench (`short_integrator_cascode`, `dither_unit_short`)
+could not be judged in that run, since their rows failed without the fault too; the other three
+faults and the `cacus_core` configuration (SIGNOFF PASS) passed.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
@@ -255,10 +260,15 @@ the DAC fully on one side, the noise of the DAC current reaches the input as it 
 and `vin_uvrms` takes that share from this state. Of the 12.78 uVrms at typical, the loads give 7.1,
 the DAC current 6.4, the folding sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
 
-The `modulator`, `modulator2` and `startup` benches solve with KLU at a relative tolerance of 1e-5,
-and the whole-modulator benches with a loose truncation bound and a rerun at the default one if a
-transient stops (see the design notes). The last CI run on record took 6,262 s on 8 cores and failed
-on the two offset rows above; the whole run is far over the 30 minutes aimed at.
+The `modulator`, `modulator2` and `startup` benches solve with KLU at a relative tolerance of 1e-5
+and the default truncation bound; a looser bound stopped about one transient in three under the
+full sign-off load (see the design notes, Where the sign-off run spends its time). The
+whole-modulator benches run their two transients side by side with the model's characterization
+beside them; a mismatch sample of `modulator` leaves the model out, and `modulator2` compares the
+model at typical alone, where its agreement row binds. The last clean-clone CI run took 5,018 s
+on 8 cores (the `cacus` sign-off 4,308 s for its rows and 632 s for its faults, the `cacus_core`
+sign-off beside it), far over the 30 minutes aimed at: the first-order transients that the
+specification's rows need are about 250 core-minutes on their own.
 
 ## Use
 
@@ -281,7 +291,7 @@ that failed is on the pending list.
 | `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow/`, with its slacks |
 | `make records` | the datasheet's long records from the model, and the transistor runs beside them, into `doc/records/`, outside CI |
 | `make plots` | the datasheet's plots in `doc/` from those records |
-| `make test` | pytest on the measurement code, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make test` | pytest on the measurement code, the layout, then `signoff run` on the configurations in `signoff/`, side by side, each log printed in turn |
 
 They set up a Python virtual environment in `.venv` with the packages in `requirements.txt`.
 `.ci/run` installs make and patch, checks for the other tools, runs `make test` and prints
