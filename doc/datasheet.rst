@@ -327,10 +327,12 @@ row binds.
 Gain error and overload
 -----------------------
 
-The records below (``make records``) were made on the first-order circuit before the retimed DAC,
-the nine DAC units and the second path; they have not been made again on this design, so they
-describe the earlier circuit. A run of ``make records`` on this design stopped when its model step
-reached the bench's time limit beside two other simulation jobs.
+The records below come from the ``make records`` run on this design (``doc/records/runs.csv``).
+Its ``model`` step (580 s) and its ``overload`` step (1,032 s) ran in full and its 146 model runs
+all ran. Its ``span`` step lost slow_cold to the step's former 30-minute limit, after a transient
+that stopped at the loose truncation bound was run again at the default one, so the transistor gain
+error at slow_cold is missing; its ``dead_zone`` step was stopped before it ended, to give a
+CI run the cores, so the dead zone has not been recorded on transistors for this design.
 
 Gain error is reported, not bound, because the DSP trims it. It follows the pair's mobility, since
 the reference current is fixed. The overload input is the input at which the fitted V/I curve
@@ -345,16 +347,16 @@ reaches the DAC current.
      - Overload input
    * - typical
      - +1.6%
-     - +1.0%
-     - 138.1 mV
+     - +2.5%
+     - 136.2 mV
    * - slow_cold
-     - +17.2%
-     - +15.6%
-     - 120.5 mV
+     - not recorded (see above); span 1.172 FS in the CI run, +17.2%
+     - +17.1%
+     - 119.1 mV
    * - fast_hot
      - -4.7%
-     - -8.4%
-     - 152.6 mV
+     - -6.1%
+     - 148.8 mV
 
 The transistor gain error is the span of the ``modulator`` bench's means at +-70 mV less one, from
 256 clocks, so it is good to about 0.8%. The model's is its mean over 2^18 clocks at +70 mV DC.
@@ -362,12 +364,15 @@ The transistor gain error is the span of the ``modulator`` bench's means at +-70
 The model holds the integrator within the swing measured at each corner. One overload point was
 compared with the whole modulator on transistors at slow_cold, from the same starting states, over
 256 clocks after 32 (records). At 130 mV both read a mean of exactly +-1, so the comparator never
-toggles. At 110 mV, where the integrator still switches, both read +-0.9297.
+toggles. At 110 mV, where the integrator still switches, the transistors read +-0.9297 and the model
++-0.9453, four counts of the window apart.
 
 SNDR against amplitude
 ----------------------
 
 .. image:: cacus_sndr_amplitude.png
+
+First-order mode:
 
 .. list-table::
    :header-rows: 1
@@ -378,26 +383,57 @@ SNDR against amplitude
      - SNDR at -6 dBFS
      - Dynamic range, estimated
    * - typical
-     - 63.6 dB
-     - -3 dBFS
-     - 61.9 dB
-     - 55.7 dB
+     - 65.5 dB
+     - -2 dBFS
+     - 63.0 dB
+     - 60.1 dB
    * - slow_cold
-     - 62.5 dB
-     - -6 dBFS
-     - 62.5 dB
-     - 50.5 dB
+     - 64.8 dB
+     - -4 dBFS
+     - 64.4 dB
+     - 71.4 dB
    * - fast_hot
-     - 65.6 dB
+     - 65.3 dB
      - 0 dBFS
-     - 62.5 dB
-     - 51.8 dB
+     - 63.0 dB
+     - 66.5 dB
 
-All figures are from the model (records). The dynamic range runs from 0 dBFS down to the input at
-which a line fitted to the SNDR from -40 to -20 dBFS reaches 0 dB. That line rises by 1.4 to 1.7 dB
-per dB, not by one, because of the dead zone below, so the figure is an estimate. At -50 dBFS and
-below the tone is lost. At slow_cold the overload input (120.5 mV) lies below full scale, so SNDR
-falls from -2 dBFS upward.
+Second-order mode, with dither, y + g d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak SNDR
+     - at
+     - SNDR at -6 dBFS
+     - Dynamic range, estimated
+   * - typical
+     - 72.9 dB
+     - -4 dBFS
+     - 71.5 dB
+     - 77.7 dB
+   * - slow_cold
+     - 71.1 dB
+     - -6 dBFS
+     - 71.1 dB
+     - 78.8 dB
+   * - fast_hot
+     - 73.8 dB
+     - -2 dBFS
+     - 70.2 dB
+     - 76.6 dB
+
+All figures are from the model (records), with the parameters of the records' ``model`` step. The
+dynamic range runs from 0 dBFS down to the input at which a line fitted to the SNDR reaches 0 dB,
+from -40 to -20 dBFS in first-order mode and from -60 to -20 dBFS in second-order mode. In
+second-order mode that line rises by 1.00 dB per dB, so the estimate holds; in first-order mode it
+rises by 1.04 to 1.38 dB per dB, and the tone sinks into the loop's idle tones below -50 dBFS
+(about 10 to 12 dB of SNDR at -50 dBFS, about 0 dB at -60 dBFS), so the first-order figure is an
+upper estimate. The SNDR at -6 dBFS of these records differs from the ``sndr`` row's (62.73, 64.18
+and 62.63 dB) because the records' tone runs at each amplitude with its own seeded noise; the row
+is the specification's figure. At slow_cold the overload input (119.1 mV) lies below full scale, so
+SNDR falls from -3 dBFS upward.
 
 .. image:: cacus_spectrum.png
 
@@ -409,27 +445,20 @@ Idle channel and the dead zone
 
 .. image:: cacus_idle_tones.png
 
-With no input, the model idles at fs/2 for an input offset between -0.0025 and +0.0025 FS (-0.35
-and +0.35 mV) at typical, and no line rises above -165 dBFS in the band. Just outside this dead zone
-the loop puts its loudest in-band line, -67.0 dBFS at 7.97 kHz for -0.0035 FS. From +-0.0045 FS
-outward the largest in-band line lies between -84 and -91 dBFS. An ideal first-order loop with a
-bitstream mean u puts its lines at multiples of u x fs, so once the mean leaves the dead zone the
-first line lies above the band. The input offset sigma of that circuit read 0.287 mV (``input_offset``), so most parts idle
-inside the dead zone.
+With the DAC retimed to a fixed instant, the first-order dead zone of the model without noise runs
+from -0.00054 to +0.00054 FS at typical, -0.00048 to +0.00048 FS at slow_cold and -0.00073 to
++0.00073 FS at fast_hot (records, ``dead_zone_model.csv``), against -0.0025 to +0.0025 FS for the
+circuit before the retimed DAC (an earlier records run, on the idle sweep). It shrank to the
+leak's share, as planned. The first-order ``dc_small_ratio`` at 0.0005 FS (0.458, 0.732 and 0.015 at
+the three corners, ``model`` bench) shows the zone's remainder; in second-order mode the same figure
+reads 1.038, 1.175 and 0.946.
 
-The dead zone comes from the loop, not from the input. The comparator decides faster on a larger
-state, so the DAC's opposing pulse takes more of the clock when the state is larger, and the state
-is pulled back towards zero each clock, as the integrator's leak does. In model runs outside the
-records, a constant delay shrank the zone below 0.001 FS, while removing the leak did not remove it.
-The same zone stops small inputs, which is why the tone is lost at -50 dBFS and below.
-
-The whole modulator on transistors shows the same zone. At +-0.35 mV DC (+-0.0025 FS) at typical,
-the runs started from mirrored states read a bitstream mean of exactly 0 over 1024 clocks after 64,
-and so does the model, with and without its noise (records). Without the zone the two means
-would differ by about 0.005 FS, five counts of the window. The input noise of 14 uVrms is too small
-to dither the zone away. The specification's later work, a second-order loop with subtractive
-dither, would remove it. Retiming the DAC's drive to a fixed instant after the decision would shrink
-it to the leak's share, below 0.001 FS in the model.
+With the zone this narrow, a first-order part idles with in-band lines for small offsets: over the
+idle sweep at typical (offsets from -0.01 to +0.01 FS with no input) the loudest in-band line is
+-55.8 dBFS at 6.09 kHz for an offset of -0.0015 FS, lines of -72 to -75 dBFS stand at +-0.0005 FS,
+and from about +-0.0045 FS outward they lie between -89 and -92 dBFS. Only an offset of exactly
+zero idles at fs/2 in this sweep. The second-order mode with subtractive dither is the mode for
+small signals: its SNDR follows the input down to about -80 dBFS.
 
 V/I transfer
 ------------
@@ -447,17 +476,17 @@ from the DC sweep that characterizes the model (extracted, records):
      - within +-140 mV
      - within +-160 mV
    * - typical
-     - 0.002%
-     - 0.145% at -140 mV
-     - 0.156% at -150 mV
+     - 0.0015% at -55 mV
+     - -0.129% at -140 mV
+     - -0.133% at -145 mV
    * - slow_cold
-     - 0.013%
-     - 0.300% at +135 mV
-     - 0.300% at +135 mV
+     - 0.0127% at -50 mV
+     - -0.268% at -135 mV
+     - -0.268% at -135 mV
    * - fast_hot
-     - 0.009%
-     - 0.062% at +140 mV
-     - 0.134% at -160 mV
+     - 0.0032% at +35 mV
+     - -0.033% at -140 mV
+     - -0.034% at -145 mV
 
 Model parameters
 ----------------

@@ -235,7 +235,12 @@ draws) give the shares and three attempts, the best of which reads 0.239 mV but 
 
 The same `model` bench prints g2 (0.245, 0.220 and 0.281) and the comparator's weight a (1.018, 0.997
 and 0.995), and `dc_small_ratio` in first-order mode, where the dead zone shows: 0.458, 0.732 and
-0.015. The `modulator2` bench compares the model with the transistors at typical alone, where
+0.015. With the retimed DAC the first-order dead zone of the model without noise is +-0.00054,
++-0.00048 and +-0.00073 FS at typical, slow_cold and fast_hot, against +-0.0025 FS at typical
+before it; the dynamic range estimated from the model's SNDR against amplitude is 77.7, 78.8 and
+76.6 dB in second-order mode and 60.1, 71.4 and 66.5 dB in first-order mode (`make records` on
+this design, whose transistor dead-zone step was not finished; see the datasheet). The `modulator2`
+bench compares the model with the transistors at typical alone, where
 `agreement2` binds; its supply current at slow_cold and fast_hot is printed, not bound.
 
 In that CI run the `model` bench stopped at slow_cold: its second-path null search, then run at a
