@@ -327,9 +327,10 @@ row binds.
 Gain error and overload
 -----------------------
 
-The records below come from the ``make records`` run on this design (``doc/records/runs.csv``).
-Its ``model`` step (580 s) and its ``overload`` step (1,032 s) ran in full and its 146 model runs
-all ran. Its ``span`` step lost slow_cold to the step's former 30-minute limit, after a transient
+The records below come from a ``make records`` run on this design (``doc/records/runs.csv``),
+whose last step, ``python -m cacus.records`` with its 146 model runs, was run on its own after the
+make run had been stopped. Its ``model`` step (580 s) and its ``overload`` step (1,032 s) ran in
+full and all 146 model runs ran. Its ``span`` step lost slow_cold to the step's former 30-minute limit, after a transient
 that stopped at the loose truncation bound was run again at the default one, so the transistor gain
 error at slow_cold is missing; its ``dead_zone`` step was stopped before it ended, to give a
 CI run the cores, so the dead zone has not been recorded on transistors for this design.
