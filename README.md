@@ -249,7 +249,11 @@ In that CI run the `model` bench stopped at slow_cold: its second-path null sear
 corners; the whole CI run has not been repeated since (design notes, Where the sign-off run spends
 its time). The faults that run the `model` bench (`short_integrator_cascode`, `dither_unit_short`)
 could not be judged in that run, since their rows failed without the fault too; the other three
-faults and the `cacus_core` configuration (SIGNOFF PASS) passed.
+faults and the `cacus_core` configuration (SIGNOFF PASS) passed. A `signoff run --only faults` on
+the final design was stopped before its verdict, since it runs the whole specification again
+without the faults; with the faults planted, its `model` runs had read SNDR 58.19 and 53.03 dB at
+typical and slow_cold (`short_integrator_cascode`, row at least 60 dB) and sndr2 33.97 and
+34.95 dB (`dither_unit_short`, row at least 68 dB).
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
