@@ -8,6 +8,7 @@ from cacus.bitstream import dithered_mean_fs, sample_bits, span_and_offset
 from cacus.characterize import CLOCK_PERIOD, ROOT, compose, needed, printable, run_transients, side_by_side
 from cacus.model_bench import command, environment
 from cacus.modulator import MEAN_CLOCKS, rising_edges
+from cacus.modulator_bench import mismatch_sample
 from cacus.waves import WaveError, read_table, window_mean
 
 DECK = os.path.join(ROOT, "benches", "modulator2.sp")
@@ -92,7 +93,7 @@ def compared_here():
     """Whether this run compares the model with the transistors: only at the typical corner, where
     the agreement row binds, and never on a mismatch sample. The second-order characterization
     takes about 15 minutes of a core, which the other corners are spared."""
-    return os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER and not os.environ.get("SIGNOFF_SEED")
+    return os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER and not mismatch_sample()
 
 
 def measure():
