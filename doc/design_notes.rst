@@ -418,6 +418,15 @@ refuses) did not give a clean catch either. The planted fault is the dither unit
 unit length, which doubles its current: the add-back then leaves half the dither unshaped and the
 model's second-order SNDR reads 34.0 dB at typical.
 
+That fault reran the ``model`` bench at three corners, so it is now aimed at the ``dither_weight``
+row, which holds the ``dither_ratio`` bench's ratio (1 for exactly an eighth) within 0.995 to 1.005
+at every corner without mismatch. Run alone with ``signoff sim`` on the extracted core, the bench
+read 0.9984, 0.9988 and 0.9969 at typical, slow_cold and fast_hot, and 0.9969 to 0.9988 at the
+five crossings. With the fault planted in a copy and its layout rebuilt it read 1.967, 1.987 and
+1.936. Each run of the deck took 2.1 to 2.5 CPU-seconds with the 8 cores under a load of about 8.
+The window keeps the add-back's residual e g d from the systematic part at -85 dBFS or below,
+under the -83 dBFS that the mismatch's 3-sigma share is allowed.
+
 Time spent in the retimed modulator
 -----------------------------------
 
@@ -448,7 +457,7 @@ the ``model`` bench 16.0 minutes, of which the comparator's weight search of the
 of characterization; the ``modulator2`` bench 20.5 minutes for its two transients side by side,
 then 11 minutes of characterization, 31.7 minutes in all. The sign-off run needs 13 ``modulator``
 runs (three corners, two crossing rows and eight mismatch samples), three ``modulator2`` runs and
-three ``model`` runs, and its faults run the ``model`` bench at three corners twice more.
+three ``model`` runs, and one fault runs the ``model`` bench at three corners once more.
 
 Three changes cut the time without touching a deck or a limit. The characterization of the
 whole-modulator benches now runs beside their two transients, one ngspice process at a time, and
