@@ -11,7 +11,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES := vi_hd3 cmfb noise_crossing startup_crossing ref_loop retime modulator_crossing cmfb2 startup2 modulator2
 SHELL := /bin/bash
 
-.PHONY: all venv sim bench test pytest signoff layout layout-png crossings flow records plots clean
+.PHONY: all venv sim sim-samples bench test pytest signoff layout layout-png crossings flow records plots clean
 
 all: venv
 
@@ -24,6 +24,10 @@ $(PY): requirements.txt
 
 # whole modulator at one corner, with its bitstream means
 sim: venv layout
+	signoff sim signoff/cacus.toml modulator --corner $(CORNER) --samples 0
+
+# the same with the offset row's fixed-seed mismatch samples beside the corner run
+sim-samples: venv layout
 	signoff sim signoff/cacus.toml modulator --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=cmfb CORNER=slow_cold

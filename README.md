@@ -292,7 +292,8 @@ that failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole modulator at typical, printing the bitstream means (`CORNER=slow_cold` for another corner) |
+| `make sim` | the whole modulator at typical without mismatch, printing the bitstream means (`CORNER=slow_cold` for another corner) |
+| `make sim-samples` | the same corner run with the eight fixed-seed mismatch samples of `offset_mismatch` beside it |
 | `make bench BENCH=cmfb CORNER=fast_hot` | one bench at one corner |
 | `make layout` | the core's layout from `layout/cacus_core.tcl` into `build/layout/` |
 | `make layout-png` | `doc/cacus_core_layout.png` from that layout, with KLayout's Python module (`$PYTHON_EXE`) |
