@@ -3,7 +3,9 @@ import csv
 import os
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
@@ -331,41 +333,56 @@ def failed(detail):
     return "failed: " + " ".join(str(detail).split())
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="the datasheet's long records from the loop model")
-    parser.add_argument("runs", help="folder of the signoff runs, e.g. build/records")
-    parser.add_argument("records", help="folder of the records, e.g. doc/records")
-    parser.add_argument("--jobs", type=int, default=1)
-    options = parser.parse_args(argv)
-    started = time.monotonic()
-    os.makedirs(options.records, exist_ok=True)
-    problems = []
+@dataclass
+class Making:
+    """What the records of one call share: the folders, the corner parameters, the model runs and every problem."""
+    runs: str
+    records: str
+    command: str
+    processes: int = 1
+    started: float = field(default_factory=time.monotonic)
+    parameters: dict = field(default_factory=dict)
+    sweeps: dict = field(default_factory=dict)
+    results: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
 
-    def record(name, source, header, rows):
-        write_record(os.path.join(options.records, name), source, header, rows)
+    def write(self, name, source, header, rows):
+        write_record(os.path.join(self.records, name), source, header, rows)
 
-    # corner parameters
-    parameters, sweeps = {}, {}
+
+# corner parameters
+
+def corner_parameters(making):
     for corner in CORNERS:
-        folder = run_folder(options.runs, "model", "model", corner)
+        folder = run_folder(making.runs, "model", "model", corner)
         try:
-            parameters[corner] = model.read_parameters(os.path.join(folder, "parameters.txt"))
-            if "IDAC" not in parameters[corner]:
+            making.parameters[corner] = model.read_parameters(os.path.join(folder, "parameters.txt"))
+            if "IDAC" not in making.parameters[corner]:
                 raise WaveError(f"{folder}: parameters.txt holds no IDAC")
-            sweeps[corner] = operating_transfer(folder)
+            making.sweeps[corner] = operating_transfer(folder)
         except WaveError as error:
-            parameters.pop(corner, None)
-            problems.append(("model", corner, str(error)))
+            making.parameters.pop(corner, None)
+            making.problems.append(("model", corner, str(error)))
 
-    # model runs
-    work = jobs(parameters, options.runs)
-    with ProcessPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        results = dict(zip(work, pool.map(simulate, work.values())))
-    for key, result in results.items():
+
+# model runs
+
+def model_runs(making, wanted):
+    """The model runs whose keys the chosen records want, side by side on making.processes processes."""
+    work = {key: job for key, job in jobs(making.parameters, making.runs).items() if wanted(key)}
+    if making.processes > 1:
+        with ProcessPoolExecutor(max_workers=making.processes) as pool:
+            making.results = dict(zip(work, pool.map(simulate, work.values())))
+    else:
+        making.results = {key: simulate(job) for key, job in work.items()}
+    for key, result in making.results.items():
         if "error" in result:
-            problems.append(("model run", f"{key[0]} {key[1]} {key[2]}", result["error"]))
+            making.problems.append(("model run", f"{key[0]} {key[1]} {key[2]}", result["error"]))
 
-    # sndr against amplitude, in both modes
+
+# sndr against amplitude, in both modes
+
+def sndr_records(making):
     source = "the loop model on 2^18 clocks, 1 kHz tone, with each corner's parameters from the model bench"
     modes = [("tone", "sndr", AMPLITUDES_DBFS, LOW_AMPLITUDES_DBFS, source),
              ("tone2", "sndr2", AMPLITUDES2_DBFS, LOW_AMPLITUDES2_DBFS,
@@ -373,7 +390,7 @@ def main(argv=None):
     for kind, prefix, amplitudes_dbfs, low_dbfs, source in modes:
         rows, summary = [], []
         for corner in CORNERS:
-            points = [(amplitude, results.get((kind, corner, amplitude), {"error": "no parameters"}))
+            points = [(amplitude, making.results.get((kind, corner, amplitude), {"error": "no parameters"}))
                       for amplitude in amplitudes_dbfs]
             for amplitude, result in points:
                 if "error" in result:
@@ -393,58 +410,67 @@ def main(argv=None):
                                 low["zero_sndr_dbfs"], low["low_slope_db_per_db"], "ok"])
             except (WaveError, ValueError) as error:
                 summary.append([corner, "", "", "", "", "", "", failed(error)])
-                problems.append((prefix, corner, str(error)))
-        record(f"{prefix}_amplitude.csv", source,
-               ["corner", "input_dbfs", "input_peak_mv", "sndr_db", "tone_dbfs", "status"], rows)
-        record(f"{prefix}_summary.csv", source + "; the dynamic range runs from 0 dBFS down to the input at which "
-               f"a line fitted to the SNDR from {low_dbfs[0]} to {low_dbfs[1]} dBFS reaches 0 dB",
-               ["corner", "peak_sndr_db", "peak_input_dbfs", "sndr_at_minus6_dbfs_db", "dynamic_range_db",
-                "zero_sndr_input_dbfs", "low_slope_db_per_db", "status"], summary)
+                making.problems.append((prefix, corner, str(error)))
+        making.write(f"{prefix}_amplitude.csv", source,
+                     ["corner", "input_dbfs", "input_peak_mv", "sndr_db", "tone_dbfs", "status"], rows)
+        making.write(f"{prefix}_summary.csv", source + "; the dynamic range runs from 0 dBFS down to the input at "
+                     f"which a line fitted to the SNDR from {low_dbfs[0]} to {low_dbfs[1]} dBFS reaches 0 dB",
+                     ["corner", "peak_sndr_db", "peak_input_dbfs", "sndr_at_minus6_dbfs_db", "dynamic_range_db",
+                      "zero_sndr_input_dbfs", "low_slope_db_per_db", "status"], summary)
 
-    # first-order dead zone, without noise
+
+# first-order dead zone, without noise
+
+def dead_zone_model_record(making):
     rows = []
     for corner in CORNERS:
-        result = results.get(("dead_zone", corner, 0), {"error": "no parameters"})
+        result = making.results.get(("dead_zone", corner, 0), {"error": "no parameters"})
         if "error" in result:
             rows.append([corner, "", "", failed(result["error"])])
-            problems.append(("dead zone", corner, result["error"]))
+            making.problems.append(("dead zone", corner, result["error"]))
         else:
             rows.append([corner, result["dead_zone_low_fs"], result["dead_zone_high_fs"], "ok"])
-    record("dead_zone_model.csv", "the loop model in first-order mode without noise: the DC inputs either side "
-           f"of zero up to which the mean of {model_bench.DEAD_ZONE_CLOCKS} clocks after "
-           f"{model_bench.DEAD_ZONE_SETTLE} stays exactly zero, found by bisection to "
-           f"{model_bench.DEAD_ZONE_RESOLUTION_FS:g} FS", ["corner", "dead_zone_low_fs", "dead_zone_high_fs",
-                                                          "status"], rows)
+    making.write("dead_zone_model.csv", "the loop model in first-order mode without noise: the DC inputs either "
+                 f"side of zero up to which the mean of {model_bench.DEAD_ZONE_CLOCKS} clocks after "
+                 f"{model_bench.DEAD_ZONE_SETTLE} stays exactly zero, found by bisection to "
+                 f"{model_bench.DEAD_ZONE_RESOLUTION_FS:g} FS",
+                 ["corner", "dead_zone_low_fs", "dead_zone_high_fs", "status"], rows)
 
-    # spectrum at -6 dbfs, typical
+
+# spectrum at -6 dbfs, typical
+
+def spectrum_record(making):
     name = f"tone_{SPECTRUM_DBFS:+d}dbfs"
     try:
-        if "typical" not in parameters:
+        if "typical" not in making.parameters:
             raise WaveError("no typical parameters")
-        bits = read_bits(os.path.join(options.runs, "runs", "typical", name, f"{name}_bits.txt"), CLOCKS)
-        record("spectrum_typical.csv", "the loop model at typical on 2^18 clocks, 1 kHz tone at -6 dBFS; "
-               "Blackman-Harris window, each bin of the band, then log-spaced groups of bins averaged",
-               ["frequency_hz", "bins", "level_dbfs"], spectrum(bits, CLOCK_HZ))
+        bits = read_bits(os.path.join(making.runs, "runs", "typical", name, f"{name}_bits.txt"), CLOCKS)
+        making.write("spectrum_typical.csv", "the loop model at typical on 2^18 clocks, 1 kHz tone at -6 dBFS; "
+                     "Blackman-Harris window, each bin of the band, then log-spaced groups of bins averaged",
+                     ["frequency_hz", "bins", "level_dbfs"], spectrum(bits, CLOCK_HZ))
     except WaveError as error:
-        problems.append(("spectrum", "typical", str(error)))
-        record("spectrum_typical.csv", "the loop model at typical", ["frequency_hz", "bins", "level_dbfs"],
-               [["", "", failed(error)]])
+        making.problems.append(("spectrum", "typical", str(error)))
+        making.write("spectrum_typical.csv", "the loop model at typical", ["frequency_hz", "bins", "level_dbfs"],
+                     [["", "", failed(error)]])
 
-    # idle-channel tones
+
+# idle-channel tones
+
+def idle_records(making):
     rows = []
     for offset in IDLE_OFFSETS_FS:
-        result = results.get(("idle", "typical", offset), {"error": "no typical parameters"})
+        result = making.results.get(("idle", "typical", offset), {"error": "no typical parameters"})
         half = abs(offset) * CLOCK_HZ / 2
         if "error" in result:
             rows.append([offset, offset * FULL_SCALE * 1e3, "", "", "", half, "", failed(result["error"])])
         else:
             rows.append([offset, offset * FULL_SCALE * 1e3, result["mean_fs"], result["line_dbfs"],
                          result["line_hz"], half, abs(result["mean_fs"]) * CLOCK_HZ, "ok"])
-    record("idle_tones.csv", "the loop model at typical on 2^18 clocks with no input and VIN_OFFSET swept; "
-           "the largest line from 20 Hz to 8 kHz outside the DC lobe, against u0 x fs/2 of the offset "
-           "and the bitstream mean times fs",
-           ["offset_fs", "offset_mv", "bit_mean_fs", "line_dbfs", "line_hz", "offset_half_clock_hz",
-            "mean_clock_hz", "status"], rows)
+    making.write("idle_tones.csv", "the loop model at typical on 2^18 clocks with no input and VIN_OFFSET swept; "
+                 "the largest line from 20 Hz to 8 kHz outside the DC lobe, against u0 x fs/2 of the offset "
+                 "and the bitstream mean times fs",
+                 ["offset_fs", "offset_mv", "bit_mean_fs", "line_dbfs", "line_hz", "offset_half_clock_hz",
+                  "mean_clock_hz", "status"], rows)
 
     good = [row for row in rows if row[-1] == "ok"]
     try:
@@ -456,83 +482,95 @@ def main(argv=None):
         summary = [[low, high, offset, level, frequency, "ok"]]
     except WaveError as error:
         summary = [["", "", "", "", "", failed(error)]]
-        problems.append(("idle", "typical", str(error)))
-    record("idle_summary.csv", "the idle-tone sweep: the offsets up to which the bitstream mean stays within "
-           "two bits of zero, and the loudest in-band line of the sweep",
-           ["dead_zone_low_fs", "dead_zone_high_fs", "loudest_offset_fs", "loudest_line_dbfs",
-            "loudest_line_hz", "status"], summary)
+        making.problems.append(("idle", "typical", str(error)))
+    making.write("idle_summary.csv", "the idle-tone sweep: the offsets up to which the bitstream mean stays within "
+                 "two bits of zero, and the loudest in-band line of the sweep",
+                 ["dead_zone_low_fs", "dead_zone_high_fs", "loudest_offset_fs", "loudest_line_dbfs",
+                  "loudest_line_hz", "status"], summary)
 
-    # gain error and overload input
+
+# gain error and overload input
+
+def gain_overload_record(making):
     rows = []
     for corner in CORNERS:
         row, status = [corner], []
         try:
-            if corner not in parameters:
+            if corner not in making.parameters:
                 raise WaveError("no parameters")
-            plus = results[("dc", corner, 1)]
-            minus = results[("dc", corner, -1)]
+            plus = making.results[("dc", corner, 1)]
+            minus = making.results[("dc", corner, -1)]
             for result in (plus, minus):
                 if "error" in result:
                     raise WaveError(result["error"])
-            values = parameters[corner]
+            values = making.parameters[corner]
             high, low = overload_input(values, values["IDAC"], values.get("VIN_OFFSET", 0.0))
             row += [plus["mean_fs"], minus["mean_fs"], gain_error_pct(plus["mean_fs"], 0.5), 1e3 * high, 1e3 * low]
         except WaveError as error:
             row += ["", "", "", "", ""]
             status.append(failed(f"model: {error}"))
-            problems.append(("gain", corner, str(error)))
+            making.problems.append(("gain", corner, str(error)))
         try:
-            figures = bench_figures(options.runs, "span", "span", corner,
+            figures = bench_figures(making.runs, "span", "span", corner,
                                     "span_fs", "mean_plus_fs", "mean_minus_fs", "agreement_fs")
             row += [figures["span_fs"], gain_error_pct(figures["span_fs"], 1.0), figures["agreement_fs"]]
         except WaveError as error:
             row += ["", "", ""]
             status.append(failed(f"transistors: {error}"))
-            problems.append(("span", corner, str(error)))
+            making.problems.append(("span", corner, str(error)))
         rows.append(row + ["; ".join(status) or "ok"])
-    record("gain_overload.csv", "the loop model's mean of 2^18 clocks at +70 and -70 mV DC with noise, "
-           "the transistors' span of the modulator bench's code run as the span bench, and the inputs at which the V/I polynomial "
-           "of the model bench reaches plus or minus the DAC current",
-           ["corner", "model_mean_plus_fs", "model_mean_minus_fs", "model_gain_error_pct",
-            "overload_plus_mv", "overload_minus_mv", "transistor_span_fs", "transistor_gain_error_pct",
-            "agreement_fs", "status"], rows)
+    making.write("gain_overload.csv", "the loop model's mean of 2^18 clocks at +70 and -70 mV DC with noise, "
+                 "the transistors' span of the modulator bench's code run as the span bench, and the inputs at "
+                 "which the V/I polynomial of the model bench reaches plus or minus the DAC current",
+                 ["corner", "model_mean_plus_fs", "model_mean_minus_fs", "model_gain_error_pct",
+                  "overload_plus_mv", "overload_minus_mv", "transistor_span_fs", "transistor_gain_error_pct",
+                  "agreement_fs", "status"], rows)
 
-    # transistors near and past overload at slow_cold
+
+# transistors near and past overload at slow_cold
+
+def overload_transistors_record(making):
     names = ["level_mv", "mean_plus_fs", "model_plus_fs", "difference_plus_fs", "mean_minus_fs",
              "model_minus_fs", "difference_minus_fs", "cascode_min_ua", "latch_equal_ns"]
     rows = []
     for bench in ("overload", "near_overload"):
         try:
-            figures = bench_figures(options.runs, "overload", bench, "slow_cold", *names)
+            figures = bench_figures(making.runs, "overload", bench, "slow_cold", *names)
             rows.append([bench, "slow_cold"] + [figures[name] for name in names] + ["ok"])
         except WaveError as error:
             rows.append([bench, "slow_cold"] + [""] * len(names) + [failed(error)])
-            problems.append((bench, "slow_cold", str(error)))
-    record("overload_transistors.csv", "the overload and near_overload benches: the whole modulator on "
-           "transistors, mean of 256 clocks after 32, against the loop model from the same starting states "
-           "without noise", ["bench", "corner"] + names + ["status"], rows)
+            making.problems.append((bench, "slow_cold", str(error)))
+    making.write("overload_transistors.csv", "the overload and near_overload benches: the whole modulator on "
+                 "transistors, mean of 256 clocks after 32, against the loop model from the same starting states "
+                 "without noise", ["bench", "corner"] + names + ["status"], rows)
 
-    # transistors inside the dead zone at typical
+
+# transistors inside the dead zone at typical
+
+def dead_zone_transistors_record(making):
     names = ["level_fs", "mean_plus_fs", "mean_minus_fs", "span_fs", "model_plus_fs", "model_minus_fs",
              "model_span_fs", "model_plus_noise_fs", "model_minus_noise_fs", "model_span_noise_fs"]
     try:
-        figures = bench_figures(options.runs, "dead_zone", "dead_zone", "typical", *names)
+        figures = bench_figures(making.runs, "dead_zone", "dead_zone", "typical", *names)
         rows = [["typical"] + [figures[name] for name in names] + ["ok"]]
     except WaveError as error:
         rows = [["typical"] + [""] * len(names) + [failed(error)]]
-        problems.append(("dead_zone", "typical", str(error)))
-    record("dead_zone_transistors.csv", "the dead_zone bench: the whole modulator on transistors at plus and "
-           "minus 0.35 mV DC, mean of 1024 clocks after 64 from mirrored starting states, against the loop "
-           "model from the same states without and with its noise", ["corner"] + names + ["status"], rows)
+        making.problems.append(("dead_zone", "typical", str(error)))
+    making.write("dead_zone_transistors.csv", "the dead_zone bench: the whole modulator on transistors at plus and "
+                 "minus 0.35 mV DC, mean of 1024 clocks after 64 from mirrored starting states, against the loop "
+                 "model from the same states without and with its noise", ["corner"] + names + ["status"], rows)
 
-    # v/i transfer error
+
+# v/i transfer error
+
+def transfer_error_records(making):
     rows, summary = [], []
     for corner in CORNERS:
         try:
-            if corner not in sweeps:
+            if corner not in making.sweeps:
                 raise WaveError("no DC sweep")
-            vin, current = sweeps[corner]
-            error = transfer_error(vin, current, parameters[corner]["IDAC"])
+            vin, current = making.sweeps[corner]
+            error = transfer_error(vin, current, making.parameters[corner]["IDAC"])
             rows += [[corner, 1e3 * v, e] for v, e in zip(vin, error)]
             line = [corner]
             for limit in TRANSFER_LIMITS_MV:
@@ -541,30 +579,86 @@ def main(argv=None):
             summary.append(line + ["ok"])
         except WaveError as error:
             summary.append([corner] + [""] * (2 * len(TRANSFER_LIMITS_MV)) + [failed(error)])
-            problems.append(("transfer", corner, str(error)))
+            making.problems.append(("transfer", corner, str(error)))
     source = ("the model bench's DC sweep of the core into the folding stage, ip - in less its chord through "
               "plus and minus 70 mV, in % of the DAC current")
-    record("transfer_error.csv", source, ["corner", "input_mv", "error_pct_idac"], rows)
+    making.write("transfer_error.csv", source, ["corner", "input_mv", "error_pct_idac"], rows)
     header = ["corner"]
     for limit in TRANSFER_LIMITS_MV:
         header += [f"worst_within_{limit}mv_pct", f"worst_within_{limit}mv_at_mv"]
-    record("transfer_error_summary.csv", source, header + ["status"], summary)
+    making.write("transfer_error_summary.csv", source, header + ["status"], summary)
 
-    # the runs themselves
+
+# the runs themselves
+
+def runs_record(making):
     rows = []
     for step, command in STEPS.items():
-        status, seconds = step_status(options.runs, step)
+        status, seconds = step_status(making.runs, step)
         rows.append([step, command, "not run" if status is None else status, "" if seconds is None else seconds])
         if status is None or status != 0:
-            problems.append((step, "", f"exit status {status}"))
-    runs_failed = sum("error" in result for result in results.values())
-    rows.append(["model runs", f"python -m cacus.records --jobs {options.jobs}",
-                 f"{len(results) - runs_failed} of {len(results)} ran", round(time.monotonic() - started)])
-    for step, where, detail in problems:
+            making.problems.append((step, "", f"exit status {status}"))
+    runs_failed = sum("error" in result for result in making.results.values())
+    rows.append(["model runs", making.command, f"{len(making.results) - runs_failed} of {len(making.results)} ran",
+                 round(time.monotonic() - making.started)])
+    for step, where, detail in making.problems:
         rows.append([step, where, failed(detail), ""])
-    record("runs.csv", "the steps of make records, their exit status and run time in seconds, and every problem",
-           ["step", "command", "status", "seconds"], rows)
+    making.write("runs.csv", "the steps of make records, their exit status and run time in seconds, and every "
+                 "problem", ["step", "command", "status", "seconds"], rows)
 
+
+Record = namedtuple("Record", "make parameters model_runs")
+
+# in the order they are made, each with whether it reads the corner parameters and which model runs
+RECORDS = {
+    "sndr": Record(sndr_records, True, lambda key: key[0] in ("tone", "tone2")),
+    "dead_zone_model": Record(dead_zone_model_record, True, lambda key: key[0] == "dead_zone"),
+    "spectrum": Record(spectrum_record, True, lambda key: key == ("tone", "typical", SPECTRUM_DBFS)),
+    "idle": Record(idle_records, True, lambda key: key[0] == "idle"),
+    "gain_overload": Record(gain_overload_record, True, lambda key: key[0] == "dc"),
+    "overload_transistors": Record(overload_transistors_record, False, None),
+    "dead_zone_transistors": Record(dead_zone_transistors_record, False, None),
+    "transfer_error": Record(transfer_error_records, True, None),
+    "runs": Record(runs_record, False, None),
+}
+
+
+def make_records(runs, records, names=tuple(RECORDS), processes=1):
+    """Makes the named records from the runs folder; returns every problem as (step, where, detail)."""
+    unknown = [name for name in names if name not in RECORDS]
+    if unknown or not names:
+        raise WaveError(f"no record {', '.join(unknown)}; the records are {', '.join(RECORDS)}")
+    chosen = [name for name in RECORDS if name in names]
+    command = f"python -m cacus.records --jobs {processes}"
+    if chosen != list(RECORDS):
+        command += f" --only {','.join(chosen)}"
+    making = Making(runs, records, command, max(1, processes))
+    os.makedirs(records, exist_ok=True)
+
+    if any(RECORDS[name].parameters for name in chosen):
+        corner_parameters(making)
+    wanted = [RECORDS[name].model_runs for name in chosen if RECORDS[name].model_runs]
+    if wanted:
+        model_runs(making, lambda key: any(choose(key) for choose in wanted))
+
+    for name in chosen:
+        RECORDS[name].make(making)
+    return making.problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the datasheet's long records from the loop model")
+    parser.add_argument("runs", help="folder of the signoff runs, e.g. build/records")
+    parser.add_argument("records", help="folder of the records, e.g. doc/records")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--only", metavar="NAMES", help="these records, with commas between them, of "
+                        + ", ".join(RECORDS) + "; by default every one")
+    options = parser.parse_args(argv)
+    names = options.only.split(",") if options.only is not None else list(RECORDS)
+    if unknown := [name for name in names if name not in RECORDS]:
+        parser.error(f"no record {', '.join(unknown)}; the records are {', '.join(RECORDS)}")
+
+    problems = make_records(options.runs, options.records, names, options.jobs)
     for step, where, detail in problems:
         print(f"error: {step} {where}: {detail}", file=sys.stderr)
     return 1 if problems else 0

@@ -1,3 +1,7 @@
+import csv
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -278,3 +282,186 @@ def test_overload_difference_is_model_less_transistors():
     difference = compare({"plus": 0.98, "minus": -0.97}, {"plus": 1.0, "minus": -1.0})
     assert difference["plus"] == pytest.approx(0.02)
     assert difference["minus"] == pytest.approx(-0.03)
+
+
+# records from a runs folder, each alone and all together
+
+IDAC = 8e-6
+SQUARE = 10e-6
+RECORD_FILES = {
+    "sndr": ["sndr_amplitude.csv", "sndr_summary.csv", "sndr2_amplitude.csv", "sndr2_summary.csv"],
+    "dead_zone_model": ["dead_zone_model.csv"],
+    "spectrum": ["spectrum_typical.csv"],
+    "idle": ["idle_tones.csv", "idle_summary.csv"],
+    "gain_overload": ["gain_overload.csv"],
+    "overload_transistors": ["overload_transistors.csv"],
+    "dead_zone_transistors": ["dead_zone_transistors.csv"],
+    "transfer_error": ["transfer_error.csv", "transfer_error_summary.csv"],
+    "runs": ["runs.csv"],
+}
+COMMITTED = Path(__file__).resolve().parent.parent / "doc" / "records"
+
+
+def fake_simulate(job):
+    """A model run with a known answer for each kind; the -6 dBFS tone at typical leaves its bits."""
+    kind, name, values, folder = job
+    if kind in ("tone", "tone2"):
+        amplitude = values["TONE_PEAK"] / records.FULL_SCALE
+        if kind == "tone" and name == f"tone_{records.SPECTRUM_DBFS:+d}dbfs" and values["IDAC"] == IDAC:
+            os.makedirs(folder, exist_ok=True)
+            time = np.arange(records.CLOCKS) / CLOCK_HZ
+            bits = first_order(0.5 * np.sin(2 * np.pi * records.TONE_HZ * time))
+            Path(folder, f"{name}_bits.txt").write_text("".join(map(str, bits)))
+        floor = 75.0 if kind == "tone" else 85.0
+        return {"sndr_db": min(20 * np.log10(amplitude) + floor, 70.0), "amplitude_fs": 0.9 * amplitude}
+    if kind == "dead_zone":
+        return {"dead_zone_low_fs": -0.0005, "dead_zone_high_fs": 0.0004}
+    if kind == "dc":
+        return {"mean_fs": 0.51 * np.sign(values["VIN_DC"])}
+    if kind == "idle":
+        offset = values["VIN_OFFSET"] / records.FULL_SCALE
+        mean = 0.0 if abs(offset) < 0.0011 else offset
+        return {"mean_fs": mean, "line_dbfs": -90.0 + 1e3 * offset, "line_hz": 100.0}
+    return {"error": f"no fake run of kind {kind}"}
+
+
+def write_runs(folder):
+    for index, corner in enumerate(records.CORNERS):
+        model = folder / "model" / "spec" / "model" / corner
+        model.mkdir(parents=True)
+        idac = IDAC * (1 + index / 4)
+        terms = dict(LINEAR, K1=idac / (0.14 - 0.01 * index))
+        text = "".join(f"{name} = {value:g}\n" for name, value in terms.items())
+        (model / "parameters.txt").write_text(text + f"IDAC = {idac:g}\n")
+        vin = np.linspace(-0.16, 0.16, 33)
+        transfer = terms["K1"] * vin + SQUARE * vin ** 2
+        for side, dac in (("p", IDAC), ("n", -IDAC)):
+            np.savetxt(model / f"vi_sweep_{side}.dat", np.column_stack([vin, transfer + dac, vin, np.zeros_like(vin)]))
+        span = folder / "span" / "spec" / "span" / corner
+        span.mkdir(parents=True)
+        (span / "command.log").write_text("span_fs = 1.02\nmean_plus_fs = 0.51\nmean_minus_fs = -0.51\n"
+                                          "agreement_fs = 0.004\n")
+    overload = [f"{name} = {0.1 * n:g}\n" for n, name in enumerate(
+        ["level_mv", "mean_plus_fs", "model_plus_fs", "difference_plus_fs", "mean_minus_fs", "model_minus_fs",
+         "difference_minus_fs", "cascode_min_ua", "latch_equal_ns"])]
+    for bench in ("overload", "near_overload"):
+        path = folder / "overload" / "spec" / bench / "slow_cold"
+        path.mkdir(parents=True)
+        (path / "command.log").write_text("".join(overload))
+    path = folder / "dead_zone" / "spec" / "dead_zone" / "typical"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("".join(f"{name} = 0.0025\n" for name in [
+        "level_fs", "mean_plus_fs", "mean_minus_fs", "span_fs", "model_plus_fs", "model_minus_fs",
+        "model_span_fs", "model_plus_noise_fs", "model_minus_noise_fs", "model_span_noise_fs"]))
+    for step in records.STEPS:
+        (folder / f"{step}.status").write_text("0 12\n")
+
+
+@pytest.fixture(scope="module")
+def made(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("records")
+    write_runs(folder / "runs")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(records, "simulate", fake_simulate)
+        problems = records.make_records(str(folder / "runs"), str(folder / "all"))
+    return folder, problems
+
+
+def lines(path):
+    return Path(path).read_text().splitlines()
+
+
+def test_every_record_has_the_committed_name_columns_and_source(made):
+    folder, problems = made
+    assert problems == []
+    assert sorted(os.listdir(folder / "all")) == sorted(sum(RECORD_FILES.values(), []))
+    for name in sorted(os.listdir(folder / "all")):
+        assert lines(folder / "all" / name)[:2] == lines(COMMITTED / name)[:2], name
+
+
+@pytest.mark.parametrize("name", list(RECORD_FILES))
+def test_each_record_alone_writes_the_same_rows(made, name, tmp_path, monkeypatch):
+    folder, _ = made
+    monkeypatch.setattr(records, "simulate", fake_simulate)
+    assert records.main(["--only", name, str(folder / "runs"), str(tmp_path)]) == 0
+    assert sorted(os.listdir(tmp_path)) == sorted(RECORD_FILES[name])
+    for file in RECORD_FILES[name]:
+        if name == "runs":
+            assert lines(tmp_path / file)[:6] == lines(folder / "all" / file)[:6]
+            assert lines(tmp_path / file)[6].startswith("model runs,python -m cacus.records --jobs 1 --only runs,0 of 0 ran,")
+        else:
+            assert lines(tmp_path / file) == lines(folder / "all" / file)
+
+
+def test_records_read_the_known_answers(made):
+    folder, _ = made
+    gain = records.read_record(folder / "all" / "gain_overload.csv")
+    assert [number(row, "model_gain_error_pct") for row in gain] == pytest.approx([2.0, 2.0, 2.0])
+    assert [number(row, "transistor_gain_error_pct") for row in gain] == pytest.approx([2.0, 2.0, 2.0])
+    assert [number(row, "overload_plus_mv") for row in gain] == pytest.approx([140.0, 130.0, 120.0], abs=1e-3)
+    assert [number(row, "overload_minus_mv") for row in gain] == pytest.approx([-140.0, -130.0, -120.0], abs=1e-3)
+    summary = records.read_record(folder / "all" / "transfer_error_summary.csv")
+    assert number(summary[0], "worst_within_160mv_pct") == pytest.approx(100 * SQUARE * (0.0256 - 0.0049) / IDAC)
+    assert number(summary[1], "worst_within_160mv_pct") == pytest.approx(100 * SQUARE * (0.0256 - 0.0049) / (1.25 * IDAC))
+    sndr = records.read_record(folder / "all" / "sndr_summary.csv")
+    assert number(sndr[0], "dynamic_range_db") == pytest.approx(75.0)
+    assert number(records.read_record(folder / "all" / "sndr2_summary.csv")[0], "dynamic_range_db") == pytest.approx(85.0)
+    idle = records.read_record(folder / "all" / "idle_summary.csv")[0]
+    assert (number(idle, "dead_zone_low_fs"), number(idle, "dead_zone_high_fs")) == (-0.001, 0.001)
+    assert number(idle, "loudest_offset_fs") == pytest.approx(0.01)
+    rows = records.read_record(folder / "all" / "spectrum_typical.csv")
+    peak = max(rows, key=lambda row: number(row, "level_dbfs"))
+    assert number(peak, "frequency_hz") == pytest.approx(1000.0)
+    assert number(peak, "level_dbfs") == pytest.approx(20 * np.log10(0.5), abs=0.1)
+    runs = list(csv.reader(lines(folder / "all" / "runs.csv")[2:]))
+    assert runs[:4] == [[step, command, "0", "12"] for step, command in records.STEPS.items()]
+    assert runs[4][:3] == ["model runs", "python -m cacus.records --jobs 1", "146 of 146 ran"]
+    assert len(runs) == 5
+
+
+def test_missing_runs_fail_every_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "simulate", fake_simulate)
+    assert records.main([str(tmp_path / "runs"), str(tmp_path / "records")]) == 1
+    for name in sum(RECORD_FILES.values(), []):
+        if name == "transfer_error.csv":
+            assert len(lines(tmp_path / "records" / name)) == 2
+        elif name == "spectrum_typical.csv":
+            assert records.read_record(tmp_path / "records" / name)[0]["level_dbfs"] == "failed: no typical parameters"
+        elif name != "runs.csv":
+            rows = records.read_record(tmp_path / "records" / name)
+            assert all(row["status"].startswith("failed") for row in rows), name
+    runs = lines(tmp_path / "records" / "runs.csv")
+    assert runs[2].endswith(",not run,")
+    assert any("parameters.txt: no such file" in line for line in runs)
+
+
+def test_a_failed_model_run_fails_its_corner(tmp_path, monkeypatch):
+    write_runs(tmp_path / "runs")
+
+    def simulate(job):
+        if job[0] == "tone" and job[2]["IDAC"] == 1.5 * IDAC and job[1] == "tone_-40dbfs":
+            return {"error": "vvp stopped"}
+        return fake_simulate(job)
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    problems = records.make_records(str(tmp_path / "runs"), str(tmp_path / "records"), ["sndr"])
+    assert problems[0] == ("model run", "tone fast_hot -40", "vvp stopped")
+    assert problems[1] == ("sndr", "fast_hot", "a run at this corner failed")
+    summary = records.read_record(tmp_path / "records" / "sndr_summary.csv")
+    assert [row["status"] for row in summary] == ["ok", "ok", "failed: a run at this corner failed"]
+
+
+def test_unknown_record_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        records.main(["--only", "sndr,nokit", str(tmp_path), str(tmp_path)])
+    with pytest.raises(WaveError, match="no record nokit"):
+        records.make_records(str(tmp_path), str(tmp_path), ["nokit"])
+    assert not os.listdir(tmp_path)
+
+
+def test_a_record_alone_runs_only_its_model_runs(made, tmp_path, monkeypatch):
+    folder, _ = made
+    monkeypatch.setattr(records, "simulate", fake_simulate)
+    assert records.make_records(str(folder / "runs"), str(tmp_path), ["spectrum", "runs"]) == []
+    runs = list(csv.reader(lines(tmp_path / "runs.csv")[2:]))
+    assert runs[4][:3] == ["model runs", "python -m cacus.records --jobs 1 --only spectrum,runs", "1 of 1 ran"]
