@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 
@@ -47,16 +48,17 @@ def runs_and_characterization(deck, folder, header, netlist, vdd, compared=True)
     return first | second, first_reruns + second_reruns, parameters
 
 
-def measure():
+def measure(transistors_only=False):
     """The transistors' means, supply current and offset; at a corner also the model's means from
     that corner's characterization, which runs beside the two transients. The specification
     compares the model with the transistors at corners, so a mismatch sample leaves the
-    characterization and the model out and prints no agreement."""
+    characterization and the model out and prints no agreement, as does a run for rows that hold
+    the transistors alone (transistors_only)."""
     folder, header, netlist, vdd = environment()
     deck = compose(DECK, folder, header, netlist, modulator=True)
-    compared = not mismatch_sample()
+    compared = not (mismatch_sample() or transistors_only)
     if not compared:
-        print("the model comparison is left out of this mismatch sample", file=sys.stderr)
+        print("the model comparison is left out of this run", file=sys.stderr)
     printed, reruns, parameters = runs_and_characterization(deck, folder, header, netlist, vdd, compared)
     starts = dict(zip(STARTS, needed(printed, *STARTS)))
     values = modulator.figures(folder, vdd)
@@ -72,5 +74,13 @@ def measure():
     return values, starts, printable(parameters)
 
 
+def main(argv):
+    parser = argparse.ArgumentParser(prog="cacus.modulator_bench")
+    parser.add_argument("--transistors-only", action="store_true",
+                        help="leave the characterization and the model out, for rows on the transistors' figures")
+    options = parser.parse_args(argv)
+    return command(measure, options.transistors_only)
+
+
 if __name__ == "__main__":
-    sys.exit(command(measure))
+    sys.exit(main(sys.argv[1:]))

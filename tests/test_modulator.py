@@ -99,3 +99,25 @@ def test_mismatch_sample_is_told_by_the_seed(monkeypatch):
     assert not modulator_bench.mismatch_sample()
     monkeypatch.setenv("SIGNOFF_SEED", "10001")
     assert modulator_bench.mismatch_sample()
+
+
+def test_transistors_only_leaves_the_model_out(tmp_path, monkeypatch):
+    from cacus import modulator_bench
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    seen = {}
+
+    def runs(deck, folder, header, netlist, vdd, compared=True):
+        seen["compared"] = compared
+        raise WaveError("stop here")
+
+    monkeypatch.setattr(modulator_bench, "compose", lambda *arguments, **keywords: "deck")
+    monkeypatch.setattr(modulator_bench, "runs_and_characterization", runs)
+    assert modulator_bench.main(["--transistors-only"]) == 1
+    assert seen["compared"] is False
+    assert modulator_bench.main([]) == 1
+    assert seen["compared"] is True
+    with pytest.raises(SystemExit):
+        modulator_bench.main(["--bogus"])
