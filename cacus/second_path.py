@@ -17,12 +17,11 @@ SWING_SHARE = 0.9
 WEIGHT_V1 = 0.05
 WEIGHT_RANGE = (0.6, 1.6)
 OFFSET_RANGE = 0.005
-PRESET = 0.05
 SETTLE = [(0.0, 0.01), (0.0, -0.01)]
-# eight rounds narrow each bracket of about 60 mV to 0.23 mV, a weight to about 0.2% and the offset to
-# about 0.1 mV, against a second state that swings by hundreds of millivolts
-ROUNDS = 8
-COMPARATOR_STOP = 3.45e-6
+# a coarse grid of 16 steps over the widest range (60 mV) and a fine one of 16 steps over each coarse
+# interval bracket a null to about 0.23 mV, as eight rounds of bisection did, in two runs
+COARSE_STEPS = 16
+FINE_STEPS = 16
 
 
 # gm2 transfer
@@ -99,7 +98,7 @@ def swing_limits(low_sweep, high_sweep):
 # comparator weight and offset
 
 def null_searches(v1=WEIGHT_V1, weights=WEIGHT_RANGE, offset=OFFSET_RANGE):
-    """Brackets [v1, previous bit, low, high] of the v2 that nulls each v1."""
+    """Ranges [v1, previous bit, low, high] that hold the v2 nulling each v1."""
     searches = []
     for level in (v1, 0.0, -v1):
         ends = sorted([-weights[0] * level, -weights[1] * level])
@@ -108,47 +107,91 @@ def null_searches(v1=WEIGHT_V1, weights=WEIGHT_RANGE, offset=OFFSET_RANGE):
     return searches
 
 
-def round_inputs(searches, candidates):
-    """(v1, v2) of each clock: two settling clocks, then a preset and a test for each search."""
+def coarse_step(searches):
+    return max(high - low for _, _, low, high in searches) / COARSE_STEPS
+
+
+def coarse_inputs(searches):
+    """(v1, v2) of each clock: two settling clocks, then each level's grid swept up and back down.
+
+    Going up, every test before the first one decides after a zero, and coming down every test before
+    the first zero decides after a one, so each null's transition is seen with its own last bit.
+    """
+    step = coarse_step(searches)
     inputs = list(SETTLE)
-    for (level, previous, _, _), candidate in zip(searches, candidates):
-        inputs.append((0.0, PRESET if previous else -PRESET))
-        inputs.append((level, candidate))
+    for level in dict.fromkeys(search[0] for search in searches):
+        low = min(search[2] for search in searches if search[0] == level)
+        high = max(search[3] for search in searches if search[0] == level)
+        grid = np.linspace(low, high, int(np.ceil((high - low) / step - 1e-9)) + 1)
+        inputs += [(level, float(v2)) for v2 in np.concatenate([grid, grid[::-1]])]
     return inputs
 
 
-def checked_tests(searches, inputs, bits):
-    """The test bits of one round, once every preset is seen to have set the latch."""
-    bits = list(bits)
+def fine_inputs(searches, brackets, step):
+    """Two settling clocks, then for each search a clock at the end of its range that gives its last
+    bit, and a sweep from that side through its coarse bracket in steps of step."""
+    inputs = list(SETTLE)
+    for level, previous, start, stop in searches:
+        low, high = brackets[(level, previous)]
+        count = max(1, int(np.ceil((high - low) / step - 1e-6)))
+        if previous:
+            grid = [stop] + list(high - (high - low) * np.arange(count) / count)
+        else:
+            grid = [start] + list(low + (high - low) * np.arange(count) / count)
+        inputs += [(level, float(v2)) for v2 in grid]
+    return inputs
+
+
+def decisions(decide, inputs):
+    bits = list(decide(inputs))
     if len(bits) != len(inputs):
         raise WaveError(f"{len(bits)} decisions for {len(inputs)} clocks")
-    tests = []
-    for index, (_, previous, _, _) in enumerate(searches):
-        preset = bits[len(SETTLE) + 2 * index]
-        if preset != previous:
-            raise WaveError(f"a preset of v2 = {PRESET if previous else -PRESET:g} V gave {preset}")
-        tests.append(bits[len(SETTLE) + 2 * index + 1])
-    return tests
+    return bits
 
 
-def find_nulls(decide, rounds=ROUNDS, v1=WEIGHT_V1):
-    """Bisection of each search's null; decide(inputs) returns one bit a clock, 1 where q is high.
+def tests(inputs, bits):
+    """(v1, previous bit, v2, bit) of every clock after the settling ones."""
+    return [(inputs[index][0], bits[index - 1], inputs[index][1], bits[index])
+            for index in range(len(SETTLE), len(inputs))]
 
-    A last pair of rounds tests both ends of every bracket, so a null outside the starting
-    bracket is an error rather than an end point.
+
+def null_brackets(searches, tested):
+    """{(v1, previous bit): (low, high)}, the highest v2 decided zero and the lowest decided one."""
+    brackets = {}
+    for level, previous, v2, bit in tested:
+        low, high = brackets.get((level, previous), (-np.inf, np.inf))
+        brackets[(level, previous)] = (low, min(high, v2)) if bit else (max(low, v2), high)
+    for level, previous, start, stop in searches:
+        low, high = brackets.get((level, previous), (-np.inf, np.inf))
+        if not (np.isfinite(low) and np.isfinite(high)):
+            raise WaveError(f"the v2 null at v1 = {level:g} V after a {previous} lies outside {start:.4g} to {stop:.4g} V")
+        if not low < high:
+            raise WaveError(f"at v1 = {level:g} V after a {previous} v2 = {high:.4g} V decides a one and "
+                            f"{low:.4g} V a zero")
+    return brackets
+
+
+def find_nulls(decide, v1=WEIGHT_V1):
+    """Each search's null from two runs of decide(inputs), which returns one bit a clock, 1 where q is high.
+
+    The first run's grid brackets every null and the second narrows each bracket. The brackets take
+    every test of both runs, so a second run that contradicts the first is an error, and a null that
+    the fine sweep does not bracket to its step fails.
     """
     searches = null_searches(v1)
-    for _ in range(rounds):
-        candidates = [(low + high) / 2 for _, _, low, high in searches]
-        inputs = round_inputs(searches, candidates)
-        for search, candidate, bit in zip(searches, candidates, checked_tests(searches, inputs, decide(inputs))):
-            search[3 if bit else 2] = candidate
-    for end, expected in ((2, 0), (3, 1)):
-        inputs = round_inputs(searches, [search[end] for search in searches])
-        for (level, previous, low, high), bit in zip(searches, checked_tests(searches, inputs, decide(inputs))):
-            if bit != expected:
-                raise WaveError(f"the v2 null at v1 = {level:g} V after a {previous} lies outside {low:.4g} to {high:.4g} V")
-    return {(level, previous): (low + high) / 2 for level, previous, low, high in searches}
+    inputs = coarse_inputs(searches)
+    coarse = tests(inputs, decisions(decide, inputs))
+    brackets = null_brackets(searches, coarse)
+
+    step = coarse_step(searches) / FINE_STEPS
+    inputs = fine_inputs(searches, brackets, step)
+    brackets = null_brackets(searches, coarse + tests(inputs, decisions(decide, inputs)))
+    for level, previous, _, _ in searches:
+        low, high = brackets[(level, previous)]
+        if high - low > step * (1 + 1e-6):
+            raise WaveError(f"the v2 null at v1 = {level:g} V after a {previous} is bracketed only to "
+                            f"{low:.4g} to {high:.4g} V")
+    return {(level, previous): sum(brackets[(level, previous)]) / 2 for level, previous, _, _ in searches}
 
 
 def weight_and_offset(nulls, v1=WEIGHT_V1):
@@ -171,8 +214,10 @@ def weight_and_offset(nulls, v1=WEIGHT_V1):
 
 
 def write_inputs(path, inputs, period=CLOCK_PERIOD, first_edge=COMPARATOR_FIRST_EDGE):
-    """PWL sources vstep1 (v1) and vstep2 (v2); each value is set a quarter period before its edge."""
-    lines = []
+    """PWL sources vstep1 (v1) and vstep2 (v2), each value set a quarter period before its edge, and the
+    run's length, stop, a quarter period after the last clock's decision is read."""
+    stop = first_edge + (len(inputs) - 0.25) * period
+    lines = [f".csparam stop={stop:.6e}"]
     for column, name in ((0, "vstep1 step1"), (1, "vstep2 step2")):
         points = [(0.0, inputs[0][column])]
         for index in range(1, len(inputs)):

@@ -83,15 +83,11 @@ module cacus_modulator_model #(
 
   initial bs = FIRST_BIT;
 
-  function automatic real i_vi(input real x);
+  function real i_vi(input real x);
     i_vi = x * (K1 + x * (K2 + x * (K3 + x * (K4 + x * (K5 + x * (K6 + x * K7))))));
   endfunction
 
-  function automatic real i_2(input real x);
-    i_2 = x * (GM2_K1 + x * (GM2_K2 + x * GM2_K3));
-  endfunction
-
-  function automatic real delay(input real state);
+  function real delay(input real state);
     real magnitude;
     magnitude = (state < 0.0) ? -state : state;
     if (magnitude < 1.0e-9) magnitude = 1.0e-9;
@@ -101,25 +97,28 @@ module cacus_modulator_model #(
   endfunction
 
   // white noise held for one clock has a one-sided density of 2 sigma^2 T at low frequency
-  function automatic real noise_sample();
+  function real noise_sample();
     real density;
     density = NOISE_UVRMS * 1.0e-6 / $sqrt(NOISE_BAND);
     noise_sample = density / $sqrt(2.0 * CLOCK_PERIOD) * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // the second integrator sees v1 at the middle of the step
-  task automatic integrate(input real current, input real duration);
+  // a function rather than a task, since Icarus starts a thread for every task call
+  function void integrate(input real current, input real duration);
     real previous;
+    real middle;
     previous = v;
     v = v + duration * (current / C_INT - v / (R_OUT * C_INT));
     if (v > V_HIGH) v = V_HIGH;
     if (v < V_LOW) v = V_LOW;
     if (ORDER2) begin
-      v2 = v2 + duration * (i_2(0.5 * (previous + v)) / C2 - v2 / (R_OUT2 * C2));
+      middle = 0.5 * (previous + v);
+      v2 = v2 + duration * (middle * (GM2_K1 + middle * (GM2_K2 + middle * GM2_K3)) / C2 - v2 / (R_OUT2 * C2));
       if (v2 > V2_HIGH) v2 = V2_HIGH;
       if (v2 < V2_LOW) v2 = V2_LOW;
     end
-  endtask
+  endfunction
 
   // the dither bit of the period that started at the last rising edge
   always @(negedge clk) begin

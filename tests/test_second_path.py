@@ -122,28 +122,80 @@ def fake_comparator(weight, offset, hysteresis):
     return decide
 
 
+def true_nulls(weight, offset, hysteresis):
+    return {(level, previous): offset - weight * level - (hysteresis if previous else -hysteresis)
+            for level in (0.05, 0.0, -0.05) for previous in (1, 0)}
+
+
+@pytest.mark.parametrize("weight, offset, hysteresis", [(0.9, 0.4e-3, 0.15e-3), (1.2, -0.3e-3, -0.2e-3),
+                                                       (1.55, 1.1e-3, 2.5e-3)])
+def test_nulls_within_half_a_fine_step(weight, offset, hysteresis):
+    nulls = sp.find_nulls(fake_comparator(weight, offset, hysteresis))
+    step = sp.coarse_step(sp.null_searches()) / sp.FINE_STEPS
+    assert step == pytest.approx(0.06 / 256)
+    expected = true_nulls(weight, offset, hysteresis)
+    assert set(nulls) == set(expected)
+    for key, null in nulls.items():
+        assert abs(null - expected[key]) <= step / 2
+
+
 @pytest.mark.parametrize("weight, offset, hysteresis", [(0.9, 0.4e-3, 0.15e-3), (1.2, -0.3e-3, -0.2e-3)])
 def test_weight_and_offset_known_answer(weight, offset, hysteresis):
-    nulls = sp.find_nulls(fake_comparator(weight, offset, hysteresis))
-    result = sp.weight_and_offset(nulls)
-    assert result["A_WEIGHT"] == pytest.approx(weight, abs=2e-3)
-    assert result["V_OS2"] == pytest.approx(offset, abs=20e-6)
-    assert result["hysteresis"] == pytest.approx(hysteresis, abs=20e-6)
-    assert abs(result["bend"]) < 20e-6
+    result = sp.weight_and_offset(sp.find_nulls(fake_comparator(weight, offset, hysteresis)))
+    assert result["A_WEIGHT"] == pytest.approx(weight, abs=2.5e-3)
+    assert result["V_OS2"] == pytest.approx(offset, abs=0.12e-3)
+    assert result["hysteresis"] == pytest.approx(hysteresis, abs=0.12e-3)
+    assert abs(result["bend"]) < 0.24e-3
+
+
+def test_weight_from_exact_nulls():
+    result = sp.weight_and_offset(true_nulls(1.1, 0.2e-3, 0.1e-3))
+    assert result["A_WEIGHT"] == pytest.approx(1.1, rel=1e-9)
+    assert result["V_OS2"] == pytest.approx(0.2e-3, rel=1e-9)
+    assert result["hysteresis"] == pytest.approx(0.1e-3, rel=1e-9)
+    assert result["bend"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_search_takes_two_runs_without_presets():
+    runs = []
+    decide = fake_comparator(1.0, 0.0, 0.1e-3)
+
+    def counted(inputs):
+        runs.append(list(inputs))
+        return decide(inputs)
+
+    sp.find_nulls(counted)
+    assert len(runs) == 2
+    for inputs in runs:
+        assert inputs[:len(sp.SETTLE)] == sp.SETTLE
+        assert {v1 for v1, _ in inputs[len(sp.SETTLE):]} == {0.05, 0.0, -0.05}
 
 
 def test_weight_refuses_an_inverted_comparator():
     straight = fake_comparator(1.0, 0.0, 0.0)
-    with pytest.raises(WaveError, match="preset"):
+    with pytest.raises(WaveError, match="decides a one"):
         sp.find_nulls(lambda inputs: [1 - bit for bit in straight(inputs)])
 
 
-def test_weight_refuses_a_null_outside_the_bracket():
+def test_weight_refuses_a_null_outside_the_range():
     with pytest.raises(WaveError, match="lies outside"):
         sp.find_nulls(fake_comparator(3.0, 0.0, 0.0))
+    with pytest.raises(WaveError, match="lies outside"):
+        sp.find_nulls(fake_comparator(1.0, 0.0, 6e-3))
 
 
-def test_weight_refuses_a_short_round():
+def test_weight_refuses_a_second_run_that_contradicts_the_first():
+    runs = []
+
+    def shifted(inputs):
+        runs.append(inputs)
+        return fake_comparator(1.0, 0.0 if len(runs) == 1 else 8e-3, 0.0)(inputs)
+
+    with pytest.raises(WaveError):
+        sp.find_nulls(shifted)
+
+
+def test_weight_refuses_a_short_run():
     decide = fake_comparator(1.0, 0.0, 0.0)
     with pytest.raises(WaveError, match="decisions for"):
         sp.find_nulls(lambda inputs: decide(inputs)[:-1])
@@ -152,13 +204,15 @@ def test_weight_refuses_a_short_round():
 
 
 def test_written_inputs_hold_at_each_edge(tmp_path):
-    inputs = sp.round_inputs(sp.null_searches(), [-0.05, -0.049, 0.001, -0.001, 0.05, 0.051])
+    inputs = sp.coarse_inputs(sp.null_searches())
     path = tmp_path / "steps.sp"
     sp.write_inputs(str(path), inputs)
     lines = path.read_text().splitlines()
-    assert [line.split()[0] for line in lines] == ["vstep1", "vstep2"]
+    assert [line.split()[0] for line in lines] == [".csparam", "vstep1", "vstep2"]
+    stop = float(lines[0].split("=")[1])
+    assert stop == pytest.approx(COMPARATOR_FIRST_EDGE + (len(inputs) - 0.25) * CLOCK_PERIOD, rel=1e-6)
     edges = COMPARATOR_FIRST_EDGE + np.arange(len(inputs)) * CLOCK_PERIOD
-    for column, line in enumerate(lines):
+    for column, line in enumerate(lines[1:]):
         values = np.array([float(number) for number in re.search(r"pwl\((.*)\)", line).group(1).split()])
         time, level = values[0::2], values[1::2]
-        assert np.allclose(np.interp(edges, time, level), [pair[column] for pair in inputs], atol=1e-12)
+        assert np.allclose(np.interp(edges, time, level), [pair[column] for pair in inputs], atol=1e-8)

@@ -61,7 +61,8 @@ save v(vdda) v(clk) v(q) v(bs) v(bsb) v(dd) v(ddb) v(dump) v(xdut.clkd) i(vddr)
 set walk_clocks = 16
 
 * delays, with each decision early and the dither moving every clock
-tran 20p 1.6u 0 2n
+* the run ends 170 ns after the fourth rising edge, the last one measured
+tran 20p 1u 0 2n
 meas tran supply find v(vdda) at=1n
 let vh = supply/2
 meas tran edge when v(clk)=$&vh rise=4
@@ -80,6 +81,7 @@ echo "dither_skew_ns = $&dither_skew_ns"
 * a decision that the flip-flop misses leaves the previous bit, so bs then reads the opposite of q
 * the limit is the arrival of the last decision taken before the first one missed; q rising and
 * q falling alternate, so it holds for the slower of the two to within two steps
+* each walk ends 70 ns after its last clock's bit is read
 let walk_start = clkd - edge - 2.5e-9
 set walk_start = "$&walk_start"
 set walk_step = 250e-12
@@ -88,7 +90,7 @@ foreach walk coarse fine
   alterparam q_delay = $walk_start
   alterparam q_walk = $walk_step
   reset
-  tran 20p 4.3u 0 2n
+  tran 20p 3.95u 0 2n
   meas tran supply find v(vdda) at=1n
   let vh = supply/2
   let clock = 0
