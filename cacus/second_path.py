@@ -107,6 +107,12 @@ def null_searches(v1=WEIGHT_V1, weights=WEIGHT_RANGE, offset=OFFSET_RANGE):
     return searches
 
 
+def volts(value):
+    """A test input rounded to a nanovolt, so that grids about zero stay symmetric and a symmetric
+    comparator's offset and bend come out exactly zero."""
+    return round(float(value), 9)
+
+
 def coarse_step(searches):
     return max(high - low for _, _, low, high in searches) / COARSE_STEPS
 
@@ -123,7 +129,7 @@ def coarse_inputs(searches):
         low = min(search[2] for search in searches if search[0] == level)
         high = max(search[3] for search in searches if search[0] == level)
         grid = np.linspace(low, high, int(np.ceil((high - low) / step - 1e-9)) + 1)
-        inputs += [(level, float(v2)) for v2 in np.concatenate([grid, grid[::-1]])]
+        inputs += [(level, volts(v2)) for v2 in np.concatenate([grid, grid[::-1]])]
     return inputs
 
 
@@ -138,7 +144,7 @@ def fine_inputs(searches, brackets, step):
             grid = [stop] + list(high - (high - low) * np.arange(count) / count)
         else:
             grid = [start] + list(low + (high - low) * np.arange(count) / count)
-        inputs += [(level, float(v2)) for v2 in grid]
+        inputs += [(level, volts(v2)) for v2 in grid]
     return inputs
 
 
