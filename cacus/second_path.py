@@ -19,7 +19,8 @@ WEIGHT_RANGE = (0.6, 1.6)
 OFFSET_RANGE = 0.005
 SETTLE = [(0.0, 0.01), (0.0, -0.01)]
 # a coarse grid of 16 steps over the widest range (60 mV) and a fine one of 16 steps over each coarse
-# interval bracket a null to about 0.23 mV, as eight rounds of bisection did, in two runs
+# step bracket a null to 0.23 mV, a weight to about 0.2% and the offset to about 0.1 mV, against a
+# second state that swings by hundreds of millivolts
 COARSE_STEPS = 16
 FINE_STEPS = 16
 
