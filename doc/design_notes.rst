@@ -549,3 +549,39 @@ margin, and the rows that these move (DAC lag and agreement, start-up, HD3, the 
 have not been run again with it. The row stays on the pending list. The way on is a bias of the
 sinks' own, with the folding nodes raised through vbnc, so that the sinks can run at a lower gm/Id
 in the area they have.
+
+Weight search in two runs
+-------------------------
+
+The second comparator pair's weight search bisected its six nulls in eight rounds and checked the
+ends of every bracket in two more, ten transients of 14 clocks one after another, 4.6 minutes of a
+core at typical, and the ``model`` bench waited for them. The search now runs two transients. The
+first sweeps a grid of 3.75 mV steps up and back down at each v1. On the way up every test before
+the first one follows a zero, and on the way down every test before the first zero follows a one,
+so the presets are no longer needed. The second sweeps each coarse bracket in 16 steps from the end
+of the search's range, which sets the last bit, and brackets each null to 0.234 mV, as the eight
+rounds did. Every decision of both runs enters the brackets, so a second run that contradicts the
+first fails the bench, as does a null outside the range.
+
+With the 0.2 ns step limit of the old deck the two runs (180 clocks against 140) would have taken
+longer than the ten. A plain 1 ns limit moved the null at typical by one fine step (a of 1.01562
+against 1.01797), and reltol 1e-4 with the clock's corners below moved a to 1.0203, 1.0109 and
+1.0039 at the three corners. The deck now writes the clock as a PWL whose corners fix the time steps,
+every 0.2 ns for 5 ns after each edge and in the 2 ns before the rising one and every 0.5 ns while
+clkd and the flip-flops switch, with 1 ns between them. With it, ``signoff sim signoff/cacus.toml model
+--corner typical,slow_cold,fast_hot`` gave a of 1.01797, 0.996875 and 0.994531 and every other model
+figure as the bisection did (the extracted core, the other blocks as schematics). The two runs took
+95 and 128 seconds of a core at typical (180 clocks, about 780 time points a clock).
+
+A capacitor of 4 fF on q and qb in place of the retiming block would have cut the two runs to 33
+seconds with a 1 ns limit, and it gave the same a at the three corners, but 2 fF gave a different a
+at typical, and the comparator would no longer be loaded by its next stage. The retiming block
+stays as the load.
+
+The same change shortened the other characterization decks: the first-order comparator deck at a
+1 ns step limit (no delay moved by more than 7 ps against 0.2 ns at any corner, and no decision
+changed), the ``retime`` deck's runs cut to end shortly after their last measured clock (every
+printed figure the same at the three corners), and the model's integration step written as a
+function (the same bits in both modes, 6 to 10% less Icarus time). The ``model`` bench at typical
+took 200 CPU-seconds with the capacitors and takes about 400 with the retiming block, against 493
+before, with up to six other simulator processes on the 8 cores.
