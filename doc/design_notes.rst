@@ -570,8 +570,9 @@ against 1.01797), and reltol 1e-4 with the clock's corners below moved a to 1.02
 every 0.2 ns for 5 ns after each edge and in the 2 ns before the rising one and every 0.5 ns while
 clkd and the flip-flops switch, with 1 ns between them. With it, ``signoff sim signoff/cacus.toml model
 --corner typical,slow_cold,fast_hot`` gave a of 1.01797, 0.996875 and 0.994531 and every other model
-figure as the bisection did (the extracted core, the other blocks as schematics). The two runs took
-95 and 128 seconds of a core at typical (180 clocks, about 780 time points a clock).
+figure as the bisection did (the extracted core, the other blocks as schematics). Run alone on the
+deck, the two transients took 95 and 128 seconds of a core at typical (180 clocks, about 780 time
+points a clock).
 
 A capacitor of 4 fF on q and qb in place of the retiming block would have cut the two runs to 33
 seconds with a 1 ns limit, and it gave the same a at the three corners, but 2 fF gave a different a
