@@ -11,7 +11,8 @@ Vinp sp 0 0.3
 Vinn sn 0 0.3
 Rsp sp inp 1k
 Rsn sn inn 1k
-Vclk ck 0 pulse(0 {vdd} 100n 1n 1n {period/2 - 1n} {period})
+* each corner of the clock's pwl is a breakpoint, as in the modulator deck
+Vclk ck 0 pwl(0 0 20n 0 20.25n {0.25*vdd} 20.5n {0.5*vdd} 20.75n {0.75*vdd} 21n {vdd} 22n {vdd} 23n {vdd} 24n {vdd} 25n {vdd} 26n {vdd} 27n {vdd} 28n {vdd} 29n {vdd} 30n {vdd} 31n {vdd} 32n {vdd} 33n {vdd} 34n {vdd} 35n {vdd} 36n {vdd} {period/2 + 20n} {vdd} {period/2 + 20.25n} {0.75*vdd} {period/2 + 20.5n} {0.5*vdd} {period/2 + 20.75n} {0.25*vdd} {period/2 + 21n} 0 {period/2 + 22n} 0 {period/2 + 23n} 0 {period/2 + 24n} 0 {period/2 + 25n} 0 {period/2 + 26n} 0 {period/2 + 27n} 0 {period/2 + 28n} 0 {period} 0) td=80n r=0
 Rclk ck clk 50
 
 * second-order mode from the logic, whose output follows the supply; the lfsr is held in reset
@@ -25,13 +26,14 @@ Xdut vdda vssa inp inn clk iref order2 dith bs bsb cacus_modulator
 Cbs bs 0 10f
 Cbsb bsb 0 10f
 
-* a newton iterate at a clock edge can take a psp103 junction past its forward limit, where the
-* model returns nan and the transient stops; klu and the tighter reltol keep every corner running
-.options method=gear reltol=1e-5 klu
+* a long time step across a clock edge, while the latches or the clkd chain switch, can send the
+* newton iterates far off and then to nan, since the kit's psp103 does no voltage limiting, and the
+* run stops with a time step too small. The clock's breakpoints keep those steps short at reltol 1e-4.
+.options method=gear reltol=1e-4 klu
 
 .control
 save v(xdut.outp) v(xdut.outn) v(xdut.outp2) v(xdut.outn2) v(xdut.vcm) v(vdda)
-tran 5n 30u uic
+tran 5n 30u 0 10n uic
 let first = 1000*((v(xdut.outp) + v(xdut.outn))/2 - v(xdut.vcm))
 let second = 1000*((v(xdut.outp2) + v(xdut.outn2))/2 - v(xdut.vcm))
 meas tran cm1_error_mv find first at=30u

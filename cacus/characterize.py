@@ -31,8 +31,11 @@ COMPARATOR_FIRST_EDGE = 100e-9
 IMPEDANCE_BAND = (1e3, 10e3)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# whole-modulator transients run at the loose tolerance, and one that stops runs again at the tight one
+LOOSE_TOLERANCE = "reltol=1e-4"
+TIGHT_TOLERANCE = "reltol=1e-5"
+
 # ngspice's warnings (gmin stepping, a singular matrix on the way to an operating point) are not failures
-LOOSE_TRUNCATION = " trtol=50"
 FAILED = re.compile(r"\berror\b|aborted|timestep too small|could not|no such", re.IGNORECASE)
 
 
@@ -76,9 +79,9 @@ def run_ngspice(deck, folder):
 def run_transient(deck, folder):
     """run_ngspice for the whole-modulator decks, and the number of reruns it took.
 
-    A deck that loosens the truncation-error bound (trtol=50) to save time steps and stops on
-    PSP103's junction fault with that bound is run once more with the default bound, which follows
-    another trajectory; a second stop, or a stop of a deck at the default bound, fails the run.
+    A deck at the loose tolerance that stops with a time step too small, the Newton iterates having
+    run away at a clock edge, is run once more at the tight one, its first log kept beside it; a
+    second stop, or a stop of a deck that is not at the loose tolerance, fails the run.
     """
     try:
         return run_ngspice(deck, folder), 0
@@ -88,10 +91,13 @@ def run_transient(deck, folder):
         first = error
     with open(deck) as stream:
         text = stream.read()
-    if text.count(LOOSE_TRUNCATION) != 1:
+    options = [line for line in text.splitlines() if line.lstrip().lower().startswith(".options")]
+    if len(options) != 1 or options[0].count(LOOSE_TOLERANCE) != 1:
         raise first
+    base = os.path.splitext(deck)[0]
+    os.replace(base + ".log", base + "_stopped.log")
     with open(deck, "w") as stream:
-        stream.write(text.replace(LOOSE_TRUNCATION, ""))
+        stream.write(text.replace(options[0], options[0].replace(LOOSE_TOLERANCE, TIGHT_TOLERANCE)))
     return run_ngspice(deck, folder), 1
 
 

@@ -21,7 +21,7 @@ def lengthen(path, clocks):
     with open(path) as stream:
         text = stream.read()
     stop = 100e-9 + (clocks + 1) * CLOCK_PERIOD
-    text, count = re.subn(r"^tran 1n \S+ 0 2n$", f"tran 1n {stop:.6g} 0 2n", text, flags=re.M)
+    text, count = re.subn(r"^tran 1n \S+ 0 (\S+)$", rf"tran 1n {stop:.6g} 0 \1", text, flags=re.M)
     if count != 2:
         raise WaveError(f"{path}: {count} transient lines, expected two")
     with open(path, "w") as stream:

@@ -337,10 +337,10 @@ def test_dither_current_is_an_eighth_of_the_dac():
 
 
 def fake_ngspice(tmp_path, stops):
-    """An ngspice stand-in that stops with the junction fault while the deck holds trtol=50."""
+    """An ngspice stand-in that stops with a time step too small while the deck's options hold reltol=1e-4."""
     script = tmp_path / "ngspice"
     script.write_text("#!/bin/sh\n"
-                      f"if grep -q 'trtol=50' \"$2\" && [ {int(stops)} = 1 ]; then\n"
+                      f"if grep -q '^.options.*reltol=1e-4' \"$2\" && [ {int(stops)} = 1 ]; then\n"
                       "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'; exit 1\n"
                       "fi\n"
                       "echo 'span_fs = 1.0'\n")
@@ -348,26 +348,30 @@ def fake_ngspice(tmp_path, stops):
     return script
 
 
-def test_transient_reruns_with_the_default_bound_after_a_stop(tmp_path, monkeypatch):
+def test_transient_reruns_at_the_tight_tolerance_after_a_stop(tmp_path, monkeypatch):
     deck = tmp_path / "run.sp"
-    deck.write_text("title\n.options method=gear reltol=1e-5 klu trtol=50\n.end\n")
+    deck.write_text("title\n* reltol=1e-4 in a comment stays\n.options method=gear reltol=1e-4 klu\n.end\n")
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     fake_ngspice(tmp_path, stops=True)
     figures, reruns = ch.run_transient(str(deck), str(tmp_path))
     assert figures == {"span_fs": 1.0} and reruns == 1
-    assert "trtol" not in deck.read_text()
+    assert ".options method=gear reltol=1e-5 klu\n" in deck.read_text()
+    assert "* reltol=1e-4 in a comment stays" in deck.read_text()
+    assert "Timestep too small" in (tmp_path / "run_stopped.log").read_text()
+    assert "Timestep" not in (tmp_path / "run.log").read_text()
 
 
-def test_transient_without_a_stop_keeps_the_loose_bound(tmp_path, monkeypatch):
+def test_transient_without_a_stop_keeps_the_loose_tolerance(tmp_path, monkeypatch):
     deck = tmp_path / "run.sp"
-    deck.write_text("title\n.options method=gear reltol=1e-5 klu trtol=50\n.end\n")
+    deck.write_text("title\n.options method=gear reltol=1e-4 klu\n.end\n")
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     fake_ngspice(tmp_path, stops=False)
     assert ch.run_transient(str(deck), str(tmp_path)) == ({"span_fs": 1.0}, 0)
-    assert "trtol=50" in deck.read_text()
+    assert "reltol=1e-4" in deck.read_text()
+    assert not (tmp_path / "run_stopped.log").exists()
 
 
-def test_transient_stop_without_the_loose_bound_fails(tmp_path, monkeypatch):
+def test_transient_stop_at_the_tight_tolerance_fails(tmp_path, monkeypatch):
     deck = tmp_path / "run.sp"
     deck.write_text("title\n.options method=gear reltol=1e-5 klu\n.end\n")
     script = tmp_path / "ngspice"
@@ -376,6 +380,30 @@ def test_transient_stop_without_the_loose_bound_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(WaveError, match="Timestep too small"):
         ch.run_transient(str(deck), str(tmp_path))
+
+
+def test_second_stop_after_the_rerun_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.options method=gear reltol=1e-4 klu\n.end\n")
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(WaveError, match="Timestep too small"):
+        ch.run_transient(str(deck), str(tmp_path))
+    assert "reltol=1e-5" in deck.read_text()
+
+
+def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.options method=gear reltol=1e-4 klu\n.end\n")
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: no such vector v(x)'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(WaveError, match="no such vector"):
+        ch.run_transient(str(deck), str(tmp_path))
+    assert "reltol=1e-4" in deck.read_text()
 
 
 def test_decisions_take_the_settled_level_after_a_glitch():
@@ -455,11 +483,18 @@ def test_the_real_modulator_deck_splits_into_two_runs(tmp_path):
     assert first.count("tran ") == second.count("tran ") == 1
 
 
+@pytest.mark.parametrize("bench", ["modulator.sp", "modulator2.sp"])
+def test_the_real_decks_can_be_run_again_at_the_tight_setting(bench):
+    text = open(os.path.join(ch.ROOT, "benches", bench)).read()
+    options = [line for line in text.splitlines() if line.lower().startswith(".options")]
+    assert len(options) == 1 and options[0].count(ch.LOOSE_TOLERANCE) == 1
+
+
 def test_transients_side_by_side_keep_their_order(tmp_path, monkeypatch):
     decks = []
     for name in ("one", "two"):
         deck = tmp_path / f"{name}.sp"
-        deck.write_text(f"title\n* {name}\n.options method=gear reltol=1e-5 klu trtol=50\n.end\n")
+        deck.write_text(f"title\n* {name}\n.options method=gear reltol=1e-4 klu\n.end\n")
         decks.append(str(deck))
     script = tmp_path / "ngspice"
     script.write_text("#!/bin/sh\nif grep -q one \"$2\"; then sleep 0.2; echo 'a = 1'; else echo 'a = 2'; fi\n")

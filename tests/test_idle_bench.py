@@ -5,7 +5,7 @@ from cacus.waves import WaveError
 from synthetic import write_run
 
 CLOCKS = idle_bench.SETTLE_CLOCKS + idle_bench.MEAN_CLOCKS + 1
-DECK = "title\n.control\ntran 1n 70.8u 0 2n\nreset\ntran 1n 70.8u 0 2n\n.endc\n"
+DECK = "title\n.control\ntran 1n 70.8u 0 10n\nreset\ntran 1n 70.8u 0 10n\n.endc\n"
 
 
 def test_both_transients_are_lengthened(tmp_path):
@@ -13,7 +13,15 @@ def test_both_transients_are_lengthened(tmp_path):
     path.write_text(DECK)
     idle_bench.lengthen(path, 1000)
     lines = [line for line in path.read_text().splitlines() if line.startswith("tran")]
-    assert lines == ["tran 1n 0.000244485 0 2n"] * 2
+    assert lines == ["tran 1n 0.000244485 0 10n"] * 2
+
+
+def test_the_real_deck_is_lengthened(tmp_path):
+    path = tmp_path / "modulator.sp"
+    path.write_text(open(idle_bench.DECK).read())
+    idle_bench.lengthen(path, 1000)
+    lines = [line for line in path.read_text().splitlines() if line.startswith("tran")]
+    assert len(lines) == 2 and all(line.startswith("tran 1n 0.000244485 0 ") for line in lines)
 
 
 def test_a_deck_with_one_transient_fails(tmp_path):

@@ -1,14 +1,22 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from cacus import modulator
+from cacus.bitstream import crossings
 from cacus.waves import WaveError
 from synthetic import FIRST_EDGE, PERIOD, VDD, clock, timeline, write_run
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CLOCKED_DECKS = ["modulator.sp", "modulator2.sp", "startup.sp", "startup2.sp"]
+# breakpoints every 0.25 ns through each edge, then every 1 ns to 16 ns after the rising edge and to
+# 8 ns after the falling one
+CLOCK_CORNERS = ([n * 0.25e-9 for n in range(4)] + [n * 1e-9 for n in range(1, 17)]
+                 + [PERIOD / 2 + n * 0.25e-9 for n in range(4)] + [PERIOD / 2 + n * 1e-9 for n in range(1, 9)])
 CLOCKS = modulator.SETTLE_CLOCKS + modulator.MEAN_CLOCKS + 1
 
 
@@ -99,3 +107,43 @@ def test_mismatch_sample_is_told_by_the_seed(monkeypatch):
     assert not modulator_bench.mismatch_sample()
     monkeypatch.setenv("SIGNOFF_SEED", "10001")
     assert modulator_bench.mismatch_sample()
+
+
+def clock_line(deck):
+    lines = [line for line in open(deck).read().splitlines() if line.lower().startswith("vclk ")]
+    assert len(lines) == 1, f"{deck}: {len(lines)} clock sources"
+    return lines[0]
+
+
+def run_clock(folder, line, clocks):
+    """The deck's clock source alone on a resistor, with steps of up to 10 ns between its corners."""
+    deck = folder / "clock.sp"
+    stop = FIRST_EDGE + clocks * PERIOD
+    deck.write_text(f"clock\n.param vdd={VDD} period={PERIOD}\n{line}\nRload ck 0 1k\n"
+                    f".control\ntran 1n {stop:.6g} 0 10n\nwrdata clock.dat v(ck)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True, capture_output=True)
+    data = np.loadtxt(folder / "clock.dat")
+    return data[:, 0], data[:, 1]
+
+
+@pytest.mark.parametrize("bench", CLOCKED_DECKS)
+def test_clock_corners_are_time_points(tmp_path, bench):
+    clocks = 40
+    time, _ = run_clock(tmp_path, clock_line(ROOT / "benches" / bench), clocks)
+    corners = FIRST_EDGE + np.add.outer(PERIOD * np.arange(clocks), CLOCK_CORNERS).ravel()
+    after = np.clip(np.searchsorted(time, corners), 1, time.size - 1)
+    distance = np.minimum(np.abs(time[after] - corners), np.abs(time[after - 1] - corners))
+    assert distance.max() < 1e-13
+
+
+@pytest.mark.parametrize("bench", CLOCKED_DECKS)
+def test_clock_is_the_pulse_it_replaces(tmp_path, bench):
+    clocks = 40
+    time, value = run_clock(tmp_path, clock_line(ROOT / "benches" / bench), clocks)
+    table = {"time": time, "clk": value}
+    rising = modulator.rising_edges(table, VDD)
+    assert rising == pytest.approx(FIRST_EDGE + 0.5e-9 + PERIOD * np.arange(clocks), abs=1e-12)
+    falling = np.setdiff1d(crossings(time, value, VDD / 2), rising)
+    assert falling == pytest.approx(FIRST_EDGE + PERIOD / 2 + 0.5e-9 + PERIOD * np.arange(clocks), abs=1e-12)
+    assert value.max() == pytest.approx(VDD) and value.min() == pytest.approx(0.0, abs=1e-12)
+    assert np.all(value[time < FIRST_EDGE] == 0.0)
