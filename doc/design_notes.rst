@@ -586,3 +586,141 @@ printed figure the same at the three corners), and the model's integration step 
 function (the same bits in both modes, 6 to 10% less Icarus time). The ``model`` bench at typical
 took 200 CPU-seconds with the capacitors and takes about 400 with the retiming block, against 493
 before, with up to six other simulator processes on the 8 cores.
+
+Stops of the whole-modulator transients at reltol 1e-4
+------------------------------------------------------
+
+At reltol 1e-4 the whole-modulator transients stopped with a time step too small, naming a stale node
+such as ``iref`` or ``inp``. A step of about 1 ns across a fast edge, while latches switch, sends the
+Newton iterates to kilovolts and then to NaN, because the kit's PSP103 model does no voltage
+limiting, and every retry starts from the failed iterate. Such stops were seen across the delayed
+clock's edge, in the middle of the falling clock edge and 1.6 to 1.8 ns after the rising edge,
+inside the comparator's decision. The decks now write the clock as a repeated PWL of the same 1 ns
+edges (``td`` and ``r=0``), whose corners ngspice takes as breakpoints: every 0.25 ns through both
+edges, every 1 ns for 15 ns after the rising edge and 7 ns after the falling one, and steps of up to
+10 ns between them. ngspice sets no breakpoint at the first corner of a repeat, so each repeat
+starts 20 ns ahead of the rising edge. A run that stops all the same is run once more at reltol 1e-5
+and counted in ``solver_reruns``. The start-up decks, which signoff runs itself, have the same clock
+and tolerance.
+
+Over 37 first-order runs (three corners, the two crossing rows, eight mismatch samples), six
+second-order runs and eight start-up runs, composed from the sign-off netlists and run directly with
+ngspice, none stopped. Every bitstream mean equalled that of reltol 1e-5 and every supply current
+lay within 0.004 uA of it. A looser truncation bound (trtol=20) saved another fifth of the time but
+stopped three of six mismatch samples inside the decision, so the default bound is kept. A shorter
+pull-up in the clkd chain (0.15/0.13 um) saved about 2% of the time points, and a 1/0.13 um one
+stopped two runs, so the chain is unchanged. On each falling clock edge the channel charge of the
+0.15/25 um pull-down takes ``chain`` to about -0.9 V for 3 ns at typical, which forward-biases its
+drain junction; this is left as it is.
+
+Sign-off cost
+-------------
+
+Lone-core minutes of one run of each bench, and the runs that the two sign-off configurations make,
+before and after the work on the sign-off's length. Before is main at 1fd35f7; after is the present
+design. The whole-modulator figures are ngspice's CPU time of single runs with four to ten other
+simulator processes on the 8 cores, scaled where a lone run was timed beside them; the short decks
+were timed with ``signoff sim`` at typical. A fault reruns its row's bench at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs a sign-off
+     - minutes a run, before
+     - minutes, before
+     - minutes a run, after
+     - minutes, after
+   * - ``modulator`` transients, first-order (3 corners, 8 samples, 2 polarities)
+     - 22
+     - 8.8
+     - 194
+     - 5.4
+     - 119
+   * - ``converts`` transients, the two crossing rows (``modulator`` before)
+     - 4
+     - 8.8
+     - 35
+     - 5.4
+     - 22
+   * - first-order characterization beside them
+     - 5 before, 3 after
+     - 2.2
+     - 11
+     - 1.6
+     - 5
+   * - ``modulator2`` transients (3 corners, 2 polarities)
+     - 6
+     - 10.4
+     - 62
+     - 6.2
+     - 37
+   * - ``modulator2`` characterization at typical
+     - 1
+     - 7.0
+     - 7
+     - 5.4
+     - 5
+   * - ``model``
+     - 3
+     - 8.2
+     - 25
+     - 6.3
+     - 19
+   * - ``model`` for the faults (two before, ``short_integrator_cascode`` after)
+     - 6 before, 3 after
+     - 8.2
+     - 49
+     - 6.3
+     - 19
+   * - ``startup`` (3 corners, 2 crossing rows)
+     - 5
+     - 4.1
+     - 21
+     - 2.3
+     - 12
+   * - ``startup2``
+     - 3
+     - 4.2
+     - 13
+     - 2.3
+     - 7
+   * - ``retime``
+     - 3
+     - 1.2
+     - 4
+     - 0.9
+     - 3
+   * - ``psrr``, ``offset``, ``dither_ratio`` (20 samples each), ``cmfb``, ``cmfb2``, ``noise``,
+       ``vi_hd3``, ``ref_loop``, ``dither_weight`` and their faults
+     - 94
+     - under 0.1
+     - 5
+     - under 0.1
+     - 5
+   * - ``decimator`` with its two faults, ``flow``
+     - 4
+     -
+     - 5
+     -
+     - 5
+   * - ``cacus_core``: extraction, DRC, LVS, ``vi_hd3`` at 3 corners, the layout fault
+     - 1
+     - about 3
+     - 3
+     - about 3
+     - 3
+   * - total
+     -
+     -
+     - 434
+     -
+     - 261
+
+The first-order transients are 141 of the 261 minutes. A first-order run makes about 270 accepted
+time points a clock (78,000 in 288 clocks) against 442 before, and the device evaluation of the 245
+MOS devices takes most of each point. The 200 lone-core minutes aimed at would need about 3.5 minutes
+a first-order run, which neither a looser truncation bound (stops inside the decision) nor a
+sharper clkd chain reached. The ``model`` bench took about 6.3 minutes of a core at typical
+against the 4 aimed at, because the weight search keeps the retiming block as its load (Weight
+search in two runs).
