@@ -693,7 +693,7 @@ were timed with ``signoff sim`` at typical. A fault reruns its row's bench at th
      - 3
    * - ``psrr``, ``offset``, ``dither_ratio`` (20 samples each), ``cmfb``, ``cmfb2``, ``noise``,
        ``vi_hd3``, ``ref_loop``, ``dither_weight`` and their faults
-     - 94
+     - about 85
      - under 0.1
      - 5
      - under 0.1
