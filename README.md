@@ -205,9 +205,10 @@ latch offset (design notes, Latch offset of a mismatch sample).
 | `ref_loop_phase_margin` | at least 55 deg | 147.5 | 160.5 | 135.3 | `ref_loop` |
 | `retime_delay`, delayed clock after the edge | 6 to 16 ns | 9.77 | 9.04 | 11.29 | `retime` |
 | `dither_ratio_sigma`, dither unit to DAC unit, 20 mismatch samples | at most 0.3% | 0.148% | | | `dither_ratio` |
+| `dither_weight`, dither unit to an eighth of the DAC, no mismatch | 0.995 to 1.005 | 0.9984 | 0.9988 | 0.9969 | `dither_ratio` |
 | `noise_slow_hot`, ss, 1.08 V, 85 C | at most 20 uVrms | 15.16 | | | `noise` |
-| `converts_fast_cold`, ff, 1.32 V, -40 C | 0.5 to 1.5 FS | 1.188 | | | `modulator` |
-| `converts_fast_low_supply`, ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.953 | | | `modulator` |
+| `converts_fast_cold`, ff, 1.32 V, -40 C | 0.5 to 1.5 FS | 1.188 | | | `converts` |
+| `converts_fast_low_supply`, ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.953 | | | `converts` |
 | `startup_slow_hot`, ss, 1.08 V, 85 C | within +-30 mV | -4.08 | | | `startup` |
 | `startup_fast_cold`, ff, 1.32 V, -40 C | within +-30 mV | -2.23 | | | `startup` |
 
@@ -243,17 +244,11 @@ this design, whose transistor dead-zone step was not finished; see the datasheet
 bench compares the model with the transistors at typical alone, where
 `agreement2` binds; its supply current at slow_cold and fast_hot is printed, not bound.
 
-In that CI run the `model` bench stopped at slow_cold: its second-path null search, then run at a
-1 ns step limit to save time, found a null outside its last bracket. The step limit is back at
-0.2 ns with eight rounds of search, and the `model` run above gave every figure at the three
-corners; the whole CI run has not been repeated since (design notes, Where the sign-off run spends
-its time). The faults that run the `model` bench (`short_integrator_cascode`, `dither_unit_short`)
-could not be judged in that run, since their rows failed without the fault too; the other three
-faults and the `cacus_core` configuration (SIGNOFF PASS) passed. A `signoff run --only faults` on
-the final design was stopped before its verdict, since it runs the whole specification again
-without the faults; with the faults planted, its `model` runs had read SNDR 58.19 and 53.03 dB at
-typical and slow_cold (`short_integrator_cascode`, row at least 60 dB) and sndr2 33.97 and
-34.95 dB (`dither_unit_short`, row at least 68 dB).
+The planted faults are aimed at short benches, since signoff reruns a fault's row at every corner:
+`no_cm_compensation` at `cmfb_phase_margin`, `short_integrator_cascode` at `sndr` (the fault that
+moves a model figure), `dither_unit_short` at the project's row `dither_weight` (the `dither_ratio`
+bench's ratio at every corner, 0.995 to 1.005), the two logic faults at the decimator's rows and the
+layout fault at LVS in the `cacus_core` configuration. FAULTS_OF_CI_RUN
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
@@ -269,15 +264,17 @@ the DAC fully on one side, the noise of the DAC current reaches the input as it 
 and `vin_uvrms` takes that share from this state. Of the 12.78 uVrms at typical, the loads give 7.1,
 the DAC current 6.4, the folding sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
 
-The `modulator`, `modulator2` and `startup` benches solve with KLU at a relative tolerance of 1e-5
-and the default truncation bound; a looser bound stopped about one transient in three under the
-full sign-off load (see the design notes, Where the sign-off run spends its time). The
-whole-modulator benches run their two transients side by side with the model's characterization
-beside them; a mismatch sample of `modulator` leaves the model out, and `modulator2` compares the
-model at typical alone, where its agreement row binds. The last clean-clone CI run took 5,018 s
-on 8 cores (the `cacus` sign-off 4,308 s for its rows and 632 s for its faults, the `cacus_core`
-sign-off beside it), far over the 30 minutes aimed at: the first-order transients that the
-specification's rows need are about 250 core-minutes on their own.
+The whole-modulator and start-up decks solve with KLU at a relative tolerance of 1e-4. Their clock
+is a repeated PWL of the same 1 ns edges whose corners ngspice takes as breakpoints, every 0.25 ns
+through both edges and every 1 ns for 15 ns after the rising edge and 7 ns after the falling one,
+with steps of up to 10 ns between them. Longer steps across an edge stopped runs at 1e-4, because the
+kit's PSP103 model does no voltage limiting. A whole-modulator run that stops all the same is run
+again at 1e-5 and counted in the bench's `solver_reruns`. Over 51 runs of these decks at the corners,
+the crossing rows and the mismatch samples none stopped, and the means equalled those at 1e-5 (design
+notes, Stops of the whole-modulator transients at reltol 1e-4). The whole-modulator benches run their
+two transients side by side with the model's characterization beside them. A mismatch sample of
+`modulator` and the `converts` bench of the crossing rows leave the model out, and `modulator2`
+compares the model at typical alone, where its agreement row binds. CI_TIME_PARAGRAPH
 
 ## Use
 
