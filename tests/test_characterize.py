@@ -371,36 +371,32 @@ def test_transient_without_a_stop_keeps_the_loose_tolerance(tmp_path, monkeypatc
     assert not (tmp_path / "run_stopped.log").exists()
 
 
-def test_transient_stop_at_the_tight_tolerance_fails(tmp_path, monkeypatch):
+def stopping_run(tmp_path, monkeypatch, tolerance, message):
+    """A deck at the given tolerance, and an ngspice on the path that prints message and fails."""
     deck = tmp_path / "run.sp"
-    deck.write_text("title\n.options method=gear reltol=1e-5 klu\n.end\n")
+    deck.write_text(f"title\n.options method=gear {tolerance} klu\n.end\n")
     script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'\nexit 1\n")
+    script.write_text(f"#!/bin/sh\necho '{message}'\nexit 1\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    return deck
+
+
+def test_transient_stop_at_the_tight_tolerance_fails(tmp_path, monkeypatch):
+    deck = stopping_run(tmp_path, monkeypatch, "reltol=1e-5", "doAnalyses: TRAN:  Timestep too small; time = 1e-05")
     with pytest.raises(WaveError, match="Timestep too small"):
         ch.run_transient(str(deck), str(tmp_path))
 
 
 def test_second_stop_after_the_rerun_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "run.sp"
-    deck.write_text("title\n.options method=gear reltol=1e-4 klu\n.end\n")
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'\nexit 1\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    deck = stopping_run(tmp_path, monkeypatch, "reltol=1e-4", "doAnalyses: TRAN:  Timestep too small; time = 1e-05")
     with pytest.raises(WaveError, match="Timestep too small"):
         ch.run_transient(str(deck), str(tmp_path))
     assert "reltol=1e-5" in deck.read_text()
 
 
 def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
-    deck = tmp_path / "run.sp"
-    deck.write_text("title\n.options method=gear reltol=1e-4 klu\n.end\n")
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Error: no such vector v(x)'\nexit 1\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    deck = stopping_run(tmp_path, monkeypatch, "reltol=1e-4", "Error: no such vector v(x)")
     with pytest.raises(WaveError, match="no such vector"):
         ch.run_transient(str(deck), str(tmp_path))
     assert "reltol=1e-4" in deck.read_text()
