@@ -248,7 +248,8 @@ The planted faults are aimed at short benches, since signoff reruns a fault's ro
 `no_cm_compensation` at `cmfb_phase_margin`, `short_integrator_cascode` at `sndr` (the fault that
 moves a model figure), `dither_unit_short` at the project's row `dither_weight` (the `dither_ratio`
 bench's ratio at every corner, 0.995 to 1.005), the two logic faults at the decimator's rows and the
-layout fault at LVS in the `cacus_core` configuration. FAULTS_OF_CI_RUN
+layout fault at LVS in the `cacus_core` configuration.
+In the last clean-clone CI run all five faults of `signoff/cacus.toml` and the layout fault were caught.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
@@ -274,7 +275,11 @@ the crossing rows and the mismatch samples none stopped, and the means equalled 
 notes, Stops of the whole-modulator transients at reltol 1e-4). The whole-modulator benches run their
 two transients side by side with the model's characterization beside them. A mismatch sample of
 `modulator` and the `converts` bench of the crossing rows leave the model out, and `modulator2`
-compares the model at typical alone, where its agreement row binds. CI_TIME_PARAGRAPH
+compares the model at typical alone, where its agreement row binds.
+The last clean-clone CI run of this design (`bash .ci/run`, empty HOME, 8 cores) took 3,170 s
+(the `cacus` rows 2,308 s and its faults 805 s, `cacus_core` beside them, SIGNOFF PASS), with no
+solver rerun, against 5,165 s before; the 30 minutes aimed at are not reached (design notes,
+Sign-off cost). Its figures were not yet copied into the tables above, which are of the run before.
 
 ## Use
 
