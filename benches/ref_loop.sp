@@ -19,9 +19,10 @@ Cservo sf 0 {1/(6.2832*1g*servo_hz)}
 * bias block as two halves, so the reference loop can be opened between the level shift and the
 * reference gate; every load of the modulator sits on vbn and vbnc
 Xreference vssa iref vbnc shift gate vbn cacus_bias_reference
-Xreplicas vdda vssa vbn vbp vbpd vbpc vbnc vcm cacus_bias_replicas
-Xcore vdda vssa inp inn vdda vdda vssa vssa vdda foldp foldn vbp vbpd vbpc cacus_core
-Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xreplicas vdda vssa vbn vbnc vbp vbpd vbpc vbpf vlow vcm cacus_bias_replicas
+Xfold vdda vssa vbn vbns vbnc vbpl vbplc cacus_bias_fold
+Xcore vdda vssa inp inn vdda vdda vssa vssa vdda foldp foldn vbp vbpd vbpc vlow cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbns vbnc vbpl vbplc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 Xcomp vdda vssa vssa vssa outp outn vssa vssa q qb cacus_comparator
 Xw_vbn vbn vssa cparasitic c=15f

@@ -1,6 +1,7 @@
-.subckt cacus_bias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm
+.subckt cacus_bias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm
 Xreference vssa iref vbnc vbn_gate vbn_gate vbn cacus_bias_reference
-Xreplicas vdda vssa vbn vbp vbpd vbpc vbnc vcm cacus_bias_replicas
+Xreplicas vdda vssa vbn vbnc vbp vbpd vbpc vbpf vlow vcm cacus_bias_replicas
+Xfold vdda vssa vbn vbns vbnc vbpl vbplc cacus_bias_fold
 .ends cacus_bias
 
 * shift and gate are joined by the level above; the loop's own bench opens them
@@ -23,7 +24,7 @@ Xw_ref_source ref_source vssa cparasitic c=1f
 Xw_shift shift vssa cparasitic c=2f
 .ends cacus_bias_reference
 
-.subckt cacus_bias_replicas vdda vssa vbn vbp vbpd vbpc vbnc vcm
+.subckt cacus_bias_replicas vdda vssa vbn vbnc vbp vbpd vbpc vbpf vlow vcm
 
 * vbp, replica of one v/i tail unit at 3 uA
 Xsinkp vbp_sink vbn vssa vssa sg13_lv_nmos w=37.5u l=10u ng=6 as=9p ad=7.125p ps=52.88u pd=39.78u  ; 3 uA
@@ -47,12 +48,12 @@ Xdroppc vdda vbpc_source vssa rppd w=0.5u l=48u b=5  ; 150k, 0.3 V at 2 uA
 Xfiltpc vbpc_diode vbpc vssa rhigh w=0.5u l=34u  ; 100k
 Xcappc vdda vbpc cap_cmim w=20u l=20u  ; 0.6 pF
 
-* vbnc, folding nodes at 0.2 V
-Xmirrornc vbnc_diode vbpc_diode vbpc_source vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA, shares the 0.3 V drop, as large as the diode for the same reason
-Xdiodenc vbnc_diode vbnc_diode vbnc_source vssa sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; integrator cascode density
-Xdropnc vbnc_source vssa vssa rppd w=0.5u l=44u b=7  ; 183k, 0.2 V at 1.1 uA
-Xfiltnc vbnc_diode vbnc vssa rhigh w=0.5u l=34u  ; 100k
-Xcapnc vbnc vssa cap_cmim w=20u l=20u  ; 0.6 pF
+* vbpf, integrator 2's cascodes, on the same fixed 0.3 V drop
+Xfiltpf vbpc_diode vbpf vssa rhigh w=0.5u l=34u  ; 100k
+Xcappf vdda vbpf cap_cmim w=20u l=20u  ; 0.6 pF
+
+* vlow, low level of the dac switch drivers, at vssa
+Xlow vlow vssa vssa rppd w=0.5u l=0.5u  ; about 300 ohm
 
 * vcm, 13 of 25 equal units
 Xdiv1 vdda tap1 vssa rhigh w=0.5u l=34u  ; 100k units, 0.5 uA
@@ -87,8 +88,6 @@ Xw_vbp_diode vbp_diode vdda cparasitic c=2f
 Xw_vbpd_diode vbpd_diode vdda cparasitic c=2f
 Xw_vbpc_diode vbpc_diode vdda cparasitic c=2f
 Xw_vbpc_source vbpc_source vdda cparasitic c=2f
-Xw_vbnc_diode vbnc_diode vssa cparasitic c=2f
-Xw_vbnc_source vbnc_source vssa cparasitic c=2f
 Xw_vbp_sink vbp_sink vssa cparasitic c=1f
 Xw_vbpd_sink vbpd_sink vssa cparasitic c=1f
 .ends cacus_bias_replicas

@@ -1,4 +1,4 @@
-.subckt cacus_dac vdda vssa d db dd ddb dump foldp foldn vbpd vbpc
+.subckt cacus_dac vdda vssa d db dd ddb dump foldp foldn vbpd vbpc vlow
 
 * unit sources, eight of 1 uA
 Xunit1 src vbpd vdda vdda sg13_lv_pmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.25 V overdrive, 640 um2 together for flicker
@@ -35,13 +35,13 @@ Xdump vssa gdump comd comd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 
 * drivers; d and dd high steer into foldn, dump high sends the dither unit to vssa
 Xinvdp gn d vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xinvdn gn d vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvdn gn d vlow vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xinvbp gp db vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xinvbn gp db vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvbn gp db vlow vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xinvddp gdn dd vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xinvddn gdn dd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvddn gdn dd vlow vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xinvddbp gdp ddb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xinvddbn gdp ddb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvddbn gdp ddb vlow vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xinvdumpp gdump dump vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xinvdumpn gdump dump vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xinvdumpn gdump dump vlow vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends cacus_dac

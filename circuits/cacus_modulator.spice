@@ -1,10 +1,10 @@
 .subckt cacus_modulator vdda vssa inp inn clk iref order2 dith bs bsb
-Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn bs bsb dd ddb dump foldp foldn vbp vbpd vbpc cacus_core
-Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xbias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm cacus_bias
+Xcore vdda vssa inp inn bs bsb dd ddb dump foldp foldn vbp vbpd vbpc vlow cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbns vbnc vbpl vbplc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 Xgm2 vdda vssa order2 outp outn ip2 in2 vbn cacus_gm2
-Xint2 vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpc cacus_integrator2
+Xint2 vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpf cacus_integrator2
 Xcmfb2 vdda vssa outp2 outn2 vcm vcmfb2 vbn order2 cacus_cmfb2
 Xcomp vdda vssa clk order2 outp outn outp2 outn2 q qb cacus_comparator
 Xretime vdda vssa clk order2 q qb dith bs bsb dd ddb dump cacus_retime
@@ -26,6 +26,11 @@ Xw_vbpd vbpd vssa cparasitic c=10f
 Xw_vbpc vbpc vssa cparasitic c=15f
 Xw_vbn vbn vssa cparasitic c=15f
 Xw_vbnc vbnc vssa cparasitic c=10f
+Xw_vbns vbns vssa cparasitic c=10f
+Xw_vbpl vbpl vssa cparasitic c=10f
+Xw_vbplc vbplc vssa cparasitic c=10f
+Xw_vbpf vbpf vssa cparasitic c=10f
+Xw_vlow vlow vssa cparasitic c=10f
 Xw_vcm vcm vssa cparasitic c=5f
 Xw_q q vssa cparasitic c=2f
 Xw_qb qb vssa cparasitic c=2f

@@ -23,9 +23,9 @@ Vd d 0 {dacn*vdd}
 Vdb db 0 {dacp*vdd}
 
 * front end; the comparator rests in reset as the load
-Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn d db vssa vssa vdda foldp foldn vbp vbpd vbpc cacus_core
-Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xbias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm cacus_bias
+Xcore vdda vssa inp inn d db vssa vssa vdda foldp foldn vbp vbpd vbpc vlow cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbns vbnc vbpl vbplc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 Xcomp vdda vssa vssa vssa outp outn vssa vssa q qb cacus_comparator
 

@@ -38,8 +38,8 @@ Xdut vdd_retime vssa clk order2 q qb dith bs bsb dd ddb dump cacus_retime
 * the folding nodes are held at their 0.2 V, since only the drivers' gates matter here
 Vinp inp 0 0.3
 Vinn inn 0 0.3
-Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn bs bsb dd ddb dump foldp foldn vbp vbpd vbpc cacus_core
+Xbias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm cacus_bias
+Xcore vdda vssa inp inn bs bsb dd ddb dump foldp foldn vbp vbpd vbpc vlow cacus_core
 Vfoldp foldp 0 0.2
 Vfoldn foldn 0 0.2
 Cbs bs 0 10f

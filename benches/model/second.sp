@@ -25,9 +25,9 @@ Rservo se sf 1g
 Cservo sf 0 {1/(6.2832*1g*1u)}
 
 * second path; the comparator rests in reset as the load
-Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
+Xbias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm cacus_bias
 Xgm2 vdda vssa order2 outp outn ip2 in2 vbn cacus_gm2
-Xint2 vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpc cacus_integrator2
+Xint2 vdda vssa ip2 in2 outp2 outn2 vcmfb2 order2 vbn vbnc vbpf cacus_integrator2
 Xcmfb2 vdda vssa outp2 outn2 vcm vcmfb2 vbn order2 cacus_cmfb2
 Xcomp vdda vssa vssa order2 outp outn outp2 outn2 q qb cacus_comparator
 Xw_ip2 ip2 vssa cparasitic c=5f

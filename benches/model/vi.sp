@@ -21,9 +21,9 @@ Vd d 0 dc {dacn*vdd} pulse(0 {vdd} 20n 1n 1n 199n 400n)
 Vdb db 0 dc {dacp*vdd} pulse({vdd} 0 20n 1n 1n 199n 400n)
 
 * core into the integrator's folding stage
-Xbias vdda vssa iref vbp vbpd vbpc vbn vbnc vcm cacus_bias
-Xcore vdda vssa inp inn d db vssa vssa vdda foldp foldn vbp vbpd vbpc cacus_core
-Xint vdda vssa foldp foldn outp outn vcmfb vbn vbnc vbpc cacus_integrator
+Xbias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm cacus_bias
+Xcore vdda vssa inp inn d db vssa vssa vdda foldp foldn vbp vbpd vbpc vlow cacus_core
+Xint vdda vssa foldp foldn outp outn vcmfb vbns vbnc vbpl vbplc cacus_integrator
 Xcmfb vdda vssa outp outn vcm vcmfb vbn cacus_cmfb
 
 * outputs held at the common mode; the ammeters read the folded currents
