@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,slow_cold_bcs,fast_hot_wcs
-CROSSING_BENCHES := vi_hd3 cmfb noise_crossing startup_crossing ref_loop retime dither_ratio modulator_crossing cmfb2 startup2 modulator2
+CROSSING_BENCHES := vi_hd3 cmfb noise_crossing headroom startup_crossing ref_loop retime dither_ratio modulator_crossing cmfb2 startup2 modulator2
 SHELL := /bin/bash
 
 .PHONY: all venv sim sim-samples bench test pytest signoff layout layout-png crossings flow records plots clean

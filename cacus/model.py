@@ -71,8 +71,9 @@ def overrides(values):
     return options
 
 
-def run_with_dither(values, folder, name="model"):
-    """Compiles and runs the model with these parameters in Icarus; returns its bits and the dither bits it was fed."""
+def simulate(values, folder, name, extra=()):
+    """Compiles and runs the model with these parameters in Icarus, with more plusargs; returns the
+    paths of its bits and of the dither bits it was fed."""
     if "CLOCKS" not in values:
         raise WaveError("the number of clocks is not given")
     folder = os.path.abspath(folder)
@@ -85,13 +86,19 @@ def run_with_dither(values, folder, name="model"):
             os.remove(path)
     commands = [
         ["iverilog", "-g2012", "-o", program] + overrides(values) + SOURCES,
-        ["vvp", "-n", program, f"+bits={bits}", f"+dither={dither}"],
+        ["vvp", "-n", program, f"+bits={bits}", f"+dither={dither}", *extra],
     ]
     with open(log, "w") as stream:
         for command in commands:
             result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
             if result.returncode != 0:
                 raise WaveError(f"{command[0]} stopped with status {result.returncode}; see {log}")
+    return bits, dither
+
+
+def run_with_dither(values, folder, name="model"):
+    """Compiles and runs the model with these parameters in Icarus; returns its bits and the dither bits it was fed."""
+    bits, dither = simulate(values, folder, name)
     count = int(values["CLOCKS"])
     return read_bits(bits, count), read_bits(dither, count)
 
@@ -99,3 +106,23 @@ def run_with_dither(values, folder, name="model"):
 def run(values, folder, name="model"):
     """Compiles and runs the model with these parameters in Icarus and returns its bits."""
     return run_with_dither(values, folder, name)[0]
+
+
+def run_peaks(values, folder, name="peaks"):
+    """The lowest and highest v1 and v2 of a model run, in volts: v1_min, v1_max, v2_min, v2_max."""
+    path = os.path.join(os.path.abspath(folder), f"{name}_peaks.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    simulate(values, folder, name, [f"+peaks={path}"])
+    try:
+        with open(path) as stream:
+            fields = stream.read().split()
+    except FileNotFoundError:
+        raise WaveError(f"{path}: the model wrote no peaks")
+    try:
+        peaks = [float(field) for field in fields]
+    except ValueError:
+        raise WaveError(f"{path}: unreadable peaks {' '.join(fields)!r}")
+    if len(peaks) != 4 or not all(math.isfinite(peak) for peak in peaks):
+        raise WaveError(f"{path}: four finite peaks expected, read {' '.join(fields)!r}")
+    return dict(zip(("v1_min", "v1_max", "v2_min", "v2_max"), peaks))

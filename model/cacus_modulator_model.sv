@@ -73,6 +73,10 @@ module cacus_modulator_model #(
 
   real v = V_START;
   real v2 = V2_START;
+  real v_min = V_START;
+  real v_max = V_START;
+  real v2_min = V2_START;
+  real v2_max = V2_START;
   real b_old = FIRST_BIT ? 1.0 : -1.0;
   real b_new = FIRST_BIT ? 1.0 : -1.0;
   real d_old = 0.0;
@@ -118,6 +122,12 @@ module cacus_modulator_model #(
       if (v2 > V2_HIGH) v2 = V2_HIGH;
       if (v2 < V2_LOW) v2 = V2_LOW;
     end
+
+    // extremes of the states, for the held states of the headroom bench
+    if (v < v_min) v_min = v;
+    if (v > v_max) v_max = v;
+    if (v2 < v2_min) v2_min = v2;
+    if (v2 > v2_max) v2_max = v2;
   endfunction
 
   // the dither bit of the period that started at the last rising edge

@@ -106,6 +106,8 @@ module cacus_modulator_model_tb #(
   initial begin
     string path;
     string dither_path;
+    string peaks_path;
+    integer peaks_file;
     integer file;
     integer dither_file;
     bit overloaded;
@@ -127,6 +129,12 @@ module cacus_modulator_model_tb #(
     end
     $fwrite(file, "\n");
     $fclose(file);
+    if ($value$plusargs("peaks=%s", peaks_path)) begin
+      peaks_file = $fopen(peaks_path, "w");
+      if (peaks_file == 0) $fatal(1, "cannot open %s", peaks_path);
+      $fwrite(peaks_file, "%.9e %.9e %.9e %.9e\n", dut.v_min, dut.v_max, dut.v2_min, dut.v2_max);
+      $fclose(peaks_file);
+    end
     if (dither_file != 0) begin
       $fwrite(dither_file, "\n");
       $fclose(dither_file);

@@ -158,3 +158,19 @@ def test_second_order_mean_with_the_dither_added_back(tmp_path, vin):
     expected = np.polyval([values[f"K{n}"] for n in range(7, 0, -1)] + [0.0], vin) / values["IDAC"]
     assert dithered_mean_fs(bits[256:], dither[256:]) == pytest.approx(expected, abs=0.005)
     assert abs(expected) == pytest.approx(0.506, abs=0.002)
+
+
+def test_peaks_span_the_largest_step(tmp_path):
+    # at +70 mV the v/i gives 4 uA against the dac's 8 uA, so v1 moves by 12 uA or 4 uA a clock
+    # about the comparator's threshold, and spans both steps, 16 uA T / C_INT
+    peaks = model.run_peaks(dict(LINEAR, VIN_DC=0.07, CLOCKS=2048), str(tmp_path))
+    step = 16e-6 * 244.140625e-9 / 20e-12
+    assert peaks["v1_max"] - peaks["v1_min"] == pytest.approx(step, rel=0.05)
+    assert peaks["v1_max"] > 0 > peaks["v1_min"]
+    assert peaks["v2_min"] == peaks["v2_max"] == 0.0
+
+
+def test_peaks_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "simulate", lambda *arguments, **keywords: None)
+    with pytest.raises(WaveError, match="no peaks"):
+        model.run_peaks(dict(LINEAR, CLOCKS=16), str(tmp_path))
