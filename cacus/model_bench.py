@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 
@@ -86,6 +87,14 @@ def sndr2(parameters, folder, peak=TONE_PEAK, name="tone2"):
     return analysis["sndr_db"], analysis["amplitude_fs"]
 
 
+def dynamic_range_db(sndr_db, amplitude_fs):
+    """Full scale over the in-band noise and distortion of a tone's run: a sine of amplitude 1 FS
+    over everything in the band but the tone, so the tone's SNDR raised by its distance below full scale."""
+    if not 0 < amplitude_fs <= 1:
+        raise WaveError(f"a tone of {amplitude_fs:g} FS gives no dynamic range")
+    return sndr_db - 20 * math.log10(amplitude_fs)
+
+
 def output(bits, dither, order2):
     """What the logic decimates: y + g d in second-order mode and y alone in first-order mode."""
     if order2:
@@ -163,6 +172,7 @@ def model_figures(parameters, folder):
     if second_order:
         figures |= dict(second_path.loop_coefficients(parameters), a=parameters["A_WEIGHT"])
         figures["sndr2_db"], figures["tone2_amplitude_fs"] = done["sndr2"]
+        figures["dr2_db"] = dynamic_range_db(*done["sndr2"])
         figures["sndr2_small_db"] = done["sndr2_small"][0]
         for name in ("dc_small_ratio", "dc_small_ratio_first", "recovery_fs"):
             figures[name] = done[name]

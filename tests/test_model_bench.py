@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cacus import model, model_bench
+from cacus import model, model_bench, sndr
 from cacus.waves import WaveError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -73,3 +73,33 @@ def test_dead_zone_needs_an_idle_loop(monkeypatch):
 def test_missing_parameter_file_prints_no_figure(tmp_path, capsys):
     assert model_bench.main(["--parameters", str(tmp_path / "none.txt"), "--out", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_dynamic_range_is_full_scale_over_the_floor():
+    assert model_bench.dynamic_range_db(70.0, 0.5) == pytest.approx(76.02, abs=0.01)
+    for amplitude in (0.0, -0.5, 1.5):
+        with pytest.raises(WaveError, match="no dynamic range"):
+            model_bench.dynamic_range_db(70.0, amplitude)
+
+
+def test_dynamic_range_of_a_sine_in_white_noise():
+    # a -6 dBFS sine in white noise of 0.01 FS rms: 7980 Hz of the 2.048 MHz half band carry the
+    # noise's share in band, so full scale (0.5 FS^2) over it is 61.1 dB
+    count = 2 ** 18
+    clock_hz = 4.096e6
+    rng = np.random.default_rng(5)
+    time = np.arange(count) / clock_hz
+    signal = 0.5 * np.sin(2 * np.pi * 1000.0 * time) + 0.01 * rng.standard_normal(count)
+    analysis = sndr._analysis(sndr.signal_spectrum(signal), clock_hz, 1000.0, (20.0, 8000.0))
+    expected = 10 * np.log10(0.5 / (1e-4 * 7980.0 / (clock_hz / 2)))
+    assert analysis["amplitude_fs"] == pytest.approx(0.5, rel=1e-3)
+    assert model_bench.dynamic_range_db(analysis["sndr_db"], analysis["amplitude_fs"]) == pytest.approx(expected, abs=0.5)
+
+
+def test_second_order_figures_print_the_dynamic_range(monkeypatch):
+    monkeypatch.setattr(model_bench, "sndr", lambda parameters, folder: (61.5, 0.5))
+    monkeypatch.setattr(model_bench, "sndr2", lambda parameters, folder, peak=0.07, name="": (71.5, 0.5))
+    monkeypatch.setattr(model_bench, "dc_ratio", lambda parameters, folder, order2: 1.0)
+    monkeypatch.setattr(model_bench, "recovery_fs", lambda parameters, folder: 0.0)
+    figures = model_bench.model_figures(nominal(), "unused")
+    assert figures["dr2_db"] == pytest.approx(71.5 + 20 * np.log10(2), abs=1e-9)
