@@ -1,12 +1,12 @@
 .subckt cacus_vi vdda inp inn foldp foldn vbp
 
 * tail, six units of 3 uA
-Xtail1 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; long l, low vdsat at slow_cold
-Xtail2 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xtail3 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xtail4 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xtail5 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xtail6 s vbp vdda vdda sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xtail1 s vbp vdda vdda sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; w/l 4, vdsat 0.13 V at slow_cold
+Xtail2 s vbp vdda vdda sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+Xtail3 s vbp vdda vdda sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+Xtail4 s vbp vdda vdda sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+Xtail5 s vbp vdda vdda sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+Xtail6 s vbp vdda vdda sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * main pair, well on the common source
 Xmp1 foldp inn s s sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; w/l 4 sets gm near 57 uS, 400 um2 for flicker

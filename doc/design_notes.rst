@@ -613,6 +613,127 @@ stopped two runs, so the chain is unchanged. On each falling clock edge the chan
 0.15/25 um pull-down takes ``chain`` to about -0.9 V for 3 ns at typical, which forward-biases its
 drain junction; this is left as it is.
 
+DAC units in triode after the bias lines moved
+----------------------------------------------
+
+When the ``vbnc`` mirror moved to ``cacus_bias_fold``, the 150 kohm drop that set ``vbpc`` and
+``vbpf`` kept only its own 1 uA and fell from 0.3 V to 0.16 V. The DAC units then ran in triode at
+every corner (0.18 V against a saturation voltage of 0.29 V at typical), each carried 0.80 uA
+instead of 1 uA, and ``vbpc`` reached the DAC current directly. In the ``dither_ratio`` bench the
+DAC step read 12.51, 13.05 and 11.91 uA at typical, slow_cold and fast_hot instead of about 15 uA,
+and in the ``noise`` bench the DAC current's share read 8.66, 7.18 and 9.69 uVrms (schematic, no
+mismatch samples). The units' cascode line now comes from a replica of its own (`DAC cascode line
+from a unit replica`_), and integrator 2's fixed-drop generator has a 300 kohm drop, which restores
+its 0.3 V at 1 uA (0.303, 0.305 and 0.291 V at typical, slow_cold and fast_hot).
+
+DAC cascode line from a unit replica
+------------------------------------
+
+``vbpc`` is taken from a PMOS diode of the unit's 20 um length, with a 131 kohm ``rppd`` drop below
+it, at 1 uA. A diode of the unit's own 4 um width with a 140 kohm drop left the units 45, 51 and
+40 mV above their saturation voltage at typical, slow_cold and fast_hot, because the drop does not
+follow the units' overdrive and the resistor's corner spread adds to it. A diode of 3.5 um adds a
+part that grows with the overdrive and closes that spread to about 5 mV. The figures below are
+vds - vdsat of one unit from an operating-point deck kept outside the repository (the ``offset``
+bench's circuit with its dc servo, the DAC and the dither unit steered into one folding node and
+then the other, schematic), with ``vbnc`` forced so that the folding nodes sit at the planned
+0.27, 0.24 and 0.30 V. With today's ``vbnc`` (folding nodes at 0.19 to 0.20 V) the units keep 63,
+64 and 63 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - typical
+     - slow_cold
+     - fast_hot
+   * - DAC unit
+     - 56 mV
+     - 59 mV
+     - 54 mV
+   * - DAC cascode
+     - 164 mV
+     - 72 mV
+     - 257 mV
+   * - steering switch, on side
+     - 132 mV
+     - 225 mV
+     - 59 mV
+   * - dither unit's cascode
+     - 156 mV
+     - 57 mV
+     - 257 mV
+   * - dither pair, on side
+     - 135 mV
+     - 237 mV
+     - 51 mV
+   * - V/I tail unit
+     - 220 mV
+     - 70 mV
+     - 388 mV
+
+The units' overdrive reads 0.34, 0.30 and 0.37 V. The figures are the same with the DAC on either
+side. In the ``noise`` bench the DAC current's share fell to 5.87, 5.41 and 6.18 uVrms, and the
+total ``vin_uvrms`` from 14.14, 12.19 and 15.65 to 12.51, 11.16 and 13.56 uVrms at typical,
+slow_cold and fast_hot (schematic). The DAC step in the ``dither_ratio`` bench is now 14.84, 14.65
+and 14.84 uA.
+
+Cascode room at slow_cold
+-------------------------
+
+With the units at their saturation voltage plus about 55 mV, the DAC cascode kept 37 mV at
+slow_cold, because ``com`` rests on the steering switch's own vsg there (0.61 V with the 2/0.13 um
+switch). The switch is now 4 um wide, which lowers its vsg by 37 mV at slow_cold and gives the
+cascode 72 mV.
+
+Low level of the switch drivers
+-------------------------------
+
+``vlow`` is the output of a flipped follower. A PMOS source of 0.125 uA feeds a replica of the
+integrator's NMOS cascode (gate on ``vbnc``), whose source sits on the folding node voltage, and an
+NMOS diode in weak inversion below it, whose drop falls with the threshold from slow_cold to
+fast_hot. The clamp device sinks what the drivers push into ``vlow``. Where the drop exceeds the
+folding node (typical and slow_cold at today's folding nodes) the loop turns the clamp fully on and
+``vlow`` rests at vssa. With the planned folding nodes ``vlow`` reads 0.077, 0.005 and 0.168 V at
+typical, slow_cold and fast_hot, which puts ``com`` at 0.54, 0.58 and 0.52 V. The whole line draws
+0.25 uA, and with ``vbpc``'s 1 uA the new lines take 1.25 uA at typical.
+
+Three versions failed first:
+
+* A PMOS switch replica of 40 to 80 um at 0.13 um length as the drop still had a vsg of 0.23 to
+  0.26 V at fast_hot, so ``vlow`` stayed at vssa there. The NMOS diode replaced it.
+* With the clamp's gate driven straight from the replica's drain, the clamp's small gate voltage at
+  fast_hot (0.11 V) held that drain near 0.2 V, the replica cascode ran in triode, and ``vlow``
+  came out 0.04 V against the 0.12 V aimed at. A source follower now lifts the replica's drain by
+  its gate-source voltage.
+* The replica cascode at the integrator cascodes' current density but 1.25 um wide sat 52 mV below
+  the folding node at fast_hot. At 2.5 um wide, with half the density, it sits within 1 mV of it.
+
+With the DAC and the dither unit toggling every clock (a transient of the same deck with the outputs
+held at 0.52 vdda, 2.5 to 6 us) the loop cycled about 1 us apart and ``vlow`` swung from 0.09 to
+0.20 V at fast_hot, so ``com`` fell to 0.46 V. A capacitor of 0.3 pF across the clamp made it
+worse (0.04 to 0.23 V). A 1 pF capacitor on the replica's drain makes that node the loop's dominant
+pole, and ``vlow`` now stays between 0.157 and 0.178 V at fast_hot and between 0.072 and 0.082 V at
+typical, against the 1.35 pF on ``vlow`` that takes the drivers' charge.
+
+V/I tail units
+--------------
+
+The tail units kept 41 mV of vds - vdsat at slow_cold. They are now 20/5 um, twice the former W/L,
+and the ``vbp`` diode replica follows. Their saturation voltage reads 0.16, 0.13 and 0.18 V at
+typical, slow_cold and fast_hot, and they keep 220, 70 and 388 mV (the deck above). The ``vi_hd3``
+bench reads -106.4, -77.9 and -80.4 dBc at typical, slow_cold and fast_hot on the schematic,
+against -93.8, -76.8 and -79.3 dBc before. Extracted, in the drawn core's sign-off run, it reads
+-106.5, -77.9 and -80.4 dBc.
+
+Drawn core and ``vlow``
+-----------------------
+
+The drawn core had no ``vlow`` port and took its drivers to vssa, so until now the benches ran on
+the schematic. The layout script now takes the five driver NMOS sources to a ``vlow`` track of their
+own above the drivers, with a port on it, and draws the wider switches and tail units. DRC and LVS
+pass in the drawn core's sign-off run, and the core measures 25,049 um2.
+
 Sign-off cost
 -------------
 

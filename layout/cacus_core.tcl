@@ -3,12 +3,12 @@
 
 # device sizes as in the schematics, w per finger
 set sizes {
-    tail      {kind sg13_lv_pmos w 10  l 5    nf 1}
+    tail      {kind sg13_lv_pmos w 20  l 5    nf 1}
     pair      {kind sg13_lv_pmos w 10  l 10   nf 1}
     comp      {kind sg13_lv_pmos w 12.2 l 6   nf 1}
     unit      {kind sg13_lv_pmos w 4   l 20   nf 1}
     cascode   {kind sg13_lv_pmos w 2   l 1    nf 1}
-    switch    {kind sg13_lv_pmos w 2   l 0.13 nf 1}
+    switch    {kind sg13_lv_pmos w 4   l 0.13 nf 1}
     dswitch   {kind sg13_lv_pmos w 0.5 l 0.13 nf 1}
     driver_p  {kind sg13_lv_pmos w 1   l 0.13 nf 1}
     driver_n  {kind sg13_lv_nmos w 0.5 l 0.13 nf 1}
@@ -317,15 +317,15 @@ set y [expr {$y - $inner_margin + $edge_margin}]
 set top [band {dd ddb dump d db vdda_cgate3 vbpc_3} $y]
 set y [expr {$top + $edge_margin}]
 set driver_row [place_row {
-    {p {{driver_n 0 gdump dump vssa} {driver_n 0 gdp ddb vssa} {driver_n 0 gp db vssa}}}
+    {p {{driver_n 0 gdump dump vlow} {driver_n 0 gdp ddb vlow} {driver_n 0 gp db vlow}}}
     {n {{driver_p 0 gdump dump vdda} {driver_p 0 gdp ddb vdda} {driver_p 0 gp db vdda}
         {driver_p 1 gn d vdda} {driver_p 1 gdn dd vdda}}}
-    {p {{driver_n 1 gn d vssa} {driver_n 1 gdn dd vssa}}}
+    {p {{driver_n 1 gn d vlow} {driver_n 1 gdn dd vlow}}}
 } $y 1]
 set y [expr {$y + [lindex $driver_row 0] + $edge_margin}]
 
 set top [band {vssa_top gp_steer gn_steer gdp_steer gdn_steer gdump_steer vssa_middle
-    gp_driver gn_driver gdp_driver gdn_driver gdump_driver vdda_driver vssa_driver} $y]
+    gp_driver gn_driver gdp_driver gdn_driver gdump_driver vdda_driver vlow_driver vssa_driver} $y]
 set y [expr {$top + $edge_margin}]
 set steer_row [place_row {
     {n {{switch 0 foldp gp com} {switch 1 foldn gn com}}}
@@ -380,7 +380,7 @@ foreach placed $cascode_row_placed {
         [list vbpc vbpc_$level vdda vdda_cgate$level]
 }
 wire_row [lindex $driver_row 1] {gn gn_driver gp gp_driver gdn gdn_driver gdp gdp_driver gdump gdump_driver
-    vdda vdda_driver vssa vssa_driver} {d d db db dd dd ddb ddb dump dump}
+    vdda vdda_driver vlow vlow_driver} {d d db db dd dd ddb ddb dump dump}
 wire_row [lindex $steer_row 1] {foldp foldp_pair foldn foldn_pair com com_steer comd comd_steer vssa vssa_dump} \
     {gp gp_steer gn gn_steer gdp gdp_steer gdn gdn_steer gdump gdump_steer}
 wire_row [lindex $pair_row 1] {s s_pair foldp foldp_pair foldn foldn_pair} {inp inp_pair inn inn_pair}
@@ -482,7 +482,8 @@ dict for {track y} $tracks {
 
 # port labels on metal3
 foreach {port track} {vdda vdda_tgate vssa vssa_driver inp inp_pair inn inn_pair d d db db
-        dd dd ddb ddb dump dump foldp foldp_pair foldn foldn_pair vbp vbp vbpd vbpd_1 vbpc vbpc_3} {
+        dd dd ddb ddb dump dump foldp foldp_pair foldn foldn_pair vbp vbp vbpd vbpd_1 vbpc vbpc_3
+        vlow vlow_driver} {
     set y [dict get $tracks $track]
     set x [lindex [span $track] 0]
     box values [snap $x]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$y + 0.1}]]um
