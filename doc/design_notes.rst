@@ -622,8 +622,9 @@ every corner (0.18 V against a saturation voltage of 0.29 V at typical), each ca
 instead of 1 uA, and ``vbpc`` reached the DAC current directly. In the ``dither_ratio`` bench the
 DAC step read 12.51, 13.05 and 11.91 uA at typical, slow_cold and fast_hot instead of about 15 uA,
 and in the ``noise`` bench the DAC current's share read 8.66, 7.18 and 9.69 uVrms (schematic, no
-mismatch samples). The units' cascode line now comes from a replica of its own (`DAC cascode line
-from a unit replica`_), and integrator 2's fixed-drop generator has a 300 kohm drop, which restores
+mismatch samples). With 20 mismatch samples at typical the ``dither_ratio_sigma`` row read
+0.51 %, above its 0.3 %. The units' cascode line now comes from a replica of its own (DAC cascode line
+from a unit replica), and integrator 2's fixed-drop generator has a 300 kohm drop, which restores
 its 0.3 V at 1 uA (0.303, 0.305 and 0.291 V at typical, slow_cold and fast_hot).
 
 DAC cascode line from a unit replica
@@ -636,8 +637,8 @@ follow the units' overdrive and the resistor's corner spread adds to it. A diode
 part that grows with the overdrive and closes that spread to about 5 mV. The figures below are
 vds - vdsat of one unit from an operating-point deck kept outside the repository (the ``offset``
 bench's circuit with its dc servo, the DAC and the dither unit steered into one folding node and
-then the other, schematic), with ``vbnc`` forced so that the folding nodes sit at the planned
-0.27, 0.24 and 0.30 V. With today's ``vbnc`` (folding nodes at 0.19 to 0.20 V) the units keep 63,
+then the other, schematic), with ``vbnc`` forced so that the folding nodes sit at 0.265, 0.236
+and 0.294 V, near the planned 0.24 and 0.30 V at slow_cold and fast_hot. With the present ``vbnc`` (folding nodes at 0.19 to 0.20 V) the units keep 63,
 64 and 63 mV.
 
 .. list-table::
@@ -676,7 +677,9 @@ The units' overdrive reads 0.34, 0.30 and 0.37 V. The figures are the same with 
 side. In the ``noise`` bench the DAC current's share fell to 5.87, 5.41 and 6.18 uVrms, and the
 total ``vin_uvrms`` from 14.14, 12.19 and 15.65 to 12.51, 11.16 and 13.56 uVrms at typical,
 slow_cold and fast_hot (schematic). The DAC step in the ``dither_ratio`` bench is now 14.84, 14.65
-and 14.84 uA.
+and 14.84 uA. With 20 mismatch samples at typical ``dither_ratio_sigma`` reads 0.17 %. The
+``input_offset`` row (20 samples, typical) reads 0.40 mV against 0.44 mV before, still above its
+0.35 mV.
 
 Cascode room at slow_cold
 -------------------------
@@ -693,7 +696,7 @@ Low level of the switch drivers
 integrator's NMOS cascode (gate on ``vbnc``), whose source sits on the folding node voltage, and an
 NMOS diode in weak inversion below it, whose drop falls with the threshold from slow_cold to
 fast_hot. The clamp device sinks what the drivers push into ``vlow``. Where the drop exceeds the
-folding node (typical and slow_cold at today's folding nodes) the loop turns the clamp fully on and
+folding node (typical and slow_cold at the present folding nodes) the loop turns the clamp fully on and
 ``vlow`` rests at vssa. With the planned folding nodes ``vlow`` reads 0.077, 0.005 and 0.168 V at
 typical, slow_cold and fast_hot, which puts ``com`` at 0.54, 0.58 and 0.52 V. The whole line draws
 0.25 uA, and with ``vbpc``'s 1 uA the new lines take 1.25 uA at typical.
@@ -702,10 +705,10 @@ Three versions failed first:
 
 * A PMOS switch replica of 40 to 80 um at 0.13 um length as the drop still had a vsg of 0.23 to
   0.26 V at fast_hot, so ``vlow`` stayed at vssa there. The NMOS diode replaced it.
-* With the clamp's gate driven straight from the replica's drain, the clamp's small gate voltage at
-  fast_hot (0.11 V) held that drain near 0.2 V, the replica cascode ran in triode, and ``vlow``
-  came out 0.04 V against the 0.12 V aimed at. A source follower now lifts the replica's drain by
-  its gate-source voltage.
+* With the clamp's gate driven straight from the replica's drain, that drain sat at the clamp's
+  gate-source voltage, 0.18 V at fast_hot, so the replica cascode ran in triode and ``vlow`` came
+  out 0.04 V against about 0.12 V. A 1/1 um source follower between them still left the drain at
+  0.20 V. A 0.15/20 um follower with a 1/4 um clamp lifts it to 0.54 V.
 * The replica cascode at the integrator cascodes' current density but 1.25 um wide sat 52 mV below
   the folding node at fast_hot. At 2.5 um wide, with half the density, it sits within 1 mV of it.
 
@@ -726,13 +729,20 @@ bench reads -106.4, -77.9 and -80.4 dBc at typical, slow_cold and fast_hot on th
 against -93.8, -76.8 and -79.3 dBc before. Extracted, in the drawn core's sign-off run, it reads
 -106.5, -77.9 and -80.4 dBc.
 
+The wider units cost some supply rejection at high frequencies. In the ``psrr`` bench (20 mismatch
+samples, typical) the worst sample reads 56.0 dB at 1 MHz, against 60.5 dB at 100 kHz before; the
+draws differ, because the device count changed. On that sample the former 10/5 um units give
+58.4 dB and 10/2.5 um units 53.5 dB, so the larger drain junctions and overlaps of the 20/5 um units cost
+about 2.4 dB there and the shorter units would cost more.
+
 Drawn core and ``vlow``
 -----------------------
 
 The drawn core had no ``vlow`` port and took its drivers to vssa, so until now the benches ran on
 the schematic. The layout script now takes the five driver NMOS sources to a ``vlow`` track of their
 own above the drivers, with a port on it, and draws the wider switches and tail units. DRC and LVS
-pass in the drawn core's sign-off run, and the core measures 25,049 um2.
+pass in the drawn core's sign-off run. The wider tail units and switches make the core 12.9 um taller, and it
+measures 25,049 um2 against 22,926 um2.
 
 Sign-off cost
 -------------
