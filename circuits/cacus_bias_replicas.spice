@@ -15,7 +15,7 @@ Xfiltpd vbpd_diode vbpd vssa rhigh w=0.5u l=17u  ; 50k, its thermal noise reache
 Xcappd vdda vbpd cap_cmim w=30u l=30u  ; 1.35 pF
 
 * vbpc, a dac unit's replica diode over a drop, so the units keep their vdsat plus about 55 mV
-* the narrower diode adds a part that follows the units' overdrive; the drop alone leaves 11 mV of spread over the corners
+* a diode narrower than a unit adds a part that follows the units' overdrive, since the drop alone left 11 mV of spread over the corners
 Xsinkpc vbpc_diode vbn vssa vssa sg13_lv_nmos w=12.5u l=10u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u  ; 1 uA
 Xdiodepc vbpc_gate vbpc_gate vdda vdda sg13_lv_pmos w=3.5u l=20u as=1.19p ad=1.19p ps=7.68u pd=7.68u  ; the unit's l, 0.875 of its w
 Xdroppc vbpc_gate vbpc_diode vssa rppd w=0.5u l=42u b=5  ; 131k, 0.13 V at 1 uA
@@ -33,10 +33,10 @@ Xcappf vdda vbpf cap_cmim w=20u l=20u  ; 0.6 pF
 * where the drop exceeds the folding node the loop drives the clamp fully on and vlow rests at vssa
 Xsourcelow low_drive vbpd vdda vdda sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.125 uA
 Xfoldlow low_drive vbnc low_fold vssa sg13_lv_nmos w=2.5u l=10u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; half the cascodes' density offsets its narrow-width threshold, so its source sits on the folding node
-Xdroplow low_fold low_fold vlow vssa sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; weak inversion, so the drop falls with the switches' threshold
-Xshiftlow vdda low_drive low_gate vssa sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; lifts low_drive so the replica follower stays saturated
+Xdroplow low_fold low_fold vlow vssa sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; weak inversion, so its drop falls from slow_cold to fast_hot as the switches' vsg does
+Xshiftlow vdda low_drive low_gate vssa sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; holds low_drive above the clamp's gate so the replica cascode stays saturated
 Xsinklow low_gate vbn vssa vssa sg13_lv_nmos w=1.5625u l=10u as=0.53p ad=0.53p ps=4.26u pd=4.26u  ; 0.125 uA
-Xclamplow vlow low_gate vssa vssa sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xclamplow vlow low_gate vssa vssa sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long, so its gate keeps the follower's sink saturated at fast_hot
 Xcaplow vlow vssa cap_cmim w=30u l=30u  ; 1.35 pF against the drivers' turn-on charge
 Xcapdrive low_drive vssa cap_cmim w=26u l=26u  ; 1 pF, the loop's dominant pole, without which vlow cycles about 1 us apart
 
