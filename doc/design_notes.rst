@@ -654,24 +654,32 @@ and 0.294 V, near the planned 0.24 and 0.30 V at slow_cold and fast_hot. With th
      - 54 mV
    * - DAC cascode
      - 164 mV
-     - 72 mV
-     - 257 mV
+     - 69 mV
+     - 256 mV
    * - steering switch, on side
      - 132 mV
-     - 225 mV
-     - 59 mV
+     - 228 mV
+     - 60 mV
    * - dither unit's cascode
-     - 156 mV
-     - 57 mV
+     - 155 mV
+     - 54 mV
      - 257 mV
    * - dither pair, on side
      - 135 mV
-     - 237 mV
-     - 51 mV
+     - 239 mV
+     - 52 mV
    * - V/I tail unit
      - 220 mV
      - 70 mV
      - 388 mV
+   * - ``vbpc`` generator's sink
+     - 230 mV
+     - 108 mV
+     - 376 mV
+   * - ``vlow`` follower's sink
+     - 152 mV
+     - 353 mV
+     - 53 mV
 
 The units' overdrive reads 0.34, 0.30 and 0.37 V. The figures are the same with the DAC on either
 side. In the ``noise`` bench the DAC current's share fell to 5.87, 5.41 and 6.18 uVrms, and the
@@ -687,7 +695,9 @@ Cascode room at slow_cold
 With the units at their saturation voltage plus about 55 mV, the DAC cascode kept 37 mV at
 slow_cold, because ``com`` rests on the steering switch's own vsg there (0.61 V with the 2/0.13 um
 switch). The switch is now 4 um wide, which lowers its vsg by 37 mV at slow_cold and gives the
-cascode 72 mV.
+cascode 73 mV (69 mV with the planned folding nodes). A dither pair of 1 um instead of 0.5 um
+would have given the dither unit's cascode 93 mV at slow_cold, but it lowered ``comd`` at fast_hot
+as well and left the pair 23 mV there, so the pair stays at 0.5 um.
 
 Low level of the switch drivers
 -------------------------------
@@ -697,8 +707,9 @@ integrator's NMOS cascode (gate on ``vbnc``), whose source sits on the folding n
 NMOS diode in weak inversion below it, whose drop falls with the threshold from slow_cold to
 fast_hot. The clamp device sinks what the drivers push into ``vlow``. Where the drop exceeds the
 folding node (typical and slow_cold at the present folding nodes) the loop turns the clamp fully on and
-``vlow`` rests at vssa. With the planned folding nodes ``vlow`` reads 0.077, 0.005 and 0.168 V at
-typical, slow_cold and fast_hot, which puts ``com`` at 0.54, 0.58 and 0.52 V. The whole line draws
+``vlow`` rests at vssa. With the planned folding nodes ``vlow`` reads 0.078, 0.008 and 0.169 V at
+typical, slow_cold and fast_hot, which puts ``com`` at 0.54, 0.58 and 0.53 V. In the clamped state
+the follower's PMOS source has no room, which is intended. The whole line draws
 0.25 uA, and with ``vbpc``'s 1 uA the new lines take 1.25 uA at typical.
 
 Three versions failed first:
@@ -711,13 +722,17 @@ Three versions failed first:
   0.20 V. A 0.15/20 um follower with a 1/4 um clamp lifts it to 0.54 V.
 * The replica cascode at the integrator cascodes' current density but 1.25 um wide sat 52 mV below
   the folding node at fast_hot. At 2.5 um wide, with half the density, it sits within 1 mV of it.
+* With a 1/4 um clamp the follower's sink kept 21 mV at fast_hot, because the clamp's gate sat at
+  0.16 V. A 1/8 um clamp gives it 53 mV and holds ``vlow`` at 0.008 V at slow_cold instead of
+  0.005 V.
 
 With the DAC and the dither unit toggling every clock (a transient of the same deck with the outputs
 held at 0.52 vdda, 2.5 to 6 us) the loop cycled about 1 us apart and ``vlow`` swung from 0.09 to
 0.20 V at fast_hot, so ``com`` fell to 0.46 V. A capacitor of 0.3 pF across the clamp made it
 worse (0.04 to 0.23 V). A 1 pF capacitor on the replica's drain makes that node the loop's dominant
-pole, and ``vlow`` now stays between 0.157 and 0.178 V at fast_hot and between 0.072 and 0.082 V at
-typical, against the 1.35 pF on ``vlow`` that takes the drivers' charge.
+pole, and ``vlow`` now stays between 0.156 and 0.179 V at fast_hot, between 0.073 and 0.083 V at
+typical and between 0.008 and 0.014 V at slow_cold, against the 1.35 pF on ``vlow`` that takes the
+drivers' charge.
 
 V/I tail units
 --------------
@@ -725,15 +740,15 @@ V/I tail units
 The tail units kept 41 mV of vds - vdsat at slow_cold. They are now 20/5 um, twice the former W/L,
 and the ``vbp`` diode replica follows. Their saturation voltage reads 0.16, 0.13 and 0.18 V at
 typical, slow_cold and fast_hot, and they keep 220, 70 and 388 mV (the deck above). The ``vi_hd3``
-bench reads -106.4, -77.9 and -80.4 dBc at typical, slow_cold and fast_hot on the schematic,
+bench reads -106.3, -77.9 and -80.4 dBc at typical, slow_cold and fast_hot on the schematic,
 against -93.8, -76.8 and -79.3 dBc before. Extracted, in the drawn core's sign-off run, it reads
 -106.5, -77.9 and -80.4 dBc.
 
 The wider units cost some supply rejection at high frequencies. In the ``psrr`` bench (20 mismatch
-samples, typical) the worst sample reads 56.0 dB at 1 MHz, against 60.5 dB at 100 kHz before; the
+samples, typical) the worst sample reads 56.2 dB at 1 MHz, against 60.5 dB at 100 kHz before. The
 draws differ, because the device count changed. On that sample the former 10/5 um units give
-58.4 dB and 10/2.5 um units 53.5 dB, so the larger drain junctions and overlaps of the 20/5 um units cost
-about 2.4 dB there and the shorter units would cost more.
+58.6 dB and 10/2.5 um units 53.6 dB, so the larger drain junctions and overlaps of the 20/5 um
+units cost about 2.4 dB there, and shorter units would cost more.
 
 Drawn core and ``vlow``
 -----------------------
