@@ -734,6 +734,14 @@ pole, and ``vlow`` now stays between 0.156 and 0.179 V at fast_hot, between 0.07
 typical and between 0.008 and 0.014 V at slow_cold, against the 1.35 pF on ``vlow`` that takes the
 drivers' charge.
 
+In the ``startup`` bench the rows read -2.69, -2.85 and -1.78 mV at typical, at 85 C and at -40 C
+(schematic). A copy of its typical and fast_hot decks that saves the bias lines shows that ``vlow``
+does not start cleanly. Until the 1 pF on the replica's drain has charged, the clamp stays off and
+the drivers' charge lifts ``vlow`` to 0.29 V at typical and 0.19 V at fast_hot during the ramp. It
+is within 20 mV of its final value by 27 us at typical and 23 us at fast_hot, but it overshoots
+that value, which the plan does not allow. ``vbpc`` and ``vbpf`` settle within 20 mV by 24.5 and
+25 us at typical, with no more than 3 mV past their final values.
+
 V/I tail units
 --------------
 
