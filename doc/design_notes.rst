@@ -739,7 +739,10 @@ In the ``startup`` bench the rows read -2.69, -2.85 and -1.78 mV at typical, at 
 does not start cleanly. Until the 1 pF on the replica's drain has charged, the clamp stays off and
 the drivers' charge lifts ``vlow`` to 0.29 V at typical and 0.19 V at fast_hot during the ramp. It
 is within 20 mV of its final value by 27 us at typical and 23 us at fast_hot, but it overshoots
-that value, which the plan does not allow. ``vbpc`` and ``vbpf`` settle within 20 mV by 24.5 and
+that value, which the plan does not allow. With the 1 pF tied to vdda instead, the ramp turns the clamp on at
+once and ``vlow`` stays below 0.011 V at typical, but at fast_hot the replica's drain then has to
+come down from vdda and ``vlow`` is still at 0.065 V and rising at 30 us, so the capacitor stays on
+vssa. ``vbpc`` and ``vbpf`` settle within 20 mV by 24.5 and
 25 us at typical, with no more than 3 mV past their final values.
 
 V/I tail units
