@@ -712,7 +712,7 @@ typical, slow_cold and fast_hot, which puts ``com`` at 0.54, 0.58 and 0.53 V. In
 the follower's PMOS source has no room, which is intended. The whole line draws
 0.25 uA, and with ``vbpc``'s 1 uA the new lines take 1.25 uA at typical.
 
-Three versions failed first:
+Four versions failed first:
 
 * A PMOS switch replica of 40 to 80 um at 0.13 um length as the drop still had a vsg of 0.23 to
   0.26 V at fast_hot, so ``vlow`` stayed at vssa there. The NMOS diode replaced it.
@@ -735,15 +735,16 @@ typical and between 0.008 and 0.014 V at slow_cold, against the 1.35 pF on ``vlo
 drivers' charge.
 
 In the ``startup`` bench the rows read -2.69, -2.85 and -1.78 mV at typical, at 85 C and at -40 C
-(schematic). A copy of its typical and fast_hot decks that saves the bias lines shows that ``vlow``
-does not start cleanly. Until the 1 pF on the replica's drain has charged, the clamp stays off and
-the drivers' charge lifts ``vlow`` to 0.29 V at typical and 0.19 V at fast_hot during the ramp. It
-is within 20 mV of its final value by 27 us at typical and 23 us at fast_hot, but it overshoots
-that value, which the plan does not allow. With the 1 pF tied to vdda instead, the ramp turns the clamp on at
+(schematic). A copy of its typical deck that saves the bias lines, run also with the fast_hot
+models, supply and temperature, shows that ``vbpc`` and ``vbpf`` settle within 20 mV by 24.5 and
+25 us at typical, with no more than 3 mV past their final values, but that ``vlow`` does not start
+cleanly. Until the 1 pF on the replica's drain has charged, the clamp stays off and the drivers'
+charge lifts ``vlow`` to 0.29 V at typical and 0.19 V at fast_hot during the ramp. It is within
+20 mV of its final value by 27 us at typical and 23 us at fast_hot, but it overshoots that value,
+which the plan does not allow. With the 1 pF tied to vdda instead, the ramp turns the clamp on at
 once and ``vlow`` stays below 0.011 V at typical, but at fast_hot the replica's drain then has to
 come down from vdda and ``vlow`` is still at 0.065 V and rising at 30 us, so the capacitor stays on
-vssa. ``vbpc`` and ``vbpf`` settle within 20 mV by 24.5 and
-25 us at typical, with no more than 3 mV past their final values.
+vssa.
 
 V/I tail units
 --------------
