@@ -1,42 +1,42 @@
 .subckt cacus_integrator vdda vssa foldp foldn outp outn vcmfb vbns vbnc vbpl vbplc
 
-* folding sinks, three in series
-* each sink is a stack of the reference's 6.25/10 um fingers, so it keeps the mirror ratio
-* that a longer l would lose, with nine times the gate area for offset
-Xsinkp1 sinkp1 vbns vssa vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u  ; 23 uA, 27000 um2 a sink
-Xsinkp2 sinkp2 vbns sinkp1 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
-Xsinkp3 foldp vbns sinkp2 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
-Xsinkn1 sinkn1 vbns vssa vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
-Xsinkn2 sinkn2 vbns sinkn1 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
-Xsinkn3 foldn vbns sinkn2 vssa sg13_lv_nmos w=900u l=10u ng=144 as=172.9p ad=171p ps=967.8u pd=954.7u
+* folding sinks, fifteen units of the vbns replica with their resistors
+Xsinkp foldp vbns sinkp vssa sg13_lv_nmos w=420u l=42u ng=30 as=84p ad=79.8p ps=460u pd=431.4u  ; 22 uA, 17640 um2 for offset
+Xsinkn foldn vbns sinkn vssa sg13_lv_nmos w=420u l=42u ng=30 as=84p ad=79.8p ps=460u pd=431.4u
+Xdegp sinkp vssa vssa rppd w=14.55u l=123u  ; 2.2k, 50 mV, 1790 um2 for offset
+Xdegn sinkn vssa vssa rppd w=14.55u l=123u
 
 * nmos cascodes
 Xcasp outp vbnc foldp vssa sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 10 uA in weak inversion, long l for output resistance
 Xcasn outn vbnc foldn vssa sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
-* pmos loads
-Xloadp dp vcmfb vdda vdda sg13_lv_pmos w=110u l=10u ng=11 as=22.4p ad=22.4p ps=124.5u pd=124.5u  ; 10 uA, 1100 um2 for flicker
-Xloadn dn vcmfb vdda vdda sg13_lv_pmos w=110u l=10u ng=11 as=22.4p ad=22.4p ps=124.5u pd=124.5u
-Xlcasp outp vbplc dp vdda sg13_lv_pmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u  ; denser than the dac cascode, lifts dp
-Xlcasn outn vbplc dn vdda sg13_lv_pmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+* pmos loads, a fixed part on vbpl and a trim on vcmfb
+Xloadp dp vbpl vdda vdda sg13_lv_pmos w=170u l=20u ng=17 as=33.8p ad=33.8p ps=186.8u pd=186.8u  ; 8.5 uA, 3400 um2 for offset
+Xloadn dn vbpl vdda vdda sg13_lv_pmos w=170u l=20u ng=17 as=33.8p ad=33.8p ps=186.8u pd=186.8u
+Xtrimp dp vcmfb vdda vdda sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; 2 uA at the cmfb mirror's density
+Xtrimn dn vcmfb vdda vdda sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+Xlcasp outp vbplc dp vdda sg13_lv_pmos w=56u l=1u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  ; gm/id near 18 for a low saturation voltage
+Xlcasn outn vbplc dn vdda sg13_lv_pmos w=56u l=1u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u
 
 * integrating capacitor, anti-parallel halves
 Xcinta outp outn cap_cmim w=57.9u l=57.9u  ; 3350 um2, 5 pF
 Xcintb outn outp cap_cmim w=57.9u l=57.9u
 
 * common-mode compensation
-* these return to vcmfb, not to a rail, because the load gates put about 18 pF on vcmfb
-* and caps to a rail leave the common-mode loop with no phase margin
-Xccp vcmfb outp cap_cmim w=28.3u l=28.3u  ; 1.2 pF, sets the loop bandwidth
-Xccn vcmfb outn cap_cmim w=28.3u l=28.3u
+* these return to vcmfb, not to a rail, since caps to a rail leave the common-mode loop with no phase margin
+* the resistors move the right-half-plane zero of the trims' gm out past the crossover
+Xccp vcmfb ccp cap_cmim w=28.3u l=28.3u  ; 1.2 pF, sets the loop bandwidth
+Xccn vcmfb ccn cap_cmim w=28.3u l=28.3u
+Xrcp ccp outp vssa rhigh w=0.5u l=8.5u  ; 25k
+Xrcn ccn outn vssa rhigh w=0.5u l=8.5u
 
 * wire loads
 Xw_foldp foldp vssa cparasitic c=5f
 Xw_foldn foldn vssa cparasitic c=5f
-Xw_sinkp1 sinkp1 vssa cparasitic c=3f
-Xw_sinkp2 sinkp2 vssa cparasitic c=3f
-Xw_sinkn1 sinkn1 vssa cparasitic c=3f
-Xw_sinkn2 sinkn2 vssa cparasitic c=3f
+Xw_sinkp sinkp vssa cparasitic c=3f
+Xw_sinkn sinkn vssa cparasitic c=3f
+Xw_ccp ccp vssa cparasitic c=1f
+Xw_ccn ccn vssa cparasitic c=1f
 Xw_dp dp vdda cparasitic c=2f
 Xw_dn dn vdda cparasitic c=2f
 Xw_outp outp vssa cparasitic c=5f
