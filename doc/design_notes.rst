@@ -724,3 +724,170 @@ a first-order run, which neither a looser truncation bound (stops inside the dec
 sharper clkd chain reached. The ``model`` bench took about 6.3 minutes of a core at typical
 against the 4 aimed at, because the weight search keeps the retiming block as its load (Weight
 search in two runs).
+
+Folded stack on lines of its own
+--------------------------------
+
+The folding sinks are fifteen-unit copies of a degenerated replica (28/42 um with 33 kohm of rppd,
+about 50 mV) on their own line ``vbns``. The loads are split into a fixed 170/20 um PMOS on ``vbpl``
+and a 20/10 um part on ``vcmfb``, drawn at the common-mode mirror's density of about 1 uA a square.
+``vbnc`` comes from a sink unit fed nine tenths of its density, a dense cascode replica and a
+resistor, and ``vbplc`` from a fixed-load finger fed nine tenths of its density and a 180 kohm
+margin resistor. Each compensation capacitor (2.4 pF) has 25 kohm in series. The figures below are
+from the schematic. The operating points come from a held bench kept outside the repository: the
+``cmfb`` deck's bounded servo holds the outputs at plus and minus 161 mV differential and at zero,
+the DAC is on either side, and the comparator rests in reset.
+
+.. list-table:: Smallest vds - vdsat over the six held states, mV
+   :header-rows: 1
+
+   * - device
+     - typical
+     - slow_cold
+     - fast_hot
+   * - folding sinks
+     - 63
+     - 58
+     - 73
+   * - folding-node cascodes
+     - 147
+     - 143
+     - 152
+   * - fixed loads
+     - 79
+     - 90
+     - 69
+   * - loads on ``vcmfb``
+     - 74
+     - 93
+     - 61
+   * - load cascodes
+     - 122
+     - 104
+     - 148
+   * - common-mode sense devices
+     - 113
+     - 96
+     - 150
+   * - common-mode tails
+     - 227
+     - 111
+     - 344
+
+The folding nodes sit at 0.267, 0.235 and 0.299 V at typical, slow_cold and fast_hot. The sinks carry
+22.7 uA at typical with 0.110 V of overdrive (gm/Id 14.3), the fixed loads 8.6 uA (gm/Id 11.1), the
+part on ``vcmfb`` 2.24 uA and the load cascodes run at gm/Id 19.6. The gm over the gate capacitance
+of the part on ``vcmfb`` is 15.5, 16.3 and 14.5 uS/pF at the three corners.
+
+.. list-table:: Rows run on the schematic
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - figure
+   * - ``offset``, 20 fixed-seed samples
+     - typical
+     - 0.265 mV sigma (0.479 mV in the last CI run)
+   * - ``offset``, 60 samples, sinks and their resistors alone
+     - typical
+     - 0.169 mV
+   * - ``offset``, 60 samples, both parts of the loads alone
+     - typical
+     - 0.140 mV
+   * - ``cmfb``, worse of balanced and full scale
+     - typical, slow_cold, fast_hot
+     - 79.3, 84.8, 70.3 degrees
+   * - ``cmfb2``
+     - typical, slow_cold, fast_hot
+     - 77.6, 82.7, 67.3 degrees
+   * - ``noise``
+     - typical, slow_cold, fast_hot
+     - 12.78, 10.76, 14.56 uVrms
+   * - ``startup``
+     - typical (27, -40 and 85 C)
+     - -0.93 mV at 27 C, 7.51 mV at -40 C, -8.76 mV at 85 C
+   * - ``modulator``, supply current
+     - typical
+     - 68.04 uA
+
+The mismatch-alone runs switch every other device's mismatch off through its ``mm_ok``, as in Input
+offset with the new draws. The sinks with their resistors stay inside their 0.19 mV. The two parts of
+the loads together stay inside the root sum of their 0.11 and 0.09 mV (0.142 mV), but they were not
+run apart. The bias cell of these lines draws 4.6 uA at typical (the ``vbpl`` diode, the ``vbns``
+replica and one finger each for the charger's detector, ``vbnc`` and ``vbplc``), 2.6 uA more than
+the two 1 uA lines it replaced. The output common mode of the held bench is within 1 mV of ``vcm`` at
+every corner.
+
+The noise is above its plan of 10.8 uVrms at typical and 12.5 uVrms at every corner. Split by
+device from the ``noise`` runs' files, at typical the sinks give 2.79 uVrms and their resistors 2.79
+uVrms (3.95 together), the fixed loads 4.43, the part on ``vcmfb`` 3.33 and the load cascodes 0.11,
+so the loads' 5.54 uVrms misses their 4.5. The DAC current gives 8.8 uVrms of the 12.78, which is
+outside these cells. Fixed loads of 255/30 um (2.25 times the area) kept every device above 58 mV
+but slowed ``vbpl`` so far that the output common mode was 484 mV off at 30 us at typical in the
+start-up deck below, so they were not kept.
+
+The start-up of the new lines was run in a deck kept outside the repository: the ``startup`` deck's
+10 us supply ramp with the DAC split, the inputs at 0.3 V and no clock, for 60 us. Overshoot is
+taken past each line's value at 60 us.
+
+.. list-table:: Start-up deck, schematic
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - output common mode less ``vcm`` at 30 us
+     - 1.8 mV
+     - 9.8 mV
+     - -5.4 mV
+   * - ``vbpl`` at 30 us less its value at 60 us
+     - -2.8 mV
+     - -2.7 mV
+     - -3.5 mV
+   * - ``vbns`` overshoot, and its error at 30 us
+     - 39, 26 mV
+     - 60, 39 mV
+     - 1, 1 mV
+   * - ``vbpl`` overshoot (downward)
+     - 46 mV
+     - 52 mV
+     - 18 mV
+   * - ``vbplc`` overshoot (downward)
+     - 101 mV
+     - 151 mV
+     - 42 mV
+   * - ``vbnc`` overshoot
+     - none
+     - none
+     - 27 mV
+   * - lowest folding node
+     - 2 mV
+     - -4 mV
+     - 1 mV
+
+So the lines settle in time for the row, but they overshoot, and a folding node goes 4 mV below
+``vssa`` at slow_cold. ``vbpl`` dips while ``vbn`` is still above its final value (the reference
+cascode waits for ``vbnc``) and while the outputs fall from ``vdda`` and pull the fixed loads' gates
+down through their gate-drain capacitance. ``vbns`` follows the dip through its feed, and with about
+250 pF of sink gate and 1.5 uA of replica it takes tens of microseconds to come back.
+
+Failures met on the way:
+
+1. The first ``vbpl`` copy had all of its current behind a cascode on ``vbnc``, and ``vbnc`` is fed
+   from ``vbpl``. From the supply ramp neither line started: ``vbnc`` stayed at 13 mV, ``vbpl`` near
+   ``vdda`` and the outputs near ``vssa`` (``startup`` at typical read -614 mV). A third of the copy
+   (one reference finger) now has no cascode and starts the line. With the whole copy uncascoded,
+   ``vbpl`` and ``vbns`` overshot by about 110 and 150 mV, because ``vbn`` rises to about 0.30 V
+   until ``vbnc`` is up.
+2. The uncascoded finger adds about 4% to the line, so the sinks carry 1 uA more and the part on
+   ``vcmfb`` makes up the difference at a higher overdrive. The fixed loads then kept 40 mV and the
+   part on ``vcmfb`` 30 mV at fast_hot. The margin resistor of ``vbplc`` went from 112 to 180 kohm.
+3. A detector of a tenth of a sink unit against 0.135 uA of pull, to save supply current, never
+   pulled the charger's switch off. The narrow devices' ratio lost the 10% that separated them
+   (a fifth of a unit failed the same way). The switch then regulated ``vbns`` 27 mV high with the charger on. The detector is now half
+   a unit against one whole diode finger, so it trips at about two thirds of the unit's current
+   and the kick node rests at 68 to 85 mV.
+4. The ``noise`` bench's post stopped on the new devices, because it groups devices by name. The
+   sinks' resistors are named with the sinks, and the part on ``vcmfb`` and the series resistors of
+   the compensation capacitors with the loads.
