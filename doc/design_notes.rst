@@ -788,6 +788,9 @@ of the part on ``vcmfb`` is 15.5, 16.3 and 14.5 uS/pF at the three corners.
    * - ``offset``, 20 fixed-seed samples
      - typical
      - 0.265 mV sigma (0.479 mV in the last CI run)
+   * - ``offset``, 100 fixed-seed samples
+     - typical
+     - 0.256 mV sigma (0.414 mV before, extracted core)
    * - ``offset``, 60 samples, sinks and their resistors alone
      - typical
      - 0.169 mV
@@ -806,9 +809,21 @@ of the part on ``vcmfb`` is 15.5, 16.3 and 14.5 uS/pF at the three corners.
    * - ``startup``
      - typical (27, -40 and 85 C)
      - -0.93 mV at 27 C, 7.51 mV at -40 C, -8.76 mV at 85 C
+   * - ``startup``
+     - slow_cold (-40 and 85 C)
+     - -0.98 mV at -40 C, -25.38 mV at 85 C
+   * - ``startup``
+     - fast_hot (85 and -40 C)
+     - -7.68 mV at 85 C, 3.51 mV at -40 C
    * - ``modulator``, supply current
      - typical
      - 68.04 uA
+   * - ``model``, ``sndr``
+     - typical, slow_cold, fast_hot
+     - 63.66, 64.58, 62.99 dB
+   * - ``model``, ``dc_small_ratio``
+     - typical, slow_cold, fast_hot
+     - 1.221, 1.328, 1.160 (at most 1.3; 1.328 at slow_cold also at 6554969)
 
 The mismatch-alone runs switch every other device's mismatch off through its ``mm_ok``, as in Input
 offset with the new draws. The sinks with their resistors stay inside their 0.19 mV. The two parts of
@@ -866,11 +881,12 @@ taken past each line's value at 60 us.
      - -4 mV
      - 1 mV
 
-So the lines settle in time for the row, but they overshoot, and a folding node goes 4 mV below
-``vssa`` at slow_cold. ``vbpl`` dips while ``vbn`` is still above its final value (the reference
-cascode waits for ``vbnc``) and while the outputs fall from ``vdda`` and pull the fixed loads' gates
-down through their gate-drain capacitance. ``vbns`` follows the dip through its feed, and with about
-250 pF of sink gate and 1.5 uA of replica it takes tens of microseconds to come back.
+So the lines settle in time for the row (the slow process at 85 C comes within 5 mV of its 30 mV),
+but they overshoot, and a folding node goes 4 mV below ``vssa`` at slow_cold. ``vbpl`` dips while
+``vbn`` is still above its final value (the reference cascode waits for ``vbnc``) and while the
+outputs fall from ``vdda`` and pull the fixed loads' gates down through their gate-drain
+capacitance. ``vbns`` follows the dip through its feed, and with about 230 pF of sink gate and 1.5
+uA of replica it takes tens of microseconds to come back.
 
 Failures met on the way:
 
@@ -891,3 +907,12 @@ Failures met on the way:
 4. The ``noise`` bench's post stopped on the new devices, because it groups devices by name. The
    sinks' resistors are named with the sinks, and the part on ``vcmfb`` and the series resistors of
    the compensation capacitors with the loads.
+
+With the planted short-cascode fault the ``model`` bench reads r_out 1.75 Mohm against 7.47 Mohm
+without it at typical (1.15 Mohm with the fault in the design before), and SNDR stays at 63.7 dB
+there, so the row is met at typical. It misses at fast_hot (58.8 dB and 0.77 Mohm, against 63.0 dB
+and 5.87 Mohm without the fault), and at slow_cold the bench stops on its check of the folded
+current, so the fault is still caught, though not at typical.
+
+At slow_cold the ``model`` bench of the design before these lines (6554969) reads the same
+``dc_small_ratio`` of 1.328, SNDR 64.43 dB and r_out 6.86 Mohm, against 64.58 dB and 7.83 Mohm now.
