@@ -36,6 +36,10 @@ Vddb_dither ddb 0 {order2*(1 - dithn)*vdd}
 Vdump dump 0 {(1 - order2)*vdd}
 
 * both modes' blocks; the comparator rests in reset as the load, so the sr latch is never in the bench
+* the bias has an unstable zero state (vbnc near 40 mV, the dac off) that a plain operating point
+* once found at slow_cold; these guesses start the solver near the state the supply ramp reaches
+.nodeset v(vbnc)=0.55 v(vbns)=0.35
+
 Xbias vdda vssa iref vbp vbpd vbpc vbpf vlow vbn vbns vbnc vbpl vbplc vcm cacus_bias
 Xcore vdda vssa inp inn d db dd ddb dump foldp foldn vbp vbpd vbpc vlow cacus_core
 Xint vdda vssa foldp foldn outp outn vcmfb vbns vbnc vbpl vbplc cacus_integrator

@@ -22,10 +22,10 @@ Xdroppc vbpc_gate vbpc_diode vssa rppd w=0.5u l=42u b=5  ; 131k, 0.13 V at 1 uA
 Xfiltpc vbpc_diode vbpc vssa rhigh w=0.5u l=34u  ; 100k
 Xcappc vdda vbpc cap_cmim w=20u l=20u  ; 0.6 pF
 
-* vbpf, integrator 2's cascodes, replica with its source 0.3 V below vdda
+* vbpf, integrator 2's cascodes, replica with its source a fixed 0.26 V below vdda
 Xsinkpf vbpf_diode vbn vssa vssa sg13_lv_nmos w=12.5u l=10u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u  ; 1 uA
 Xdiodepf vbpf_diode vbpf_diode vbpf_source vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xdroppf vdda vbpf_source vssa rppd w=0.5u l=48u b=11  ; 300k, 0.3 V at 1 uA
+Xdroppf vdda vbpf_source vssa rppd w=0.5u l=46u b=10  ; 262k, splits the room between integrator 2's loads and cascodes at v2 of 0.14 V
 Xfiltpf vbpf_diode vbpf vssa rhigh w=0.5u l=34u  ; 100k
 Xcappf vdda vbpf cap_cmim w=20u l=20u  ; 0.6 pF
 
