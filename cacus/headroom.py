@@ -171,20 +171,33 @@ def role(path, kind, nets):
     raise WaveError(f"{path} ({kind}, drain {drain}, gate {gate}, source {source}) belongs to no group")
 
 
+def oriented(kind, nets):
+    """Terminals with the source on the rail where one of them is, since the extraction may list
+    drain and source either way round."""
+    drain, gate, source, bulk = nets
+    rail = "vdda" if kind == "pmos" else "vssa"
+    if drain == rail and source != rail:
+        return [source, gate, drain, bulk]
+    return list(nets)
+
+
 def judged(devices):
     """{path: group} of the devices meant to be saturated. A device under another of its own group
     with the same gate is part of a composite stack, judged at the stack's top."""
+    devices = {path: (kind, oriented(kind, nets)) for path, (kind, nets) in devices.items()}
     roles = {path: role(path, kind, nets) for path, (kind, nets) in devices.items()}
     sources = {}
     for path, (kind, nets) in devices.items():
         if roles[path]:
-            sources.setdefault((roles[path], nets[1], nets[2]), []).append(path)
+            sources.setdefault((roles[path], nets[1], nets[2]), []).append(nets[0])
     chosen = {}
     for path, (kind, nets) in devices.items():
         group = roles[path]
         if group is None:
             continue
-        if (group, nets[1], nets[0]) in sources:
+        # a device in parallel with this one, listed the other way round, is not above it
+        above = [drain for drain in sources.get((group, nets[1], nets[0]), []) if drain != nets[2]]
+        if above:
             continue
         chosen[path] = group
     return chosen

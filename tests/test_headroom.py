@@ -57,6 +57,21 @@ def test_extracted_core_nets_are_grouped_alike():
     assert headroom.role("xcore.x4", "pmos", ["vdda", "vdda", "vdda", "vdda"]) is None
 
 
+def test_extracted_units_listed_either_way_round_are_all_judged():
+    found = {
+        "xcore.x1": ("pmos", ["vdda", "vbp", "xcore.xvi_s", "vdda"]),
+        "xcore.x24": ("pmos", ["xcore.xvi_s", "vbp", "vdda", "vdda"]),
+        "xcore.x8": ("pmos", ["xcore.xdac_src", "vbpd", "vdda", "vdda"]),
+        "xcore.x19": ("pmos", ["vdda", "vbpd", "xcore.xdac_src", "vdda"]),
+        "xcore.x11": ("pmos", ["xcore.xdac_com", "vbpc", "xcore.xdac_src", "vdda"]),
+        "xcore.x20": ("pmos", ["xcore.xdac_src", "vbpc", "xcore.xdac_com", "vdda"]),
+    }
+    assert headroom.judged(found) == {
+        "xcore.x1": "vi_tail", "xcore.x24": "vi_tail", "xcore.x8": "dac_units", "xcore.x19": "dac_units",
+        "xcore.x11": "dac_cascodes", "xcore.x20": "dac_cascodes",
+    }
+
+
 def test_unknown_device_fails():
     with pytest.raises(WaveError, match="no group"):
         headroom.role("xcore.xdac.xnew", "nmos", ["foldp", "vbn", "vssa", "vssa"])
