@@ -7,7 +7,7 @@ Xenp enp order2 vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 Xenn enn order2 vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pair; outp draws from in2, so v2 rises with v1
-Xinp in2 outp sp vssa sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; low vgs, 0.15 V left for the tail at slow_cold
+Xinp in2 outp sp vssa sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; low vgs, the tail keeps 0.22 V or more at slow_cold
 Xinn ip2 outn sn vssa sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * degeneration sets gm2 near 2 uS

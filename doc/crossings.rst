@@ -55,6 +55,47 @@ bench (ff at -40 C and 1.32 V: means of +-0.5938 FS, 63.90 uA; ff at 85 C and 1.
 0.9969 to 0.9988 at the five crossings (``signoff sim`` of that bench alone), inside the 0.995 to
 1.005 of the ``dither_weight`` row.
 
+Headroom and noise of the folded stack at 85 C and 1.08 V
+---------------------------------------------------------
+
+The ``headroom`` and ``noise_crossing`` benches were run once at ss and ff at 85 C and 1.08 V, the
+crossings where the integrator's stacks are tightest, on the design with the folded stack's new
+lines (``signoff sim crossings/cacus_crossings.toml`` of the two benches at ``ss_hot_low`` and
+``ff_hot_low``, drawn core extracted, outside CI). The noise meets the project's 12.5 uVrms. The
+headroom misses the row's 50 mV at both, and the miss is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot_low
+     - ff_hot_low
+   * - ``vin_uvrms``
+     - 12.21 uVrms
+     - 11.71 uVrms
+   * - ``headroom_mv``, first-order and second-order mode
+     - -66.6, -77.3 mV
+     - 14.9, 7.7 mV
+   * - smallest group
+     - the dither unit's cascode, -77.3 mV
+     - the load cascodes, 7.7 mV
+   * - DAC units, DAC cascodes
+     - 19.5, -67.3 mV
+     - 41.0, 13.9 mV
+   * - folding-node cascodes, load cascodes
+     - 24.7, 5.9 mV
+     - 27.0, 7.7 mV
+   * - CMFB sense devices, V/I tail
+     - -4.3, 46.4 mV
+     - 20.7, 147.2 mV
+   * - integrator 2's PMOS and NMOS cascodes
+     - 44.3, 34.1 mV
+     - 31.3, 36.0 mV
+
+At 1.08 V and 85 C the folding-node and load cascodes keep 6 to 27 mV at the held states, and at
+ss the DAC cascodes, below a com that rests on the steering switch's vsg, leave saturation. The
+sign-off corners, which pair the low supply with -40 C, read 53.0 to 55.2 mV.
+
 Results with the retimed DAC and the second path
 ------------------------------------------------
 

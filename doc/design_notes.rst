@@ -868,14 +868,20 @@ were timed with ``signoff sim`` at typical. A fault reruns its row's bench at th
      - 3
      - about 3
      - 3
+   * - ``headroom`` (3 corners, 20 held operating points a run; new with the folded stack's lines)
+     - 3
+     -
+     -
+     - 0.8
+     - 2
    * - total
      -
      -
      - 434
      -
-     - 261
+     - 263
 
-The first-order transients are 141 of the 261 minutes. A first-order run makes about 270 accepted
+The first-order transients are 141 of the 263 minutes. A first-order run makes about 270 accepted
 time points a clock (78,000 in 288 clocks) against 442 before, and the device evaluation of the 245
 MOS devices takes most of each point. The 200 lone-core minutes aimed at would need about 3.5 minutes
 a first-order run, which neither a looser truncation bound (stops inside the decision) nor a
@@ -1074,3 +1080,107 @@ current, so the fault is still caught, though not at typical.
 
 At slow_cold the ``model`` bench of the design before these lines (6554969) reads the same
 ``dc_small_ratio`` of 1.328, SNDR 64.43 dB and r_out 6.86 Mohm, against 64.58 dB and 7.83 Mohm now.
+
+Integrator 2's cascode line at the held states
+----------------------------------------------
+
+With both cells in place, the ``headroom`` bench (schematic) left integrator 2's PMOS cascodes
+38 mV at slow_cold with v2 held at +142 mV, while its loads kept 166 mV there and 108 mV at
+fast_hot. The fixed drop of ``vbpf`` is now 262 kohm, about 0.26 V at 1 uA, so the room moves from
+the loads to the cascodes. The cascodes keep 104, 69 and 151 mV and the loads 107, 135 and 76 mV at
+typical, slow_cold and fast_hot (``headroom``, drawn core).
+
+Zero state of the bias in the held bench
+----------------------------------------
+
+One held state of the ``headroom`` bench at slow_cold failed to reach its v1, because the
+operating point had found the bias with ``vbnc`` at 39 mV, ``vbns`` at 68 mV and the DAC units off.
+A transient from that point with the supply held (a copy of the composed deck, 40 us) leaves it
+within the run, with ``vbnc`` at 0.50 V at the end, so the state is an unstable equilibrium that
+the solver landed on, and the supply ramp of the ``startup`` benches never reaches it. The bench
+gives ngspice node guesses for ``vbnc`` and ``vbns`` near their powered values.
+
+Devices listed either way round
+-------------------------------
+
+The extraction lists a drain and source in either order, so parallel units of one group looked
+like a series stack to the ``headroom`` post, which judges a stack at its top device, and every
+unit was skipped (no device judged in the DAC units, their cascodes or the V/I tail). The post now
+puts the source on the rail where a device touches one and takes a device as below another only
+when the two are not in parallel.
+
+The folded stack on the drawn core
+----------------------------------
+
+These are the figures of the design with both cells and the bias lines in place (main after the
+merge of the three parts, ``signoff sim`` of each bench at the three corners, drawn core extracted
+unless marked as schematic).
+
+.. list-table:: Smallest vds - vdsat in the ``headroom`` bench, mV
+   :header-rows: 1
+
+   * - group
+     - typical
+     - slow_cold
+     - fast_hot
+   * - folding sinks
+     - 64
+     - 60
+     - 70
+   * - folding-node cascodes
+     - 143
+     - 140
+     - 148
+   * - loads, both parts
+     - 82
+     - 92
+     - 72
+   * - load cascodes
+     - 112
+     - 97
+     - 137
+   * - DAC units
+     - 55
+     - 59
+     - 53
+   * - DAC cascodes
+     - 157
+     - 69
+     - 241
+   * - steering switch, on side
+     - 131
+     - 225
+     - 59
+   * - dither unit
+     - 55
+     - 59
+     - 53
+   * - dither unit's cascode
+     - 148
+     - 54
+     - 242
+   * - V/I tail
+     - 219
+     - 70
+     - 386
+   * - CMFB sense devices and tails
+     - 107, 227
+     - 90, 110
+     - 143, 345
+   * - integrator 2, gm2 tails and CMFB2
+     - 107 or more
+     - 69 or more
+     - 76 or more
+   * - row ``headroom``, first-order and second-order mode
+     - 55.5, 55.2
+     - 59.0, 53.6
+     - 53.7, 53.0
+
+The three sign-off corners meet the row's 50 mV. The ``input_offset`` row reads 0.279 mV sigma over
+its 20 samples at typical. The ``noise`` bench (schematic) reads 10.76, 9.42 and 11.76 uVrms at
+typical, slow_cold and fast_hot and 12.22 uVrms at ss, 85 C, 1.08 V, with the sinks and their
+resistors at 3.95 uVrms, the loads at 5.21 and the DAC current at 5.81 uVrms at typical. The loads'
+share stays above the plan's 4.5 uVrms; the total meets the plan's 10.8 uVrms at typical only
+because the DAC current's share came down with ``vbpc``. The ``model`` bench at slow_cold
+(schematic) reads ``dc_small_ratio`` 1.175, inside its 0.7 to 1.3 and as the design before
+6554969 read, so the 1.328 of 6554969 went with its DAC units in triode.
