@@ -5,7 +5,11 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 requirements and the plan alone. A second reading of the plan added the cases numbered S1 and on.
 A second round, R10 to R17, read the first transistor circuit and the plan for the model, layout and
 logic. A third round, R18 to R22, read the plan of the second-order mode, the retimed DAC drive and
-the subtractive dither against the signed-off first-order circuit, with a loop model of its own. Each
+the subtractive dither against the signed-off first-order circuit, with a loop model of its own. A
+fourth round, R23 to R40, read the plan for the headroom, offset and noise of the folded stack,
+first by hand calculation and then against an operating-point audit of the signed-off circuit. Its
+figures marked as from the CI run are of the clean-clone CI run (``bash .ci/run``) of the design
+with the folded stack's new lines, drawn core extracted. Each
 finding below was worked by hand calculation or from a run of the first circuit; the last
 column names the test or run that now covers it.
 
@@ -218,3 +222,118 @@ column names the test or run that now covers it.
      - Budget of 2 uA over the first-order figure, the dither unit counted in the second-order list.
      - Locked row ``supply_current`` in first-order mode: 63.99 uA at typical; ``supply_current2``
        in second-order mode: 71.56 uA at typical.
+   * - R23
+     - Loads of twice the area at half the gm/Id double the load gates on vcmfb and halve the loads'
+       gm, so the common-mode loop's second pole falls fourfold (about 30 degrees at fast_hot by a
+       two-pole fit).
+     - blocks a row
+     - Each load split into a fixed PMOS with the offset area on the filtered line vbpl and a small
+       PMOS on vcmfb (R37).
+     - ``cmfb`` at every corner in both states: 75.98, 82.68 and 64.56 degrees at typical, slow_cold and fast_hot (clean-clone CI run, drawn core extracted); gm/C on vcmfb 15.5, 16.3 and 14.5 uS/pF (schematic, design notes, Folded stack on lines of its own).
+   * - R24
+     - With the output at 150 mV a side the load stack needs 0.48 V at slow_cold and has 0.37 V.
+     - costs margin
+     - Superseded by R30 and R38.
+     - The ``headroom`` row; the full-scale state of ``cmfb``.
+   * - R25
+     - Loads at a higher overdrive than the CMFB mirror make vcmfb rest below the mirror's diode and
+       pull the output common mode 9 to 25 mV low.
+     - costs margin
+     - The part on vcmfb is drawn at the mirror's density.
+     - ``startup`` at every corner: 0.77, -4.65 and -3.38 mV (CI run); output common mode within 1 mV of vcm in the held bench.
+   * - R26
+     - Deeper stacks of the reference's finger share mismatch less than their area, so the plan's
+       sinks would read about 0.26 mV and the total above 0.35 mV one time in four.
+     - costs margin
+     - The sinks get a line of their own, so their unit is not the reference's finger; degenerated
+       units chosen from a run of the sinks alone.
+     - ``offset`` over 20 samples: 0.279 mV sigma at typical (CI run, limit 0.35); 100 samples and the 60-sample runs of the sinks and
+       loads alone in the design notes (Input offset of the degenerated stack).
+   * - R27
+     - 430 pF of sink gate charged from a 2 uA reference reaches the sinks' current 45 to 50 us after
+       the reference starts, past the start-up bench's 30 us.
+     - blocks rows
+     - A charging path from vdda that turns off once a copy of the sink unit passes nine tenths of
+       its current.
+     - ``startup``, ``startup2``, ``startup_slow_hot``, ``startup_fast_cold``: -4.65 mV at worst, 6.75, -3.12 and -10.94 mV for ``startup2``, -24.87 and 3.55 mV at the two crossings (CI run). The lines overshoot their final values during the ramp, which the plan does not allow; this is written down in the design notes.
+   * - R28
+     - The folding sinks keep 10 mV of vds - vdsat at fast_hot and -8 mV mid-clock on the side
+       without the DAC.
+     - costs margin
+     - vbnc tracks the sinks' saturation voltage, their degeneration drop and 60 mV.
+     - The ``headroom`` row at every corner: sinks 64, 60 and 70 mV at typical, slow_cold and fast_hot; the folding nodes at 0.267, 0.235 and 0.299 V (schematic).
+   * - R29
+     - The DAC units keep 20, 51 and -11 mV at the fixed 0.3 V vbpc, so the DAC current follows vbpc.
+     - costs margin
+     - vbpc tracks the unit's saturation voltage plus about 55 mV; the comment corrected.
+     - The ``headroom`` row: DAC units 55, 59 and 53 mV; ``noise`` and ``psrr`` at every corner.
+   * - R30
+     - The load cascodes on vbpc read -12, -39 and +33 mV with the output at +150 mV.
+     - costs margin
+     - A line of their own, vbplc, from a load fed nine tenths of its current, and a wider cascode.
+     - The ``headroom`` row: load cascodes 112, 97 and 137 mV; ``cmfb`` full-scale state.
+   * - R31
+     - Integrator 2's PMOS cascodes read -14 to +29 mV at v2 = 0.3 V differential.
+     - costs margin
+     - Kept on the fixed-drop line vbpf (R40); integrator 2's devices are judged in the ``headroom``
+       row in second-order mode.
+     - ``cmfb2``; the ``headroom`` row: PMOS cascodes 104, 69 and 151 mV with v2 held at 0.142 V differential, once ``vbpf``'s drop was set to 0.26 V (design notes, Integrator 2's cascode line at the held states); ``cmfb2`` 78.7, 83.0 and 71.8 degrees (CI run).
+   * - R32
+     - The V/I tail units keep 41 mV at slow_cold.
+     - costs margin
+     - Twice the W/L a unit, the vbp replica following.
+     - The ``headroom`` row: V/I tail 219, 70 and 386 mV; ``vi_hd3`` -78.1 dBc at slow_cold and ``psrr`` 54.3 dB on the worst of 20 samples (CI run).; ``psrr``, ``vi_hd3`` at slow_cold.
+   * - R33
+     - The on steering switch keeps 1 mV at fast_hot, since com is its own vsg.
+     - blocks the first version of the plan
+     - The switch drivers' low level from the clamp line vlow (R39).
+     - The ``headroom`` row: steering switch 131, 225 and 59 mV on the on side
+   * - R34
+     - The CMFB sense device and tail share too little room at slow_cold to move the output common
+       mode.
+     - costs margin
+     - The output common mode stays; the CMFB devices are judged at the largest stable input.
+     - The ``headroom`` row: CMFB sense 107, 90 and 143 mV, tails 227, 110 and 345 mV.
+   * - R35
+     - Comments on the DAC unit's overdrive and the gm2 tail's room disagree with the operating point.
+     - cosmetic
+     - Corrected with the operating point's figures.
+     - none needed
+   * - R36
+     - A degeneration resistor in vbn's reference would multiply every replica and tail current on
+       vbn 2 to 3 times; degenerating the sinks alone on vbn drops them below the DAC side's current.
+     - blocks rows
+     - The sinks on their own line vbns from a degenerated replica fed off vbn; vbn unchanged.
+     - ``supply_current`` and ``supply_current2``: 69.69 and 76.93 uA at typical (CI run, limits 80 uA), above the plan's 68 and 76 uA, since the new lines draw about 5.9 uA against the planned 4 (design notes).; ``startup``
+   * - R37
+     - The part of the loads on vcmfb was in no budget, and sized for its offset it puts 7 pF on
+       vcmfb.
+     - blocks a row
+     - About 2 uA at the mirror's density, gm/C on vcmfb at least 13 uS/pF, a resistor in series
+       with each compensation capacitor.
+     - ``cmfb`` at every corner in both states (see R23); the loads' 60-sample offset run, 0.140 mV
+       for both parts together (design notes); the loads' noise share 5.21 uVrms at typical, above
+       the plan's 4.5 uVrms (schematic).
+   * - R38
+     - At the full-scale state the top stack cannot keep 50 mV, and a 0 dBFS sine overloads the loop,
+       so the states of a 0 dBFS sine are past the stable range.
+     - blocks the headroom row as first written
+     - A wider load cascode; the headroom row held at the peak states of the largest stable input of
+       each mode, taken from the model.
+     - The ``headroom`` bench: 55.2, 53.6 and 53.0 mV at typical, slow_cold and fast_hot (CI run).
+       At ss and ff at 85 C and 1.08 V it reads -77.3 and 7.7 mV, a miss listed in
+       ``signoff/pending`` (Crossings).
+   * - R39
+     - The drivers' low level cannot go below vssa, so at slow_cold com stays at the switch's vsg; the
+       dither pair would keep too little at fast_hot; each turn-on dumps about 66 fC into the line.
+     - blocks the headroom row at slow_cold
+     - vlow is a decoupled clamp line that also drives the dither pair and dump switch.
+     - The ``headroom`` bench with the DAC on each side (steering switch 59 mV at fast_hot, DAC
+       cascode 69 mV at slow_cold); the agreement rows at every corner, 0 FS (CI run). The 3-sigma
+       switch sample and the DAC lag at fast_hot were not run.
+   * - R40
+     - Moving vbpc for the DAC units would take integrator 2's cascodes out of saturation.
+     - costs margin
+     - Integrator 2's cascodes on a fixed-drop line of their own, vbpf.
+     - ``cmfb2`` at the three corners (see R31); the ``headroom`` row in second-order mode, 55.2, 53.6
+       and 53.0 mV (CI run).

@@ -173,17 +173,17 @@ longer records. The CI run prints its own figures for every row.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz | at least 60 dB (stretch 64) | 62.73 | 64.18 | 62.63 | model | `model` |
-| model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0.0078 | 0 | 0.0078 | extracted and model | `modulator` |
-| converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.953 | extracted | `modulator` |
+| SNDR at -6 dBFS, 1 kHz | at least 60 dB (stretch 64) | 63.77 | 64.18 | 63.44 | model | `model` |
+| model against transistors, +-70 mV means | at most 0.02 FS (typical) | 0 | 0 | 0 | extracted and model | `modulator` |
+| converts (span of the +-70 mV means) | 0.5 to 1.5 FS | 1.016 | 1.172 | 0.906 | extracted | `modulator` |
 | bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
-| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0078 to +0.0039 | | | extracted | `modulator` |
-| analog supply current | at most 80 uA (typical) | 63.99 | 62.14 | 65.67 | extracted | `modulator` |
-| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -102.03 | -77.45 | -77.42 | extracted | `vi_hd3` |
-| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 56.39 (worst of 20 mismatch samples) | | | extracted | `psrr` |
-| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 73.3 | 79.3 | 63.8 | extracted | `cmfb` |
-| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 12.78 | 11.30 | 14.33 | extracted | `noise` |
-| start-up, output common mode error 20 us after the ramp | within +-30 mV | -2.76 | 0.75 | -2.82 | extracted | `startup` |
+| bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 | | | extracted | `modulator` |
+| analog supply current | at most 80 uA (typical) | 69.69 | 66.82 | 72.12 | extracted | `modulator` |
+| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -98.27 | -78.10 | -85.10 | extracted | `vi_hd3` |
+| input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 54.27 (worst of 20 mismatch samples) | | | extracted | `psrr` |
+| CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 76.0 | 82.7 | 64.6 | extracted | `cmfb` |
+| input noise, 20 Hz to 8 kHz | at most 20 uVrms | 10.76 | 9.42 | 11.76 | extracted | `noise` |
+| start-up, output common mode error 20 us after the ramp | within +-30 mV | 0.77 | -4.65 | -3.38 | extracted | `startup` |
 | decimator words that differ from the reference | 0 | 0 | | | logic | `decimator` |
 | decimator output bits unknown after reset | 0 | 0 | | | logic | `decimator` |
 | logic routing violations | 0 | 0 | | | flow | `flow` |
@@ -201,42 +201,46 @@ latch offset (design notes, Latch offset of a mismatch sample).
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| `input_offset`, sigma of the input that nulls the integrator, 20 mismatch samples | at most 0.35 mV | **0.479, not met** | | | `offset` |
-| `ref_loop_phase_margin` | at least 55 deg | 147.5 | 160.5 | 135.3 | `ref_loop` |
+| `input_offset`, sigma of the input that nulls the integrator, 20 mismatch samples | at most 0.35 mV | 0.279 | | | `offset` |
+| `noise_every_corner`, input noise | at most 12.5 uVrms | 10.76 | 9.42 | 11.76 | `noise` |
+| `headroom`, smallest vds - vdsat of the devices meant to be saturated, both modes, at the held peak states | at least 50 mV | 55.2 | 53.6 | 53.0 | `headroom` |
+| `ref_loop_phase_margin` | at least 55 deg | 106.6 | 114.4 | 100.2 | `ref_loop` |
 | `retime_delay`, delayed clock after the edge | 6 to 16 ns | 9.77 | 9.04 | 11.29 | `retime` |
-| `dither_ratio_sigma`, dither unit to DAC unit, 20 mismatch samples | at most 0.3% | 0.148% | | | `dither_ratio` |
-| `dither_weight`, dither unit to an eighth of the DAC, no mismatch | 0.995 to 1.005 | 0.9984 | 0.9988 | 0.9969 | `dither_ratio` |
-| `noise_slow_hot`, ss, 1.08 V, 85 C | at most 20 uVrms | 15.16 | | | `noise` |
+| `dither_ratio_sigma`, dither unit to DAC unit, 20 mismatch samples | at most 0.3% | 0.217% | | | `dither_ratio` |
+| `dither_weight`, dither unit to an eighth of the DAC, no mismatch | 0.995 to 1.005 | 0.9990 | 0.9990 | 0.9988 | `dither_ratio` |
+| `noise_slow_hot`, ss, 1.08 V, 85 C | at most 20 uVrms | 12.22 | | | `noise` |
 | `converts_fast_cold`, ff, 1.32 V, -40 C | 0.5 to 1.5 FS | 1.188 | | | `converts` |
-| `converts_fast_low_supply`, ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.953 | | | `converts` |
-| `startup_slow_hot`, ss, 1.08 V, 85 C | within +-30 mV | -4.08 | | | `startup` |
-| `startup_fast_cold`, ff, 1.32 V, -40 C | within +-30 mV | -2.23 | | | `startup` |
+| `converts_fast_low_supply`, ff, 1.08 V, 85 C | 0.5 to 1.5 FS | 0.922 | | | `converts` |
+| `startup_slow_hot`, ss, 1.08 V, 85 C | within +-30 mV | -24.87 | | | `startup` |
+| `startup_fast_cold`, ff, 1.32 V, -40 C | within +-30 mV | 3.55 | | | `startup` |
 
-`input_offset` is on `signoff/pending`. The kit draws each device's mismatch in netlist order, so
-the new devices of the retimed DAC and the second path changed every sample, and the row that read
-0.287 mV before now reads 0.479 mV; 100 samples read 0.414 mV for this design and 0.349 mV for the
-one before, so the row never had the margin its 20-sample figure showed. The folding sinks (0.355 mV)
-and the integrator's loads (0.237 mV) carry most of it. The design notes (Input offset with the new
-draws) give the shares and three attempts, the best of which reads 0.239 mV but is not adopted yet.
+The folding sinks are source-degenerated units on a line of their own and the integrator's loads a
+fixed part with three times the former area on a filtered line beside a small part on vcmfb, so
+`input_offset` reads 0.279 mV over its 20 samples (0.479 mV before). The `headroom` bench holds
+the integrator outputs at the model's peak states of the largest stable input of each mode, with
+the DAC and the dither unit on each side, and judges every device meant to be saturated. At ss and
+ff at 85 C and 1.08 V it reads -77.3 and 7.7 mV, which is on `signoff/pending` (doc/crossings.rst).
+The design notes (The folded stack on the drawn core) give the groups' margins.
 
 ### Second-order mode, the project's rows
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| `sndr2`, -6 dBFS, 1 kHz | at least 68 dB | 71.44 | 71.17 | 70.19 | model | `model` |
-| `sndr2_small`, -60 dBFS, 1 kHz | at least 10 dB | 17.68 | 18.79 | 16.54 | model | `model` |
-| `dc_small_ratio`, mean of 2^18 clocks at 0.0005 FS over that input | 0.7 to 1.3 | 1.038 | 1.175 | 0.946 | model | `model` |
-| `recovery`, after 1.2 FS held for 600 clocks | within +-0.01 FS | 0 | -0.002 | -0.002 | model | `model` |
+| `sndr2`, -6 dBFS, 1 kHz | at least 68 dB | 72.95 | 72.04 | 72.16 | model | `model` |
+| `sndr2_small`, -60 dBFS, 1 kHz | at least 10 dB | 19.20 | 20.35 | 18.49 | model | `model` |
+| `dc_small_ratio`, mean of 2^18 clocks at 0.0005 FS over that input | 0.7 to 1.3 | 1.022 | 1.175 | 0.931 | model | `model` |
+| `recovery`, after 1.2 FS held for 600 clocks | within +-0.01 FS | 0 | 0 | 0 | model | `model` |
 | `converts2`, span of the +-70 mV means of y + g d | 0.5 to 1.5 FS | 1.037 | 1.178 | 0.943 | extracted | `modulator2` |
 | `offset2` | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator2` |
 | `supply_current2` | at most 80 uA (typical) | 71.56 | 69.24 | 73.57 | extracted | `modulator2` |
 | `agreement2` | at most 0.02 FS (typical) | 0.0078 | | | extracted and model | `modulator2` |
-| `cmfb2_phase_margin`, worse of balanced and at the swing | at least 55 deg | 78.8 | 83.0 | 72.0 | extracted | `cmfb2` |
-| `startup2`, both integrators' common mode after the ramp | within +-30 mV | -1.77 | -0.63 | -1.89 | extracted | `startup2` |
+| `cmfb2_phase_margin`, worse of balanced and at the swing | at least 55 deg | 78.7 | 83.0 | 71.8 | extracted | `cmfb2` |
+| `startup2`, both integrators' common mode after the ramp | within +-30 mV | 6.75 | -3.12 | -10.94 | extracted | `startup2` |
 
-The same `model` bench prints g2 (0.245, 0.220 and 0.281) and the comparator's weight a (1.018, 0.997
-and 0.995), and `dc_small_ratio` in first-order mode, where the dead zone shows: 0.458, 0.732 and
-0.015. With the retimed DAC the first-order dead zone of the model without noise is +-0.00054,
+The same `model` bench prints g2 (0.244, 0.219 and 0.279), the comparator's weight a (1.018, 0.997
+and 0.995), the second-order dynamic range as full scale over the in-band floor of the -6 dBFS tone
+(78.8, 76.7 and 78.9 dB), and `dc_small_ratio` in first-order mode, where the dead zone shows:
+0.549, 0.854 and 0.046. With the retimed DAC the first-order dead zone of the model without noise is +-0.00054,
 +-0.00048 and +-0.00073 FS at typical, slow_cold and fast_hot, against +-0.0025 FS at typical
 before it; the dynamic range estimated from the model's SNDR against amplitude is 77.7, 78.8 and
 76.6 dB in second-order mode and 60.1, 71.4 and 66.5 dB in first-order mode (`make records` on
@@ -262,8 +266,9 @@ equal (0.145, 0.251 and 0.076 ns). The fifth harmonic of the V/I reads -95.9, -9
 The `noise` bench runs twice. With the DAC split, both steering switches conduct and their flicker
 noise would read about 196 uVrms, which never happens in operation, so that share is left out. With
 the DAC fully on one side, the noise of the DAC current reaches the input as it does in operation,
-and `vin_uvrms` takes that share from this state. Of the 12.78 uVrms at typical, the loads give 7.1,
-the DAC current 6.4, the folding sinks 5.7, the main pair 5.3 and the compensation paths 3.4 uVrms.
+and `vin_uvrms` takes that share from this state. Of the 10.76 uVrms at typical, the DAC current
+gives 5.81, the loads 5.21, the main pair 5.29, the folding sinks with their resistors 3.95 and the
+compensation paths 3.36 uVrms.
 
 The whole-modulator and start-up decks solve with KLU at a relative tolerance of 1e-4. Their clock
 is a repeated PWL of the same 1 ns edges whose corners ngspice takes as breakpoints, every 0.25 ns
