@@ -157,11 +157,9 @@ netlist that each run includes holds the extracted core.
 
 ## Results
 
-The transistor, logic and flow figures below are those of the last clean-clone CI run of this
-design (`bash .ci/run`, 5,018 s), whose `signoff run` gave them at every corner, and which stopped
-only on the `model` bench at slow_cold (see below). The model figures are from
-`signoff sim signoff/cacus.toml model --corner typical,slow_cold,fast_hot` on the final design,
-which uses the same netlists as `signoff run`. The corners are typical (tt, 1.2 V, 27 C), slow_cold
+The transistor, model, logic and flow figures below are those of the last clean-clone CI run of
+this design (`bash .ci/run`), whose `signoff run` gave them at every corner. The model figures come
+from the `model` bench of that run. The corners are typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). *Extracted* is the
 whole circuit on transistors with the drawn core extracted (C only) and the other blocks as
 schematics, *model* the loop model with the parameters that its characterization measured on that
@@ -230,10 +228,10 @@ The design notes (The folded stack on the drawn core) give the groups' margins.
 | `sndr2_small`, -60 dBFS, 1 kHz | at least 10 dB | 19.20 | 20.35 | 18.49 | model | `model` |
 | `dc_small_ratio`, mean of 2^18 clocks at 0.0005 FS over that input | 0.7 to 1.3 | 1.022 | 1.175 | 0.931 | model | `model` |
 | `recovery`, after 1.2 FS held for 600 clocks | within +-0.01 FS | 0 | 0 | 0 | model | `model` |
-| `converts2`, span of the +-70 mV means of y + g d | 0.5 to 1.5 FS | 1.037 | 1.178 | 0.943 | extracted | `modulator2` |
-| `offset2` | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator2` |
-| `supply_current2` | at most 80 uA (typical) | 71.56 | 69.24 | 73.57 | extracted | `modulator2` |
-| `agreement2` | at most 0.02 FS (typical) | 0.0078 | | | extracted and model | `modulator2` |
+| `converts2`, span of the +-70 mV means of y + g d | 0.5 to 1.5 FS | 1.021 | 1.209 | 0.928 | extracted | `modulator2` |
+| `offset2` | within +-0.01 FS | 0 | **-0.0156, not met** | 0 | extracted | `modulator2` |
+| `supply_current2` | at most 80 uA (typical) | 76.93 | 76.98 | 79.65 | extracted | `modulator2` |
+| `agreement2` | at most 0.02 FS (typical) | 0 | | | extracted and model | `modulator2` |
 | `cmfb2_phase_margin`, worse of balanced and at the swing | at least 55 deg | 78.7 | 83.0 | 71.8 | extracted | `cmfb2` |
 | `startup2`, both integrators' common mode after the ramp | within +-30 mV | 6.75 | -3.12 | -10.94 | extracted | `startup2` |
 
@@ -246,14 +244,18 @@ before it; the dynamic range estimated from the model's SNDR against amplitude i
 76.6 dB in second-order mode and 60.1, 71.4 and 66.5 dB in first-order mode (`make records` on
 this design, whose transistor dead-zone step was not finished; see the datasheet). The `modulator2`
 bench compares the model with the transistors at typical alone, where
-`agreement2` binds; its supply current at slow_cold and fast_hot is printed, not bound.
+`agreement2` binds; its supply current at slow_cold and fast_hot is printed, not bound. `offset2` reads -0.0156 FS at slow_cold and is on
+`signoff/pending`: the operating point that starts the -70 mV run there takes the bias in its zero
+state (43 uA, both integrator outputs at 0.84 V), so that run begins with the bias still starting,
+and the two runs are no longer mirror images. The transient leaves that state, but the bias that
+allows it is not yet changed.
 
 The planted faults are aimed at short benches, since signoff reruns a fault's row at every corner:
 `no_cm_compensation` at `cmfb_phase_margin`, `short_integrator_cascode` at `sndr` (the fault that
 moves a model figure), `dither_unit_short` at the project's row `dither_weight` (the `dither_ratio`
 bench's ratio at every corner, 0.995 to 1.005), the two logic faults at the decimator's rows and the
 layout fault at LVS in the `cacus_core` configuration.
-In the last clean-clone CI run all five faults of `signoff/cacus.toml` and the layout fault were caught.
+In the last clean-clone CI run four of the five faults of `signoff/cacus.toml` and the layout fault were caught. `short_integrator_cascode` was not: with it the model reads SNDR 60.39 dB at typical and 62.20 dB at fast_hot, and its slow_cold run stops on the bench's check of the folded current, so it is on `signoff/pending`.
 
 The bitstream means of the whole modulator at +70 mV and -70 mV are 0.508 and -0.508 FS at typical.
 The -70 mV run starts with the latch set the other way, so the window errors of the two runs cancel
@@ -281,10 +283,10 @@ notes, Stops of the whole-modulator transients at reltol 1e-4). The whole-modula
 two transients side by side with the model's characterization beside them. A mismatch sample of
 `modulator` and the `converts` bench of the crossing rows leave the model out, and `modulator2`
 compares the model at typical alone, where its agreement row binds.
-The last clean-clone CI run of this design (`bash .ci/run`, empty HOME, 8 cores) took 3,170 s
-(the `cacus` rows 2,308 s and its faults 805 s, `cacus_core` beside them, SIGNOFF PASS), with no
-solver rerun, against 5,165 s before; the 30 minutes aimed at are not reached (design notes,
-Sign-off cost). Its figures were not yet copied into the tables above, which are of the run before.
+The last clean-clone CI run of this design (`bash .ci/run`, empty HOME, 8 cores) spent 2,740 s on
+the `cacus` rows and 899 s on its faults, with other simulations of the design beside it, and ended
+in SIGNOFF FAIL on `offset2` and the `short_integrator_cascode` fault, both since put on
+`signoff/pending`; the 30 minutes aimed at are not reached (design notes, Sign-off cost).
 
 ## Use
 
