@@ -24,9 +24,9 @@ core (``cacus_vi`` and ``cacus_dac``) extracted by Magic (capacitance only) and 
 schematics with estimated wire loads. *Model* is the real-number loop model in Icarus, with the
 parameters that its characterization measured on that same netlist at the corner. *Logic* is the
 RTL in Icarus, and *flow* its routed netlist from the kit's stock OpenROAD flow. The figures come
-from two kinds of run. *Sim* is ``signoff sim signoff/cacus.toml BENCH`` at the corners, made while
-this design was built, with the netlists that CI's ``signoff run signoff/cacus.toml`` uses; CI
-prints its own figures for every row. *Records* is ``make records`` followed by ``make plots``, whose
+from two kinds of run. *Sim* is ``signoff run signoff/cacus.toml`` in the last clean-clone CI run
+for the two performance tables, and ``signoff sim signoff/cacus.toml BENCH`` at the corners, with
+the same netlists, for the other figures; CI prints its own figures for every row. *Records* is ``make records`` followed by ``make plots``, whose
 results are in ``doc/records/``.
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
@@ -116,25 +116,25 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - Source
    * - SNDR at -6 dBFS, 1 kHz, 20 Hz to 8 kHz
      - at least 60 dB (stretch 64)
-     - 62.73
+     - 63.77
      - 64.18
-     - 62.63
+     - 63.44
      - model, sim
    * - V/I HD3 at -6 dBFS, 1 kHz
      - at most -63 dBc (stretch -70)
-     - -102.03
-     - -77.45
-     - -77.42
+     - -98.27
+     - -78.10
+     - -85.10
      - extracted, sim
    * - input noise, 20 Hz to 8 kHz, a ``.noise`` estimate
      - at most 20 uVrms
-     - 12.78
-     - 11.30
-     - 14.33
+     - 10.76
+     - 9.42
+     - 11.76
      - extracted, sim
    * - supply rejection, 1 Hz to 1 MHz, worst of 20 mismatch samples
      - at least 40 dB
-     - 56.39
+     - 54.27
      -
      -
      - extracted, sim
@@ -146,51 +146,51 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - extracted, sim
    * - bitstream offset, 8 mismatch samples
      - within +-0.01 FS
-     - -0.0039 to +0.0039, 6 of 8 read
+     - -0.0039 to +0.0039
      -
      -
      - extracted
    * - CMFB phase margin
      - at least 55 deg
-     - 73.3
-     - 79.3
-     - 63.8
+     - 76.0
+     - 82.7
+     - 64.6
      - extracted, sim
    * - analog supply current
      - at most 80 uA at typical
-     - 63.99
-     - 62.14
-     - 65.67
+     - 69.69
+     - 66.82
+     - 72.12
      - extracted, sim
    * - model against transistors, +-70 mV means
      - at most 0.02 FS (at every corner, the project's row)
-     - 0.0078
      - 0
-     - 0.0078
+     - 0
+     - 0
      - extracted and model, sim
    * - span of the +-70 mV means
      - 0.5 to 1.5 FS
      - 1.016
      - 1.172
-     - 0.953
+     - 0.906
      - extracted, sim
    * - start-up, output common mode error
      - within +-30 mV
-     - -2.76
-     - 0.75
-     - -2.82
+     - 0.77
+     - -4.65
+     - -3.38
      - extracted, sim
    * - input offset sigma, 20 mismatch samples
      - at most 0.35 mV
-     - 0.479, not met
+     - 0.279
      -
      -
      - extracted, sim
    * - reference loop phase margin
      - at least 55 deg
-     - 147.5
-     - 160.5
-     - 135.3
+     - 106.6
+     - 114.4
+     - 100.2
      - extracted, sim
    * - delayed clock clkd after the edge
      - 6 to 16 ns
@@ -200,7 +200,7 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - schematic, sim
    * - dither unit to DAC unit, sigma of 20 mismatch samples
      - at most 0.3%
-     - 0.148%
+     - 0.217%
      -
      -
      - extracted, sim
@@ -226,11 +226,9 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
 The agreement row of the specification binds at typical only; the project's row
 ``agreement_every_corner`` holds it at every corner in first-order mode. The model's V/I transfer
 is now the mean of the sweeps with the DAC into either folding node, which brought fast_hot from
-0.0234 FS to 0.0078 FS (design notes). The mismatch run of the ``modulator`` bench stopped at sample 1
-in the last CI run, in the comparator's characterization, which has been repaired since; a run of
-the eight samples since read six of them at -0.0039 to +0.0039 FS, and stopped samples 2 and 3 at
-the bench's former time limit under a triple load. The input offset row is on the pending list: its shares and
-three attempts are in the design notes (Input offset with the new draws). The SNDR of a first-order
+0.0234 FS to 0.0078 FS (design notes). The eight mismatch samples of the ``modulator`` bench read -0.0039 to
++0.0039 FS. The input offset row reads 0.279 mV with the degenerated folding sinks and the split
+loads (0.479 mV before, design notes, The folded stack on the drawn core). The SNDR of a first-order
 loop is tonal, so it moves by about 1 dB with a small change of amplitude.
 
 Second-order mode: the project's own rows, with the dither on.
@@ -246,69 +244,69 @@ Second-order mode: the project's own rows, with the dither on.
      - Source
    * - SNDR at -6 dBFS, 1 kHz
      - at least 68 dB
-     - 71.44
-     - 71.17
-     - 70.19
+     - 72.95
+     - 72.04
+     - 72.16
      - model, sim
    * - SNDR at -60 dBFS, 1 kHz
      - at least 10 dB
-     - 17.68
-     - 18.79
-     - 16.54
+     - 19.20
+     - 20.35
+     - 18.49
      - model, sim
    * - mean of 2^18 clocks at 0.0005 FS DC, over that input
      - 0.7 to 1.3
-     - 1.038
+     - 1.022
      - 1.175
-     - 0.946
+     - 0.931
      - model, sim
    * - mean after 1.2 FS held for 600 clocks, less the same clocks without it
      - within +-0.01 FS
      - 0
-     - -0.002
-     - -0.002
+     - 0
+     - 0
      - model, sim
    * - span of the +-70 mV means of y + g d
      - 0.5 to 1.5 FS
-     - 1.037
-     - 1.178
-     - 0.943
+     - 1.021
+     - 1.209
+     - 0.928
      - extracted, sim
    * - bitstream offset, y + g d
      - within +-0.01 FS
      - 0
-     - 0
+     - -0.0156, not met
      - 0
      - extracted, sim
    * - analog supply current
      - at most 80 uA at typical
-     - 71.56
-     - 69.24
-     - 73.57
+     - 76.93
+     - 76.98
+     - 79.65
      - extracted, sim
    * - model against transistors
      - at most 0.02 FS at typical
-     - 0.0078
+     - 0
      -
      -
      - extracted and model, sim
    * - second CMFB phase margin
      - at least 55 deg
-     - 78.8
+     - 78.7
      - 83.0
-     - 72.0
+     - 71.8
      - extracted, sim
    * - start-up of both integrators' common mode
      - within +-30 mV
-     - -1.77
-     - -0.63
-     - -1.89
+     - 6.75
+     - -3.12
+     - -10.94
      - extracted, sim
    * - g2, second integrator's gain a clock
      - reported
-     - 0.245
-     - 0.220
-     - 0.281
+     - 0.244
+     - 0.219
+     - 0.279
      - model characterization, sim
    * - a, comparator weight of the second state
      - reported
@@ -317,12 +315,11 @@ Second-order mode: the project's own rows, with the dither on.
      - 0.995
      - model characterization, sim
 
-The transistor figures of this table are those of the last clean-clone CI run; the model figures
-(sndr2, sndr2_small, dc_small_ratio, recovery, g2 and a) are from ``signoff sim`` of the ``model``
-bench at the three corners on the final design, since that CI run's ``model`` bench stopped at
-slow_cold on a null search at a 1 ns step limit that has since been put back to 0.2 ns. The
-``modulator2`` bench compares the model with the transistors at typical alone, where the agreement
-row binds.
+The figures of this table are those of the last clean-clone CI run. The bitstream offset at
+slow_cold misses its row: the operating point that starts the -70 mV run there takes the bias in
+its zero state, so that run begins with the bias still starting and the two runs are no longer
+mirror images. The row is on the pending list. The ``modulator2`` bench compares the model with the
+transistors at typical alone, where the agreement row binds.
 
 Gain error and overload
 -----------------------
@@ -551,9 +548,9 @@ blocks as schematics):
      - 75.3 mV
      - 91.5 mV
    * - noise
-     - 12.78 uVrms
-     - 11.30 uVrms
-     - 14.33 uVrms
+     - 10.76 uVrms
+     - 9.42 uVrms
+     - 11.76 uVrms
    * - Gm2
      - 2.01 uS
      - 1.98 uS

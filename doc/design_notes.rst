@@ -1100,6 +1100,25 @@ within the run, with ``vbnc`` at 0.50 V at the end, so the state is an unstable 
 the solver landed on, and the supply ramp of the ``startup`` benches never reaches it. The bench
 gives ngspice node guesses for ``vbnc`` and ``vbns`` near their powered values.
 
+The same state starts the -70 mV run of ``modulator2`` at slow_cold in the clean-clone CI run: at
+time zero the supply draws 43 uA and both integrator outputs sit at 0.84 V, against 72 uA and a
+saturated integrator in the +70 mV run. That run then spends its first microseconds with the bias
+starting, the two runs are no longer mirror images, and ``offset2`` reads -0.0156 FS against its
+0.01 (means 0.5889 and -0.6201 FS). The same node guesses in the ``modulator2`` deck put both runs
+of slow_cold in the zero state (supply 43 uA at time zero in both, ``offset2`` -0.0039 FS,
+``signoff sim`` of that bench at the three corners), so they were not kept, and the row is on the
+pending list. The cure belongs in the bias: a start path that leaves no equilibrium with ``vbnc``
+low, which has not been drawn yet.
+
+Short-cascode fault after the new stack
+---------------------------------------
+
+With the integrator's NMOS cascodes at 0.13 um the ``model`` bench of the clean-clone CI run's
+fault rerun read SNDR 60.39 dB at typical and 62.20 dB at fast_hot (r_out 1.74 and 2.08 Mohm), so
+the ``sndr`` row stays met, and at slow_cold the bench stopped on its check of the folded current
+(1.14e-05 A against twice 6.6e-06 A). Signoff counts a run that gives no value as no catch, so the
+fault is not caught and is on the pending list. No shorter bench that sees it has been found yet.
+
 Devices listed either way round
 -------------------------------
 
