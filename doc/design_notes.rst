@@ -1116,8 +1116,8 @@ Short-cascode fault after the new stack
 With the integrator's NMOS cascodes at 0.13 um the ``model`` bench of the clean-clone CI run's
 fault rerun read SNDR 60.39 dB at typical and 62.20 dB at fast_hot (r_out 1.74 and 2.08 Mohm), so
 the ``sndr`` row stays met, and at slow_cold the bench stopped on its check of the folded current
-(1.14e-05 A against twice 6.6e-06 A). Signoff counts a run that gives no value as no catch, so the
-fault is not caught and is on the pending list. No shorter bench that sees it has been found yet.
+(1.14e-05 A against twice 6.6e-06 A), which gives no value. No item of the row goes from pass to
+fail, so the fault is not caught and is on the pending list. No shorter bench that sees it has been found yet.
 
 Devices listed either way round
 -------------------------------
