@@ -1196,7 +1196,10 @@ unless marked as schematic).
      - 53.7, 53.0
 
 The three sign-off corners meet the row's 50 mV. The ``input_offset`` row reads 0.279 mV sigma over
-its 20 samples at typical. The ``noise`` bench (schematic) reads 10.76, 9.42 and 11.76 uVrms at
+its 20 samples at typical, and 100 samples (``signoff sim`` of the ``offset`` bench with
+``--samples 100``) read 0.283 mV, against 0.414 mV before. The 60-sample runs of the sinks alone
+(0.169 mV) and of both parts of the loads alone (0.140 mV) in Folded stack on lines of its own were
+made on the integrator's branch before the bias lines of the DAC were merged, on the schematic. The ``noise`` bench (schematic) reads 10.76, 9.42 and 11.76 uVrms at
 typical, slow_cold and fast_hot and 12.22 uVrms at ss, 85 C, 1.08 V, with the sinks and their
 resistors at 3.95 uVrms, the loads at 5.21 and the DAC current at 5.81 uVrms at typical. The loads'
 share stays above the plan's 4.5 uVrms; the total meets the plan's 10.8 uVrms at typical only
