@@ -44,16 +44,18 @@ every figure below simulates the drawn core's extraction with the other blocks a
 Runs at the breakpoint clock and reltol 1e-4
 --------------------------------------------
 
-``make crossings`` has not been run since the whole-modulator and start-up decks moved to reltol
-1e-4 with the clock's corners as breakpoints (design notes, Stops of the whole-modulator transients
-at reltol 1e-4), so the crossings of ``modulator_crossing``, ``modulator2`` and ``startup2`` with
-that setting are not recorded; the tables below are of the earlier setting. What was run at
-crossings with it, from the composed sign-off decks, is the two crossing rows of the first-order
-bench (ff at -40 C and 1.32 V: means of +-0.5938 FS, 63.90 uA; ff at 85 C and 1.08 V: +-0.4766 FS,
-64.83 uA) and ``startup`` at ss, 85 C, 1.08 V and ff, -40 C, 1.32 V, all without a stop and within
-0.03 mV of the earlier start-up figures. The ``dither_ratio`` bench, new to ``make crossings``, read
-0.9969 to 0.9988 at the five crossings (``signoff sim`` of that bench alone), inside the 0.995 to
-1.005 of the ``dither_weight`` row.
+The figures of this section are of the circuit before the folded stack's new lines (the degenerated
+folding sinks, the split integrator loads and their bias lines) and have not been run again on the
+present circuit. ``make crossings`` has not been run since the whole-modulator and start-up decks
+moved to reltol 1e-4 with the clock's corners as breakpoints (design notes, Stops of the
+whole-modulator transients at reltol 1e-4), so the crossings of ``modulator_crossing``,
+``modulator2`` and ``startup2`` with that setting are not recorded; the tables below are of the
+earlier setting. What was run at crossings with it, from the composed sign-off decks, is the two
+crossing rows of the first-order bench (ff at -40 C and 1.32 V: means of +-0.5938 FS, 63.90 uA; ff
+at 85 C and 1.08 V: +-0.4766 FS, 64.83 uA) and ``startup`` at ss, 85 C, 1.08 V and ff, -40 C, 1.32
+V, all without a stop and within 0.03 mV of the earlier start-up figures. The ``dither_ratio``
+bench, new to ``make crossings``, read 0.9969 to 0.9988 at the five crossings (``signoff sim`` of
+that bench alone), inside the 0.995 to 1.005 of the ``dither_weight`` row.
 
 Headroom and noise of the folded stack at 85 C and 1.08 V
 ---------------------------------------------------------
@@ -99,8 +101,9 @@ sign-off corners, which pair the low supply with -40 C, read 53.0 to 55.2 mV.
 Results with the retimed DAC and the second path
 ------------------------------------------------
 
-These figures are from one ``make crossings`` run (``make crossings JOBS=6``) on the circuit as it
-now stands, with the retimed DAC, the nine DAC units and the second path, run beside two other
+These figures are of the circuit before the folded stack's new lines and have not been run again
+on the present circuit. They are from one ``make crossings`` run (``make crossings JOBS=6``) on the
+circuit with the retimed DAC, the nine DAC units and the second path, run beside two other
 simulation jobs on the same 8 cores. ``modulator`` is the first-order bench (``modulator_crossing``,
 a copy with no rows), and ``modulator2`` the second-order bench with the dither. Every figure that
 was read meets its row.

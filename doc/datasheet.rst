@@ -120,7 +120,8 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - 64.18
      - 63.44
      - model, sim
-   * - V/I HD3 at -6 dBFS, 1 kHz
+   * - V/I HD3 at -6 dBFS, 1 kHz, the folded current into outputs held at the common mode, DAC
+       current split
      - at most -63 dBc (stretch -70)
      - -98.27
      - -78.10
@@ -174,7 +175,7 @@ SNDR rows are the model's at 70 mV peak and 1 kHz on 2^18 clocks.
      - 1.172
      - 0.906
      - extracted, sim
-   * - start-up, output common mode error
+   * - start-up, output common mode error 20 us after a 10 us supply ramp from 0 V
      - within +-30 mV
      - 0.77
      - -4.65
@@ -230,6 +231,12 @@ is now the mean of the sweeps with the DAC into either folding node, which broug
 +0.0039 FS. The input offset row reads 0.279 mV with the degenerated folding sinks and the split
 loads (0.479 mV before, design notes, The folded stack on the drawn core). The SNDR of a first-order
 loop is tonal, so it moves by about 1 dB with a small change of amplitude.
+
+The pair's HD3 sits near a cancellation and depends on the folding nodes' swing, which the loop
+keeps small in the band, so the HD3 row is not the V/I's distortion in operation. The start-up row
+holds for the ``startup`` bench's 10 us ramp. After a 1 us ramp the common mode is still outside
+the row's +-30 mV 20 us later (a transient of the same extracted circuit outside the sign-off, at
+typical, fast_hot and ss, 1.08 V, 85 C), and the loop converts once it settles.
 
 Second-order mode: the project's own rows, with the dither on.
 

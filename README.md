@@ -177,11 +177,11 @@ longer records. The CI run prints its own figures for every row.
 | bitstream offset | within +-0.01 FS | 0 | 0 | 0 | extracted | `modulator` |
 | bitstream offset, 8 mismatch samples at typical | within +-0.01 FS | -0.0039 to +0.0039 | | | extracted | `modulator` |
 | analog supply current | at most 80 uA (typical) | 69.69 | 66.82 | 72.12 | extracted | `modulator` |
-| V/I HD3 at -6 dBFS, 1 kHz | at most -63 dBc (stretch -70) | -98.27 | -78.10 | -85.10 | extracted | `vi_hd3` |
+| V/I HD3 at -6 dBFS, 1 kHz, the folded current into outputs held at the common mode, DAC current split | at most -63 dBc (stretch -70) | -98.27 | -78.10 | -85.10 | extracted | `vi_hd3` |
 | input-referred supply rejection, 1 Hz to 1 MHz | at least 40 dB | 54.27 (worst of 20 mismatch samples) | | | extracted | `psrr` |
 | CMFB phase margin, worse of balanced and full-scale state | at least 55 deg | 76.0 | 82.7 | 64.6 | extracted | `cmfb` |
 | input noise, 20 Hz to 8 kHz | at most 20 uVrms | 10.76 | 9.42 | 11.76 | extracted | `noise` |
-| start-up, output common mode error 20 us after the ramp | within +-30 mV | 0.77 | -4.65 | -3.38 | extracted | `startup` |
+| start-up, output common mode error 20 us after a 10 us supply ramp from 0 V | within +-30 mV | 0.77 | -4.65 | -3.38 | extracted | `startup` |
 | decimator words that differ from the reference | 0 | 0 | | | logic | `decimator` |
 | decimator output bits unknown after reset | 0 | 0 | | | logic | `decimator` |
 | logic routing violations | 0 | 0 | | | flow | `flow` |
@@ -194,6 +194,12 @@ slow_cold and missed by 1.3 and 1.4 dB at typical and fast_hot. The eight mismat
 +0.0039 FS in the clean-clone CI run of this design; a mismatch sample leaves the model comparison
 out, since only its offset is held. The comparator's characterization centres its steps on a large
 latch offset (design notes, Latch offset of a mismatch sample).
+
+The pair's HD3 sits near a cancellation and depends on the folding nodes' swing, which the loop
+keeps small in the band, so the HD3 row is not the V/I's distortion in operation. The start-up row
+holds for the `startup` bench's 10 us ramp. After a 1 us ramp the common mode is still outside
+the row's +-30 mV 20 us later (a transient of the same extracted circuit outside the sign-off, at
+typical, fast_hot and ss, 1.08 V, 85 C), and the loop converts once it settles.
 
 ### The project's own rows
 
