@@ -289,7 +289,7 @@ notes, Stops of the whole-modulator transients at reltol 1e-4). The whole-modula
 two transients side by side with the model's characterization beside them. A mismatch sample of
 `modulator` and the `converts` bench of the crossing rows leave the model out, and `modulator2`
 compares the model at typical alone, where its agreement row binds.
-The last clean-clone CI run of this design (`bash .ci/run` of c9ed3e4, empty HOME, 8 cores) took 61
+The last clean-clone CI run of this design (`bash .ci/run` of 3ac71c9, empty HOME, 8 cores) took 61
 minutes, with 2,815 s on the `cacus` rows and 770 s on its faults, and passed: `cacus_core` ended in SIGNOFF
 PASS and `cacus` in SIGNOFF OPEN, its only misses being `offset2` and the
 `short_integrator_cascode` fault, both on `signoff/pending`; the 30 minutes aimed at are not reached (design notes, Sign-off cost).
